@@ -1,0 +1,30 @@
+coolina SFDR, 37.4 mVpp at 10 kHz, gain 10
+.include ../spice/amp.spice
+.include fixture.spice
+
+* SUPPLIES
+Vdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* SENSOR AND LOADS
+* 18.7 mV peak per side in antiphase, 37.4 mVpp differential
+Vsp sp 0 sin(0 9.35m 10k)
+Vsn sn 0 sin(0 9.35m 10k 0 0 180)
+Xsensor sp sn inp inn sensor
+Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
+CLp outp 0 5p
+CLn outn 0 5p
+
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
+
+* Tight tolerances for the harmonics. A reltol below 2e-5 stops source stepping.
+.options reltol=2e-5 abstol=1e-14 vntol=1e-9
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 100n 500u 0 100n
+linearize v(outp) v(outn)
+wrdata sfdr.dat v(outp,outn)
+.endc
+.end

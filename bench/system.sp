@@ -1,0 +1,47 @@
+coolina whole amplifier with its logic, from a supply ramp, all four gains
+.include ../spice/amp.spice
+.include ../spice/coolina.spice
+.include fixture.spice
+
+* SUPPLIES
+Vdd avdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
+
+* LOGIC INPUTS
+* 1 MHz host clock with 1 ns edges, reset released at 30 us, and the gain code
+* stepped 0, 1, 2, 3 so that the logic selects gains 1, 2, 5 and 10. Each pin is
+* driven through 1 kOhm. rst_n starts high for 1 ns, because the logic model misses a
+* reset level held from t = 0.
+Vclk clkd 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
+Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 30u 0 30.001u {dvdd})
+Vg0 gain0d 0 pwl(0 0 270u 0 270.001u {dvdd} 510u {dvdd} 510.001u 0 750u 0 750.001u {dvdd})
+Vg1 gain1d 0 pwl(0 0 510u 0 510.001u {dvdd})
+Rclk clkd clk 1k
+Rrst rstd rst_n 1k
+Rg0 gain0d gain0 1k
+Rg1 gain1d gain1 1k
+
+* SENSOR AND LOADS
+* 37.4 mVpp differential at 10 kHz
+Vsp sp 0 sin(0 9.35m 10k)
+Vsn sn 0 sin(0 9.35m 10k 0 0 180)
+Xsensor sp sn inp inn sensor
+CLp outp 0 5p
+CLn outn 0 5p
+Cready ready 0 10f
+
+Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 100n 980u 0 100n
+meas tran sel_g1 find v(xdut.xamp.xopen.hsel0) at=160u
+meas tran sel_g2 find v(xdut.xamp.xopen.hsel1) at=400u
+meas tran sel_g5 find v(xdut.xamp.xopen.hsel2) at=640u
+meas tran sel_g10 find v(xdut.xamp.xopen.hsel3) at=880u
+linearize v(inp) v(inn) v(outp) v(outn)
+wrdata system.dat v(inp,inn) v(outp,outn)
+.endc
+.end

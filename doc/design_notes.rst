@@ -1,0 +1,73 @@
+Design notes
+============
+
+These notes keep each failure met while the first transistor circuit was brought up, with its
+cause and the fix. Figures are schematic, typical corner, from ``signoff sim`` runs of the bench
+named.
+
+Gain fell with the gain setting
+-------------------------------
+
+The first cut gave 0.018, -0.048, -0.089 and -0.104 dB at gains 1, 2, 5 and 10 (gain bench).
+The emitter sinks S1 to S4 had W/L of 130/4 um and about 0.55 MOhm of output resistance. A sink
+on b1 takes a current that follows the output, which shunts RL and lowers the gain by
+RL/(2 ro). The sink on e1 raises it by RD/(2 ro). At gain 1 the two cancel, at gain 10 the b-node
+term is ten times larger.
+
+- We made every sink and every device mirrored from vbn 16 um long, at the same W/L, so ro is
+  about 2.5 MOhm and Vov is unchanged. The errors became -0.004, -0.023, -0.036 and -0.041 dB.
+- A cascode on the b-node sinks would do better, but it leaves too little headroom on e1 and b1
+  at slow_cold, and the two sinks must keep equal ro for the cancellation at gain 1.
+
+Noise at 1 kHz just above the limit
+-----------------------------------
+
+With plain current sources the noise bench gave 20.2 nV/rtHz at 1 kHz and 66 nV/rtHz at 100 Hz.
+The budget named F1 and F2 (7.0 nV/rtHz each), M1 to M4 (5.9 each) and F3A, F4A (5.1 each) as the
+largest, mostly flicker noise.
+
+- F1 and F2 got 0.3 V of rppd degeneration, copied in the pMOS bias unit so the mirror ratio
+  holds.
+- M1 to M4 got 0.1 V of rppd degeneration, which also lowers their VT mismatch in the copy. The
+  pMOS cascode gate moved 0.1 V down to keep 0.5 V across M1 to M4.
+- F3A and F4A went from 2 to 6 um long at the same W/L.
+
+The bench then gave 14.0 nV/rtHz at 1 kHz and 38.8 nV/rtHz at 100 Hz.
+
+Operating point of mismatch samples
+-----------------------------------
+
+Many CMRR samples ended with an output that did not respond to the input. ngspice had failed to
+find the operating point and had silently used a transient one, in which the 10 ms time constant
+of the sensor model leaves the inputs near 0 V. Several causes were found.
+
+- A temporary level shifter made of a bare latch had no defined state to start from. The real
+  cell, with its dvdd detector, converges.
+- The level shifter first kept the unused hold device at m = 1e-6. Under the mismatch models that
+  made ngspice crash. Both holds are now real devices, and the parameter stretches the losing one
+  to 20 um.
+- npn13G2 dummies with every terminal on vss left internal nodes of the model undefined. The
+  dummies are left out of the schematic. Drawn dummies with shorted terminals are dropped by LVS.
+- With self-heating on, the kit's thermal node gives NaN at zero current, so a run from a supply
+  ramp starts from a false state with the inputs at 0.46 V. Self-heating is off in every
+  npn13G2, which changes the junction by under 0.1 K at 20 uA.
+- A 10 GOhm rshunt on every node helps the remaining samples.
+
+Some mismatch samples still fail, and the CMRR row stays open until every sample converges.
+
+Gain-1 level shifter
+--------------------
+
+The gain-1 copy must close its tap while dvdd is absent, the others must open theirs. One cell
+serves both through the parameter ``absent_high``, which picks which of two hold devices wins.
+Setting the unused one's m to 0 leaves its internal nodes floating, and ``.if`` inside a listed
+cell is rewritten by signoff so that both branches are instanced.
+
+Logic model at time zero
+------------------------
+
+The Icarus model of gainctl does not see a reset level held from t = 0, so sel stays 0000.
+The start-up and system benches raise rst_n for the first nanosecond, while dvdd is still 0 V,
+so that the model sees the falling edge. The model also stops answering when an operating point
+is run before the transient in the same session, so the start-up bench takes its reference
+from a second amplifier on steady supplies within the same transient.

@@ -1,0 +1,69 @@
+"""Gain errors of the four settings at 10 kHz.
+
+Each setting is an AC run of its own, which writes gain_gN.dat (N is 1, 2, 5 or 10) in the run
+folder (or FOLDER) with
+
+    let gain = v(outp,outn)/v(inp,inn)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata gain_gN.dat gain
+
+so its columns are frequency and the real and imaginary parts of the differential gain. A file
+holds one point at 10 kHz or a sweep across it, interpolated in dB against log frequency. The
+error is the gain in dB over its nominal ratio. A phase more than 90 degrees away from zero means
+swapped inputs or outputs, which is refused.
+
+    python3 -m measure.gain [FOLDER]
+"""
+
+import argparse
+import os
+
+import numpy as np
+
+from measure.ngspice_data import MeasureError, interpolate_log, print_figures, read, run
+
+SETTINGS = (1, 2, 5, 10)
+FREQUENCY = 10e3
+
+
+def gain_at(table, frequency=FREQUENCY):
+    name, gain = table.only_vector()
+    if not np.iscomplexobj(gain):
+        raise MeasureError(f"{table.path}: {name} must be complex (two columns)")
+    if len(table.scale) == 1:
+        if not np.isclose(table.scale[0], frequency, rtol=1e-6):
+            raise MeasureError(f"{table.path}: its one point is at {table.scale[0]:g} Hz")
+        return gain[0]
+    level = interpolate_log(table.scale, 20 * np.log10(np.abs(gain)), frequency, table.path)
+    phase = interpolate_log(table.scale, np.unwrap(np.angle(gain)), frequency, table.path)
+    return 10 ** (level / 20) * np.exp(1j * phase)
+
+
+def error_figures(gains):
+    figures = {}
+    for setting in SETTINGS:
+        gain = gains[setting]
+        if abs(np.angle(gain, deg=True)) > 90:
+            raise MeasureError(f"gain {setting} has a phase of {np.angle(gain, deg=True):.0f} "
+                               "degrees (inverted output)")
+        figures[f"err_db_g{setting}"] = 20 * np.log10(abs(gain) / setting)
+    worst = max(abs(value) for value in figures.values())
+    return {"err_db": worst, **figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.gain")
+    parser.add_argument("folder", nargs="?")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+    gains = {setting: gain_at(read(os.path.join(folder, f"gain_g{setting}.dat"), pairs=True))
+             for setting in SETTINGS}
+    print_figures(error_figures(gains))
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,148 @@
+"""Input-referred noise and the noise budget by device.
+
+Reads noise.dat in the run folder (or FILE), the noise1 plot of a .noise run. ngspice keeps the
+per-device vectors only when the analysis is given a points-per-summary value (the last 1):
+
+    noise v(outp,outn) vin dec 10 10 10k 1
+    setplot noise1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise.dat all
+
+ngspice refuses .noise under option KLU, so such a deck sets `.options sparse`. Every vector is a
+noise density in V/rtHz, an amplitude and not a power (a deck that sets sqrnoise fails the budget
+check). inoise_spectrum is the total referred to the input source and onoise_spectrum the total
+at the output. onoise_DEVICE is the output share of one device, and onoise_DEVICE_PART its parts
+(thermal, flicker and so on, some with spaces in the name). DEVICE is ngspice's flat name: r1 at
+the top level, n.xm1.nsg13_hv_nmos for the PSP model in the kit's MOS instance xm1, n.xr2.nr1 for
+the r3_cmc model in rsil or rppd, and q.xq1.qnpn13g2 beside r.xq1.rsub and r.xq1.rt in npn13G2.
+
+The budget is taken at 1 kHz. The models inside one kit device are grouped under its instance
+(xm1), each group is referred to the input through the gain onoise_spectrum/inoise_spectrum, and
+the root sum of squares of the groups must agree with inoise_spectrum. Densities are interpolated
+as power against log frequency, so the parts still add up between sweep points. The whole budget
+is written to noise_budget.csv in the run folder, or beside FILE when SIGNOFF_DIR is not set.
+
+    python3 -m measure.noise [FILE]
+"""
+
+import argparse
+import csv
+import os
+
+import numpy as np
+
+from measure.ngspice_data import MeasureError, data_path, interpolate_log, print_figures, read, run
+
+BUDGET_FREQUENCY = 1e3
+BUDGET_TOLERANCE_PCT = 3
+PART_TOLERANCE = 0.01
+NAME_STARTS = ("frequency", "onoise_", "inoise_")
+KIT_ELEMENTS = {  # model instances inside the kit's device subcircuits
+    "nsg13_lv_nmos", "nsg13_lv_pmos", "nsg13_hv_nmos", "nsg13_hv_pmos",
+    "nr1", "qnpn13g2", "qnpn13g2l", "qnpn13g2v", "rsub", "rt",
+}
+
+
+def instance(device):
+    """The instance that a budget line is named after, from ngspice's flat device name."""
+    parts = device.split(".")
+    if len(parts) == 1:
+        return device
+    path = parts[1:]
+    if len(path) > 1 and path[-1] in KIT_ELEMENTS:
+        path = path[:-1]
+    return ".".join(path)
+
+
+def density_at(frequency, values, target, what):
+    return np.sqrt(interpolate_log(frequency, np.asarray(values) ** 2, target, what))
+
+
+def device_densities(table, target):
+    """Output density of every device at target, checked against the sum of its parts."""
+    vectors = [(name[len("onoise_"):], values) for name, values in table.columns
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    names = {name for name, _ in vectors}
+    totals, parts = {}, {}
+    for name, values in vectors:
+        owners = [name[:index] for index, letter in enumerate(name) if letter == "_"]
+        owners = [owner for owner in owners if owner in names]
+        density = density_at(table.scale, values, target, name)
+        if owners:
+            parts[owners[-1]] = parts.get(owners[-1], 0) + density ** 2
+        elif name in totals:
+            raise MeasureError(f"{table.path}: device {name} appears twice")
+        else:
+            totals[name] = density
+    if not totals:
+        raise MeasureError(f"{table.path}: no per-device vectors (give .noise a points-per-summary "
+                           "value and write the noise1 plot with all)")
+    for name, power in parts.items():
+        if not np.isclose(np.sqrt(power), totals[name], rtol=PART_TOLERANCE, atol=1e-30):
+            raise MeasureError(f"{table.path}: the parts of {name} add to {np.sqrt(power):.4g} "
+                               f"V/rtHz, its total is {totals[name]:.4g}")
+    return totals
+
+
+def noise_figures(table, target=BUDGET_FREQUENCY):
+    frequency = table.scale
+    onoise, inoise = table.vector("onoise_spectrum"), table.vector("inoise_spectrum")
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise MeasureError(f"{table.path}: a total noise density is zero or negative")
+
+    # INPUT-REFERRED TOTAL
+    figures = {}
+    for name, point in (("en_1k_nv", 1e3), ("en_100_nv", 100.0)):
+        level = interpolate_log(frequency, np.log(inoise), point, "inoise_spectrum")
+        figures[name] = np.exp(level) * 1e9
+
+    # BUDGET BY INSTANCE
+    gain = density_at(frequency, onoise, target, "gain") / density_at(frequency, inoise, target, "gain")
+    groups = {}
+    for device, density in device_densities(table, target).items():
+        name = instance(device)
+        groups[name] = groups.get(name, 0) + density ** 2
+    if len(groups) < 3:
+        raise MeasureError(f"{table.path}: {len(groups)} noise sources, the budget names three")
+    budget = sorted(((np.sqrt(power) / gain * 1e9, name) for name, power in groups.items()),
+                    reverse=True)
+    total = density_at(frequency, inoise, target, "inoise_spectrum") * 1e9
+    budget_sum = np.sqrt(sum(value ** 2 for value, _ in budget))
+    error_pct = (budget_sum / total - 1) * 100
+    if abs(error_pct) > BUDGET_TOLERANCE_PCT:
+        raise MeasureError(f"the budget adds to {budget_sum:.4g} nV/rtHz at {target:g} Hz, "
+                           f"inoise_spectrum is {total:.4g} ({error_pct:+.1f} %)")
+    figures["budget_sum_nv"] = budget_sum
+    figures["budget_error_pct"] = error_pct
+    for rank, (value, _) in enumerate(budget[:3], start=1):
+        figures[f"top{rank}_nv"] = value
+    return figures, budget, gain
+
+
+def write_budget(path, budget, gain):
+    total_power = sum(value ** 2 for value, _ in budget)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["instance", "input_nv", "output_nv", "share_pct"])
+        for value, name in budget:
+            writer.writerow([name, f"{value:.4g}", f"{value * gain:.4g}",
+                             f"{100 * value ** 2 / total_power:.2f}"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.noise")
+    parser.add_argument("file", nargs="?")
+    args = parser.parse_args(argv)
+
+    path = data_path(args.file, "noise.dat")
+    figures, budget, gain = noise_figures(read(path, starts=NAME_STARTS))
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.dirname(os.path.abspath(path))
+    write_budget(os.path.join(folder, "noise_budget.csv"), budget, gain)
+    print_figures(figures)
+    for rank, (value, name) in enumerate(budget[:3], start=1):
+        print(f"# top{rank} {name} {value:.3g} nV/rtHz at {BUDGET_FREQUENCY:g} Hz")
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,77 @@
+* INPUT FOLLOWERS
+.subckt core inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4 avdd vss
+XQ1 c1 inp e1 vss npn13G2 Nx=4 selft=0 ; Nx=4 for low base resistance noise
+XQ2 c2 inn e2 vss npn13G2 Nx=4 selft=0
+
+* FOLDING PMOS
+* M1 and M3 share x1, so M3 copies M1 and sets the gain. Large area for matching,
+* Vov near 0.35 V at 45 uA to leave headroom for KC1 at 3.0 V.
+XM1 d1 x1 sm1 avdd sg13_hv_pmos w=96u l=4u ng=8
+XM3 d3 x1 sm3 avdd sg13_hv_pmos w=96u l=4u ng=8
+XM2 d2 x2 sm2 avdd sg13_hv_pmos w=96u l=4u ng=8
+XM4 d4 x2 sm4 avdd sg13_hv_pmos w=96u l=4u ng=8
+
+* Degeneration of 0.1 V lowers the flicker noise of the copy and its VT mismatch
+XRM1 avdd sm1 vss rppd w=2u l=16.6u                   ; 2.2 kOhm
+XRM3 avdd sm3 vss rppd w=2u l=16.6u
+XRM2 avdd sm2 vss rppd w=2u l=16.6u
+XRM4 avdd sm4 vss rppd w=2u l=16.6u
+
+* GAIN STRING
+* 20 rsil units of 0.7 kOhm from a1 to a2. Taps 5, 8 and 9 units in from each end
+* leave RD of 10, 4 and 2 units for gains 2, 5 and 10; gain 1 uses the ends.
+XRS1  a1   s1   vss rsil w=1u l=100u
+XRS2  s1   s2   vss rsil w=1u l=100u
+XRS3  s2   s3   vss rsil w=1u l=100u
+XRS4  s3   s4   vss rsil w=1u l=100u
+XRS5  s4   tp2  vss rsil w=1u l=100u
+XRS6  tp2  s6   vss rsil w=1u l=100u
+XRS7  s6   s7   vss rsil w=1u l=100u
+XRS8  s7   tp5  vss rsil w=1u l=100u
+XRS9  tp5  tp10 vss rsil w=1u l=100u
+XRS10 tp10 mid  vss rsil w=1u l=100u
+XRS11 mid  tn10 vss rsil w=1u l=100u
+XRS12 tn10 tn5  vss rsil w=1u l=100u
+XRS13 tn5  s13  vss rsil w=1u l=100u
+XRS14 s13  s14  vss rsil w=1u l=100u
+XRS15 s14  tn2  vss rsil w=1u l=100u
+XRS16 tn2  s16  vss rsil w=1u l=100u
+XRS17 s16  s17  vss rsil w=1u l=100u
+XRS18 s17  s18  vss rsil w=1u l=100u
+XRS19 s18  s19  vss rsil w=1u l=100u
+XRS20 s19  a2   vss rsil w=1u l=100u
+
+* LOAD RESISTOR
+* RL is 20 of the same units, so every ratio is a whole number of units
+XRL1  b1  l1  vss rsil w=1u l=100u
+XRL2  l1  l2  vss rsil w=1u l=100u
+XRL3  l2  l3  vss rsil w=1u l=100u
+XRL4  l3  l4  vss rsil w=1u l=100u
+XRL5  l4  l5  vss rsil w=1u l=100u
+XRL6  l5  l6  vss rsil w=1u l=100u
+XRL7  l6  l7  vss rsil w=1u l=100u
+XRL8  l7  l8  vss rsil w=1u l=100u
+XRL9  l8  l9  vss rsil w=1u l=100u
+XRL10 l9  l10 vss rsil w=1u l=100u
+XRL11 l10 l11 vss rsil w=1u l=100u
+XRL12 l11 l12 vss rsil w=1u l=100u
+XRL13 l12 l13 vss rsil w=1u l=100u
+XRL14 l13 l14 vss rsil w=1u l=100u
+XRL15 l14 l15 vss rsil w=1u l=100u
+XRL16 l15 l16 vss rsil w=1u l=100u
+XRL17 l16 l17 vss rsil w=1u l=100u
+XRL18 l17 l18 vss rsil w=1u l=100u
+XRL19 l18 l19 vss rsil w=1u l=100u
+XRL20 l19 b2  vss rsil w=1u l=100u
+
+* WIRE LOADS
+* Estimates for the array's routing, removed once the core is extracted
+CW1 x1 vss 30f
+CW2 x2 vss 30f
+CW3 e1 vss 40f
+CW4 e2 vss 40f
+CW5 a1 vss 20f
+CW6 a2 vss 20f
+CW7 b1 vss 20f
+CW8 b2 vss 20f
+.ends core

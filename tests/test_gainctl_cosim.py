@@ -1,0 +1,78 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "gainctl_cosim.cir"
+PERIOD = 20e-9
+LEVEL = 0.6
+SIGNALS = ["clk", "rst_n", "sel0", "sel1", "sel2", "sel3", "ready"]
+
+
+def read_waves(path):
+    rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    time = [row[0] for row in rows]
+    return time, {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(SIGNALS)}
+
+
+def crossings(time, wave, direction):
+    found = []
+    for k in range(1, len(wave)):
+        low, high = wave[k - 1], wave[k]
+        rising = low <= LEVEL < high
+        falling = high <= LEVEL < low
+        if (direction == "rise" and rising) or (direction == "fall" and falling):
+            found.append(time[k - 1] + (LEVEL - low) * (time[k] - time[k - 1]) / (high - low))
+    return found
+
+
+def test_gainctl_cosim(tmp_path):
+    for tool in ("make", "iverilog", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    subprocess.run(["make", "rtl"], cwd=ROOT, check=True)
+
+    # The sign-off tool substitutes $ROOT the same way
+    netlist = (ROOT / "spice" / "coolina.spice").read_text().replace("$ROOT", str(ROOT))
+    (tmp_path / "coolina.spice").write_text(netlist)
+    compiled = re.search(r'sim_args=\["([^"]+)"\]', netlist).group(1)
+    assert Path(compiled).is_file(), f"{compiled} was not built"
+    shutil.copy(CASE, tmp_path)
+
+    # ngspice only warns on a missing .vvp, then either runs with sel at 0 or hangs
+    run = subprocess.run(["ngspice", "-b", CASE.name], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    for message in ("unable to open", "cannot open", "mismatched", "failed", "error"):
+        assert message not in log.lower(), log
+    time, waves = read_waves(tmp_path / "gainctl_cosim.txt")
+
+    rise = {name: crossings(time, waves[name], "rise") for name in SIGNALS}
+    fall = {name: crossings(time, waves[name], "fall") for name in SIGNALS}
+    reset_time = fall["rst_n"][0]
+    taps = [f"sel{k}" for k in range(4)]
+
+    # TAP COUNT
+    start = rise["sel0"][0] + 1e-9
+    closed = [sum(waves[tap][k] > LEVEL for tap in taps) for k in range(len(time)) if time[k] > start]
+    assert min(closed) == 1 and max(closed) == 2
+
+    # MAKE BEFORE BREAK
+    closings = sorted((t, tap) for tap in taps for t in rise[tap] if start < t < reset_time)
+    openings = sorted((t, tap) for tap in taps for t in fall[tap] if t < reset_time)
+    assert [tap for _, tap in closings] == ["sel1", "sel2", "sel3", "sel2", "sel1", "sel0", "sel3"]
+    for t, tap in closings:
+        opened, old = next((u, other) for u, other in openings if u > t)
+        assert old != tap
+        assert abs(opened - t - PERIOD) < 0.02 * PERIOD
+        assert any(abs(u - t) < 2e-9 for u in fall["ready"])
+        ready_again = next(u for u in rise["ready"] if u > t)
+        assert abs(ready_again - opened - PERIOD) < 0.02 * PERIOD
+
+    # RESET WITH THE CLOCK STOPPED
+    assert rise["clk"][-1] < reset_time - 5 * PERIOD
+    assert next(u for u in rise["sel0"] if u > reset_time) - reset_time < 2e-9
+    assert next(u for u in fall["sel3"] if u > reset_time) - reset_time < 2e-9
+    assert waves["sel0"][-1] > LEVEL
+    assert all(waves[tap][-1] < 0.1 for tap in taps[1:])
