@@ -16,6 +16,9 @@ CLn outn 0 5p
 
 Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 
+* Without the tighter charge and current tolerances the time step collapses in an
+* npn13G2 while the level shifters switch over at the end of the dvdd ramp.
+.options chgtol=1e-16 abstol=1e-13
 .control
 set num_threads=1
 tran 50n 100u

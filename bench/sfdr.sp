@@ -17,8 +17,9 @@ CLn outn 0 5p
 
 Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 
-* Tight tolerances for the harmonics. A reltol below 2e-5 stops source stepping.
-.options reltol=2e-5 abstol=1e-14 vntol=1e-9
+* Tighter reltol for the harmonics. Below 2e-5, or with tighter abstol and vntol,
+* the operating point fails.
+.options reltol=2e-5
 .control
 set num_threads=1
 set wr_singlescale

@@ -70,6 +70,8 @@ let iref_ratio = iref_ramp/iref_steady
 let input_drop_mv = 1000*(1.65 - min(inp_min, inn_min))
 let all_open_time_us = 1e6*all_open_us
 echo "iref_ratio = $&iref_ratio"
+let vce_max_v = max(max(vce_q1_max, vce_q2_max), max(vce_q3_max, vce_q4_max))
+echo "vce_max_v = $&vce_max_v"
 echo "vce_q1_max_v = $&vce_q1_max"
 echo "vce_q2_max_v = $&vce_q2_max"
 echo "vce_q3_max_v = $&vce_q3_max"
