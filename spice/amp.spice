@@ -23,9 +23,7 @@ Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 
 * OPERATING POINT
-* Typical values, to start the DC solution near the working state. Without them a
-* solution can fail, and ngspice then falls back to a transient operating point in
-* which the sensor model's 10 ms time constant leaves the inputs near 0 V.
+* Typical values, to start the DC solution near the working state
 .nodeset v(inp)=1.37 v(inn)=1.37 v(e1)=0.66 v(e2)=0.66 v(c1)=1.30 v(c2)=1.30
 .nodeset v(x1a)=2.12 v(x2a)=2.12 v(x1b)=2.12 v(x2b)=2.12
 .nodeset v(a1)=0.66 v(a2)=0.66 v(tp2)=0.66 v(tp5)=0.66 v(tp10)=0.66

@@ -1,8 +1,8 @@
+.subckt core inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4 avdd vss
 * INPUT FOLLOWERS
 * Every npn13G2 is the five-terminal model with its thermal node on vss and
 * self-heating off. 20 uW warms a junction by under 0.1 K, and the kit's thermal node
 * otherwise gives NaN at zero current or floats when self-heating is off.
-.subckt core inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4 avdd vss
 XQ1 c1 inp e1 vss vss npn13G2_5t Nx=4 selft=0 ; Nx=4 for low base resistance noise
 XQ2 c2 inn e2 vss vss npn13G2_5t Nx=4 selft=0
 

@@ -41,7 +41,7 @@ def test_gainctl_cosim(tmp_path):
 
     # ngspice only warns on a missing .vvp, then either runs with sel at 0 or hangs
     run = subprocess.run(["ngspice", "-b", CASE.name], cwd=tmp_path, stdin=subprocess.DEVNULL,
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, timeout=600)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     for message in ("unable to open", "cannot open", "mismatched", "failed", "error"):
