@@ -25,16 +25,12 @@ Cready ready 0 10f
 Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
 
 * WORKING STATE
-* A second amplifier on steady supplies starts from its operating point and gives
-* the master current to compare with. The logic model cannot be reset for a second
-* analysis in the same run, so both copies share one transient.
+* A second bias block on a steady supply starts from its operating point and gives the
+* master current to compare with. The logic model cannot be reset for a second analysis
+* in the same run, so both share one transient. The bias lines only drive gates, so the
+* block alone has the operating point that it has in the amplifier.
 Vddref avddref 0 {vdd}
-Vdvddref dvddref 0 {dvdd}
-Xsensorref sp sn inpref innref sensor
-Xselref selref0 selref1 selref2 selref3 dvddref gainset gain=1
-CLpref outpref 0 5p
-CLnref outnref 0 5p
-Xref inpref innref outpref outnref selref0 selref1 selref2 selref3 dvddref avddref 0 amp
+Xbiasref vbnref vbpref vbpwref vcn1ref vcn3ref vcpref avddref 0 bias
 
 .control
 set num_threads=1
@@ -42,7 +38,7 @@ tran 20n 210u 0 100n
 
 * MASTER CURRENT
 meas tran iref_ramp find v(xdut.xamp.xopen.xbias.nsrc) at=210u
-meas tran iref_steady find v(xref.xopen.xbias.nsrc) at=210u
+meas tran iref_steady find v(xbiasref.nsrc) at=210u
 
 * HIGHEST VCE OF EVERY NPN13G2
 let vce_q1 = v(xdut.xamp.xopen.c1) - v(xdut.xamp.xopen.e1)

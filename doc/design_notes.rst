@@ -71,3 +71,17 @@ The start-up and system benches raise rst_n for the first nanosecond, while dvdd
 so that the model sees the falling edge. The model also stops answering when an operating point
 is run before the transient in the same session, so the start-up bench takes its reference
 from a second amplifier on steady supplies within the same transient.
+
+Q3 and Q4 above 1.3 V during start-up
+-------------------------------------
+
+The start-up bench records 1.42 V across Q3 and Q4 at tt, about 1.5 us after the end of the
+avdd ramp, and above 1.3 V for about 4 us. KC3's gate follows avdd through its divider at once,
+while the y nodes and the outputs take about 10 us to come up, because M3 is still off and S3
+holds b1 near 0 V. Once the loops settle, VCE is 0.55 V.
+
+- We tried taking KC3's gate from the sensed output common mode through a pMOS follower. It
+  kept VCE at 0.72 V, but the amplifier then settled in a dead state with the inputs pulled to
+  0.46 V, so the change was not kept.
+- The row ``startup_vce`` stays open. A fix needs a start-up path for the y nodes or a clamp on
+  KC3's gate while the outputs are low.

@@ -40,14 +40,16 @@ def gain_at(table, frequency=FREQUENCY):
     return 10 ** (level / 20) * np.exp(1j * phase)
 
 
+def error_db(gain, nominal):
+    """Error of a complex gain against its nominal ratio, in dB."""
+    phase = np.angle(gain, deg=True)
+    if abs(phase) > 90:
+        raise MeasureError(f"gain {nominal:g} has a phase of {phase:.0f} degrees (inverted output)")
+    return 20 * np.log10(abs(gain) / nominal)
+
+
 def error_figures(gains):
-    figures = {}
-    for setting in SETTINGS:
-        gain = gains[setting]
-        if abs(np.angle(gain, deg=True)) > 90:
-            raise MeasureError(f"gain {setting} has a phase of {np.angle(gain, deg=True):.0f} "
-                               "degrees (inverted output)")
-        figures[f"err_db_g{setting}"] = 20 * np.log10(abs(gain) / setting)
+    figures = {f"err_db_g{setting}": error_db(gains[setting], setting) for setting in SETTINGS}
     worst = max(abs(value) for value in figures.values())
     return {"err_db": worst, **figures}
 

@@ -11,8 +11,7 @@ so its columns are time, on a uniform step, and the differential input and outpu
 holds whole periods of the tone and is named by its start time and the gain that the logic has
 selected by then. A sine and cosine at the tone's frequency, with an offset, are fitted by least
 squares to the input and to the output over the window. The gain is the ratio of the fitted
-amplitudes, and its error is taken in dB against the nominal ratio. A phase more than 90 degrees
-from zero means an inverted path and is refused.
+amplitudes, and its error is taken in dB against the nominal ratio, as for the gain bench.
 
     python3 -m measure.system --freq 10e3 --periods 2 --window 60e-6:1 --window 300e-6:2 [FILE]
 """
@@ -21,6 +20,7 @@ import argparse
 
 import numpy as np
 
+from measure.gain import error_db
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
 
 MIN_SAMPLES_PER_PERIOD = 16
@@ -59,11 +59,7 @@ def window_gains(time, inputs, outputs, frequency, periods, windows):
         if worst > RESIDUAL_LIMIT:
             raise MeasureError(f"the window at {start:g} s is not a clean tone "
                                f"(residual {100 * worst:.1f} % of the amplitude)")
-        gain = tone_out / tone_in
-        if abs(np.angle(gain, deg=True)) > 90:
-            raise MeasureError(f"gain {nominal:g} has a phase of {np.angle(gain, deg=True):.0f} "
-                               "degrees (inverted path)")
-        figures[f"gain_err_db_g{nominal:g}"] = 20 * np.log10(abs(gain) / nominal)
+        figures[f"gain_err_db_g{nominal:g}"] = error_db(tone_out / tone_in, nominal)
     worst = max(abs(value) for value in figures.values())
     return {"gain_err_db": worst, **figures}
 

@@ -10,9 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import gain  # noqa: E402
-from measure.ngspice_data import run, write  # noqa: E402
+from measure.ngspice_data import write  # noqa: E402
+import printed  # noqa: E402
 
 SETTINGS = (1, 2, 5, 10)
+
+def figures(capsys, folder):
+    return printed.figures(capsys, gain.main, folder)[0]
+
+
+def fails(capsys, folder):
+    return printed.fails(capsys, gain.main, folder)
 
 
 def write_settings(folder, errors_db, frequency=(10e3,), pole=None, sign=1):
@@ -24,23 +32,6 @@ def write_settings(folder, errors_db, frequency=(10e3,), pole=None, sign=1):
             value = value / (1 + 1j * frequency / pole) * abs(1 + 1j * 10e3 / pole)
         write(folder / f"gain_g{setting}.dat", "frequency", frequency, {"gain": value})
     return folder
-
-
-def figures(capsys, folder):
-    run(lambda: gain.main([str(folder)]))
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
-
-
-def fails(capsys, folder):
-    with pytest.raises(SystemExit) as stop:
-        run(lambda: gain.main([str(folder)]))
-    assert stop.value.code != 0
-    return capsys.readouterr().err
 
 
 # KNOWN ANSWERS

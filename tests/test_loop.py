@@ -10,9 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import loop  # noqa: E402
-from measure.ngspice_data import run, write  # noqa: E402
+from measure.ngspice_data import write  # noqa: E402
+import printed  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 401)  # 50 points a decade
+
+def figures(capsys, path):
+    return printed.figures(capsys, loop.main, path)[0]
+
+
+def fails(capsys, path):
+    return printed.fails(capsys, loop.main, path)
 
 
 def two_poles(margin, unity=1e6, pole1=1e3):
@@ -33,23 +41,6 @@ IMPEDANCE_RATIO = 0.3 * (1 + 1j * FREQUENCY / 3e6)  # output capacitance loads t
 def write_probe(path, tv, ti, frequency=FREQUENCY):
     write(path, "frequency", frequency, {"tv": tv, "ti": ti})
     return path
-
-
-def figures(capsys, path):
-    run(lambda: loop.main([str(path)]))
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
-
-
-def fails(capsys, path):
-    with pytest.raises(SystemExit) as stop:
-        run(lambda: loop.main([str(path)]))
-    assert stop.value.code != 0
-    return capsys.readouterr().err
 
 
 # KNOWN ANSWERS

@@ -11,12 +11,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import noise  # noqa: E402
-from measure.ngspice_data import read, run, write  # noqa: E402
+from measure.ngspice_data import read, write  # noqa: E402
+import printed  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15  # ngspice's default 27 C
 FREQUENCY = np.logspace(1, 4, 31)
+
+def figures(capsys, path):
+    return printed.figures(capsys, noise.main, path)
+
+
+def fails(capsys, path):
+    return printed.fails(capsys, noise.main, path)
 
 
 def thermal(resistance):
@@ -37,27 +45,6 @@ def noise_file(path, devices, gain=2.0, parts=None):
     vectors["inoise_spectrum"] = np.sqrt(total) / gain
     write(path, "frequency", FREQUENCY, dict(sorted(vectors.items())))
     return path
-
-
-def figures(capsys, path):
-    run(lambda: noise.main([str(path)]))
-    values, names = {}, []
-    for line in capsys.readouterr().out.splitlines():
-        if line.startswith("#"):
-            assert "=" not in line
-            names.append(line.split()[2])
-            continue
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values, names
-
-
-def fails(capsys, path):
-    with pytest.raises(SystemExit) as stop:
-        run(lambda: noise.main([str(path)]))
-    assert stop.value.code != 0
-    return capsys.readouterr().err
 
 
 @pytest.fixture(autouse=True)

@@ -10,10 +10,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import sfdr  # noqa: E402
-from measure.ngspice_data import run, write  # noqa: E402
+from measure.ngspice_data import write  # noqa: E402
+import printed  # noqa: E402
 
 FREQUENCY = 10e3
 STEP = 1e-6  # 100 samples a period
+
+def figures(capsys, *argv):
+    return printed.figures(capsys, sfdr.main, *argv)[0]
+
+
+def fails(capsys, *argv):
+    return printed.fails(capsys, sfdr.main, *argv)
 
 
 def record(path, harmonics, periods=6, frequency=FREQUENCY, step=STEP, offset=0.0):
@@ -24,23 +32,6 @@ def record(path, harmonics, periods=6, frequency=FREQUENCY, step=STEP, offset=0.
         signal += 0.2 * 10 ** (level / 20) * np.sin(2 * np.pi * order * frequency * time + 0.3 * order)
     write(path, "time", time, {"v(outp,outn)": signal})
     return path
-
-
-def figures(capsys, *argv):
-    run(lambda: sfdr.main([str(arg) for arg in argv]))
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
-
-
-def fails(capsys, *argv):
-    with pytest.raises(SystemExit) as stop:
-        run(lambda: sfdr.main([str(arg) for arg in argv]))
-    assert stop.value.code != 0
-    return capsys.readouterr().err
 
 
 # KNOWN ANSWERS

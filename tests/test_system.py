@@ -8,11 +8,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import system  # noqa: E402
-from measure.ngspice_data import run, write  # noqa: E402
+from measure.ngspice_data import write  # noqa: E402
+import printed  # noqa: E402
 
 FREQUENCY = 10e3
 STEP = 100e-9
 WINDOWS = [(20e-6, 1), (240e-6, 2), (460e-6, 5), (680e-6, 10)]
+
+
+def figures(capsys, words):
+    return printed.figures(capsys, system.main, *words)[0]
+
+
+def fails(capsys, words):
+    return printed.fails(capsys, system.main, *words)
 
 
 def record(folder, errors_db, amplitude=0.0187, sign=1, noise=0.0, name="system.dat"):
@@ -34,23 +43,6 @@ def arguments(path, windows=WINDOWS):
     for start, nominal in windows:
         words += ["--window", f"{start}:{nominal}"]
     return words + [str(path)]
-
-
-def figures(capsys, words):
-    run(lambda: system.main(words))
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
-
-
-def fails(capsys, words):
-    with pytest.raises(SystemExit) as stop:
-        run(lambda: system.main(words))
-    assert stop.value.code == 1
-    return capsys.readouterr().err
 
 
 def test_known_errors(tmp_path, capsys):
