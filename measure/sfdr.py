@@ -19,6 +19,7 @@ the fundamental.
 import argparse
 
 import numpy as np
+from scipy import fft
 
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
 
@@ -48,7 +49,7 @@ def spectrum_figures(time, signal, frequency, periods):
                            f"{MIN_SAMPLES_PER_PERIOD} are needed")
 
     # SPECTRUM
-    power = np.abs(np.fft.rfft(signal[-count:])) ** 2
+    power = np.abs(fft.rfft(signal[-count:])) ** 2
     fundamental = power[periods]
     others = power.copy()
     others[[0, periods]] = 0

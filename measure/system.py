@@ -19,6 +19,7 @@ amplitudes, and its error is taken in dB against the nominal ratio, as for the g
 import argparse
 
 import numpy as np
+from scipy import linalg
 
 from measure.gain import error_db
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
@@ -31,7 +32,7 @@ def fit_tone(time, signal, frequency):
     """Complex amplitude of the tone at frequency, and the RMS residual over its amplitude."""
     phase = 2 * np.pi * frequency * time
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
-    solution, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    solution, *_ = linalg.lstsq(basis, signal)
     amplitude = complex(solution[0], -solution[1])
     residual = signal - basis @ solution
     if abs(amplitude) == 0:

@@ -25,9 +25,9 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), at the typical corner
-(tt, 3.3 V, 27 C), from `signoff sim signoff/coolina.toml BENCH --corner tt` on the sources
-of this commit. The other corners are run by `signoff run` in CI, and `signoff/pending` lists
-every row that is not yet met or not yet built.
+(tt, 3.3 V, 27 C), from `signoff run signoff/coolina.toml` on this revision. The same run covers
+slow_cold, slow_hot and fast_hot, and `signoff/pending` lists every row that is not yet met or
+not yet built, with its figures at the other corners.
 
 | row | limit | schematic, tt | bench |
 |---|---|---|---|
@@ -35,16 +35,20 @@ every row that is not yet met or not yet built.
 | input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 38.8 nV/rtHz | noise |
 | worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.035 dB | gain |
 | -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.76 MHz | bw |
-| supply power | at most 1.5 mW | 1.26 mW | power |
+| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 94.0 dB | sfdr |
+| supply power | at most 1.5 mW | 1.27 mW | power |
 | inner loop phase margin, gain 1 | at least 50 deg | 75 deg | loop_inner |
 | common-mode loop phase margin, gain 1 | at least 50 deg | 80 deg | loop_cm |
 | differential loop phase margin, gain 1 | at least 50 deg | 84 deg | loop_diff |
-| master current after a 10 us ramp | 0.98 to 1.02 of working value | 1.000 | startup |
-| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.84 V | headroom |
-| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.035 dB | system |
+| master current after a 10 us ramp | 0.98 to 1.02 of working value | 1.000 (every corner) | startup |
+| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.85 V | headroom |
+| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.035 dB (0.045 dB worst corner) | system |
 
-SFDR and CMRR are run but not yet met at typical; their figures and reasons are in
-`signoff/pending`.
+CMRR is run over 30 fixed-seed mismatch samples at typical. The samples whose operating point
+converges give 93 dB or more against 70 dB, but 6 samples do not converge, so the row is open.
+At slow_cold no AC operating point converges yet, although the whole circuit starts and meets
+its gain there from a supply ramp. These rows, the start-up VCE of Q3 and Q4, and the parts not
+built yet are listed in `signoff/pending` with their reasons.
 
 ## Use
 
