@@ -32,11 +32,14 @@ def test_gainctl_cosim(tmp_path):
         assert shutil.which(tool), f"{tool} is not installed"
     subprocess.run(["make", "rtl"], cwd=ROOT, check=True)
 
-    # The sign-off tool substitutes $ROOT the same way
-    netlist = (ROOT / "spice" / "coolina.spice").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowers the case of a path in sim_args, so the compiled design is linked into
+    # the run folder and named relative to it, as the sign-off tool does
+    netlist = (ROOT / "spice" / "coolina.spice").read_text()
+    compiled = ROOT / re.search(r'sim_args=\["\$ROOT/([^"]+)"\]', netlist).group(1)
+    assert compiled.is_file(), f"{compiled} was not built"
+    (tmp_path / "gainctl.vvp").symlink_to(compiled)
+    netlist = re.sub(r'sim_args=\["[^"]+"\]', 'sim_args=["./gainctl.vvp"]', netlist)
     (tmp_path / "coolina.spice").write_text(netlist)
-    compiled = re.search(r'sim_args=\["([^"]+)"\]', netlist).group(1)
-    assert Path(compiled).is_file(), f"{compiled} was not built"
     shutil.copy(CASE, tmp_path)
 
     # ngspice only warns on a missing .vvp, then either runs with sel at 0 or hangs
