@@ -53,7 +53,15 @@ of the sensor model leaves the inputs near 0 V. Several causes were found.
   npn13G2, which changes the junction by under 0.1 K at 20 uA.
 - A 10 GOhm rshunt on every node helps the remaining samples.
 
-Some mismatch samples still fail, and the CMRR row stays open until every sample converges.
+- Where Newton, gmin and source stepping all fail, ngspice now finds the operating point by a
+  transient that ramps the supplies in 10 us and runs 50 ms, five time constants of the
+  sensor model. The inputs then settle instead of staying near 0 V.
+
+Some mismatch samples still fail (6 of 30 for CMRR, 13 of 30 for the gain over mismatch), and
+at slow_cold no AC operating point converges at all, with ngspice stopping in Q1's model. The
+whole circuit does start from a supply ramp at slow_cold and meets its gain there, so the
+circuit works and the solution method is at fault. These rows stay open until every sample and
+corner converges.
 
 Gain-1 level shifter
 --------------------

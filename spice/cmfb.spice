@@ -7,10 +7,10 @@ XRR2 vref vss vss rhigh w=0.5u l=340u
 
 * ERROR AMPLIFIER
 * A rise of vcm steals current from the ctl diode, so F3B and F4B pull less
-XMA na vcm tail vss sg13_hv_nmos w=20u l=1u ng=2
+XMA na vcm tail vss sg13_hv_nmos w=20u l=1u ng=2      ; 5 uA each, gm sets the loop's crossing near 1 MHz
 XMB ctl vref tail vss sg13_hv_nmos w=20u l=1u ng=2
 XMT tail vbn vss vss sg13_hv_nmos w=80u l=16u ng=2    ; 2 bias units, 10 uA
-XPA na na avdd avdd sg13_hv_pmos w=40u l=2u ng=4
+XPA na na avdd avdd sg13_hv_pmos w=40u l=2u ng=4      ; matches XPD, so the pair sees equal loads
 XPD ctl ctl avdd avdd sg13_hv_pmos w=40u l=2u ng=4    ; 5 uA, density of F3B
 
 * WIRE LOADS
