@@ -52,7 +52,6 @@ of the sensor model leaves the inputs near 0 V. Several causes were found.
   ramp starts from a false state with the inputs at 0.46 V. Self-heating is off in every
   npn13G2, which changes the junction by under 0.1 K at 20 uA.
 - A 10 GOhm rshunt on every node helps the remaining samples.
-
 - Where Newton, gmin and source stepping all fail, ngspice now finds the operating point by a
   transient that ramps the supplies in 10 us and runs 50 ms, five time constants of the
   sensor model. The inputs then settle instead of staying near 0 V.
@@ -78,7 +77,7 @@ The Icarus model of gainctl does not see a reset level held from t = 0, so sel s
 The start-up and system benches raise rst_n for the first nanosecond, while dvdd is still 0 V,
 so that the model sees the falling edge. The model also stops answering when an operating point
 is run before the transient in the same session, so the start-up bench takes its reference
-from a second amplifier on steady supplies within the same transient.
+from a second bias block on a steady supply within the same transient.
 
 Q3 and Q4 above 1.3 V during start-up
 -------------------------------------

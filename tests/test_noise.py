@@ -19,6 +19,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.15  # ngspice's default 27 C
 FREQUENCY = np.logspace(1, 4, 31)
 
+
 def figures(capsys, path):
     return printed.figures(capsys, noise.main, path)
 
