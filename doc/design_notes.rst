@@ -5,6 +5,21 @@ These notes keep each failure met while the first transistor circuit was brought
 cause and the fix. Figures are schematic, typical corner, from ``signoff sim`` runs of the bench
 named.
 
+Where the netlist differs from the plan
+---------------------------------------
+
+- The core has four more ports, d1 to d4, the drains of M1 to M4. Their cascodes stay in cfia
+  as planned, and the gain bench reads the M1 and M3 currents there.
+- ``amp`` is ``amp_open`` with each loop break joined. ``amp_open`` brings out both sides of
+  x1, x2, d1 to d4, y1, y2 and ctl for the loop and gain benches.
+- F3 and F4 are each split into a fixed part on the wide pMOS reference (16 uA) and a part on
+  the CMFB output (4 uA), so the common-mode loop trims only the smaller current.
+- KC3 and KC4 take their gate from a divider at 0.8 avdd, not from a vss-referred voltage,
+  because Q3's emitter follows the output common mode at avdd/2. KC1 and KC2 are referred to
+  vss as planned.
+- Every npn13G2 is the five-terminal model with its thermal node on vss, and the follower
+  dummies are left out of the schematic (see below).
+
 Gain fell with the gain setting
 -------------------------------
 
