@@ -1,4 +1,5 @@
-.subckt core inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4 avdd vss
+.subckt core inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
++ br cr er avdd vss
 * INPUT FOLLOWERS
 * Every npn13G2 is the five-terminal model with its thermal node on vss and
 * self-heating off. 20 uW warms a junction by under 0.1 K, and the kit's thermal node
@@ -6,13 +7,18 @@
 XQ1 c1 inp e1 vss vss npn13G2_5t Nx=4 selft=0 ; Nx=4 for low base resistance noise
 XQ2 c2 inn e2 vss vss npn13G2_5t Nx=4 selft=0
 
+* BASE-CURRENT REPLICA
+* One emitter at Q1's current density, so its base current is a quarter of Q1's
+XQ5 cr br er vss vss npn13G2_5t Nx=1 selft=0
+
 * FOLDING PMOS
-* M1 and M3 share x1, so M3 copies M1 and sets the gain. Large area for matching,
-* Vov near 0.35 V at 45 uA to leave headroom for KC1 at 3.0 V.
-XM1 d1 x1 sm1 avdd sg13_hv_pmos w=96u l=4u ng=8
-XM3 d3 x1 sm3 avdd sg13_hv_pmos w=96u l=4u ng=8
-XM2 d2 x2 sm2 avdd sg13_hv_pmos w=96u l=4u ng=8
-XM4 d4 x2 sm4 avdd sg13_hv_pmos w=96u l=4u ng=8
+* M1 and M3 share x1, so M3 copies M1 and sets the gain. Vov near 0.2 V at 45 uA lifts
+* x1 so that KC1 keeps its VDS at 3.0 V and -40 C. 2 um long keeps the gate area, and so
+* x1's capacitance and the inner loop's crossing, at what 96/4 um had.
+XM1 d1 x1 sm1 avdd sg13_hv_pmos w=192u l=2u ng=16
+XM3 d3 x1 sm3 avdd sg13_hv_pmos w=192u l=2u ng=16
+XM2 d2 x2 sm2 avdd sg13_hv_pmos w=192u l=2u ng=16
+XM4 d4 x2 sm4 avdd sg13_hv_pmos w=192u l=2u ng=16
 
 * Degeneration of 0.1 V lowers the flicker noise of the copy and its VT mismatch
 XRM1 avdd sm1 vss rppd w=2u l=16.6u                   ; 2.2 kOhm
