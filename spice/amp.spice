@@ -11,9 +11,10 @@ Xopen inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
 * followers, ctl from cmfb to cfia.
 .subckt amp_open inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
 + x1a x1b x2a x2b d1a d1b d2a d2b d3a d3b d4a d4b y1a y1b y2a y2b ctla ctlb
-Xcore inp inn e1 e2 c1 c2 x1b x2b a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1a d2a d3a d4a avdd vss core
-Xcfia e1 e2 c1 c2 x1a x2a a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1b d2b d3b d4b
-+ y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vbn vbp vbpw vcn1 vcn3 vcp avdd vss cfia
+Xcore inp inn e1 e2 c1 c2 x1b x2b a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1a d2a d3a d4a
++ br cr er avdd vss core
+Xcfia inp inn e1 e2 c1 c2 x1a x2a a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1b d2b d3b d4b
++ br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vbn vbp vbpw vcn3 vcp avdd vss cfia
 Xoutbuf y1b y2b outp outn vbn avdd vss outbuf
 Xcmfb outp outn ctla vbn avdd vss cmfb
 Xbias vbn vbp vbpw vcn1 vcn3 vcp avdd vss bias
@@ -21,16 +22,4 @@ Xls0 sel0 hsel0 dvdd avdd vss lvlshift absent_high=1
 Xls1 sel1 hsel1 dvdd avdd vss lvlshift absent_high=0
 Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
-
-* OPERATING POINT
-* Typical values, to start the DC solution near the working state
-.nodeset v(inp)=1.37 v(inn)=1.37 v(e1)=0.66 v(e2)=0.66 v(c1)=1.30 v(c2)=1.30
-.nodeset v(x1a)=2.12 v(x2a)=2.12 v(x1b)=2.12 v(x2b)=2.12
-.nodeset v(a1)=0.66 v(a2)=0.66 v(tp2)=0.66 v(tp5)=0.66 v(tp10)=0.66
-.nodeset v(tn2)=0.66 v(tn5)=0.66 v(tn10)=0.66
-.nodeset v(d1a)=2.66 v(d2a)=2.66 v(d3a)=2.66 v(d4a)=2.66 v(d1b)=2.66 v(d2b)=2.66
-.nodeset v(d3b)=2.66 v(d4b)=2.66 v(b1)=0.94 v(b2)=0.94
-.nodeset v(y1a)=2.65 v(y2a)=2.65 v(y1b)=2.65 v(y2b)=2.65 v(outp)=1.65 v(outn)=1.65
-.nodeset v(ctla)=2.54 v(ctlb)=2.54 v(vbn)=0.77 v(vbp)=1.64 v(vbpw)=2.53
-.nodeset v(vcn1)=2.41 v(vcn3)=2.64 v(vcp)=1.59
 .ends amp_open

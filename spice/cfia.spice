@@ -1,5 +1,5 @@
-.subckt cfia e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
-+ y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbp vbpw vcn1 vcn3 vcp avdd vss
+.subckt cfia inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
++ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbp vbpw vcn3 vcp avdd vss
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
@@ -8,8 +8,39 @@ XF1  x1 vbp sf1 avdd sg13_hv_pmos w=40u l=8u ng=4    ; 4 bias units, 20 uA, Vov 
 XF2  x2 vbp sf2 avdd sg13_hv_pmos w=40u l=8u ng=4
 XRF1 avdd sf1 vss rppd w=4u l=227u                    ; 15 kOhm, 0.3 V, cuts F1's flicker noise
 XRF2 avdd sf2 vss rppd w=4u l=227u
-XKC1 x1 vcn1 c1 vss sg13_hv_nmos w=10u l=1u ng=2      ; 20 uA at Vov near 0.2 V
-XKC2 x2 vcn1 c2 vss sg13_hv_nmos w=10u l=1u ng=2
+XKC1 x1 g1 c1 vss sg13_hv_nmos w=20u l=1u ng=2       ; 20 uA, VGS matches the shift's VSG
+XKC2 x2 g2 c2 vss sg13_hv_nmos w=20u l=1u ng=2
+
+* COLLECTOR BOOTSTRAP
+* KC1's gate sits one follower VSG and 0.45 V above e1, so Q1 keeps about 0.45 V of VCE
+* whatever the signal and the temperature do to e1. The follower's gate draws no current.
+XSH1 vss e1 h1 avdd sg13_hv_pmos w=10u l=1u           ; VSG within 40 mV of KC1's VGS at every corner
+XSH2 vss e2 h2 avdd sg13_hv_pmos w=10u l=1u
+XRH1 g1 h1 vss rppd w=0.5u l=170u                     ; 90 kOhm, 0.45 V at 5 uA
+XRH2 g2 h2 vss rppd w=0.5u l=170u
+XFH1 g1 vbp sfh1 avdd sg13_hv_pmos w=10u l=8u         ; one pMOS bias unit, 5 uA
+XFH2 g2 vbp sfh2 avdd sg13_hv_pmos w=10u l=8u
+XRFH1 avdd sfh1 vss rppd w=1u l=227u
+XRFH2 avdd sfh2 vss rppd w=1u l=227u
+
+* BASE-CURRENT CANCELLATION
+* Q5 runs at Q1's density with the same bootstrap, so its base current is a quarter of
+* Q1's at the same VCE. The mirror returns four times it into each input.
+XS5 er vbn vss vss sg13_hv_nmos w=40u l=16u           ; one nMOS bias unit, 5 uA
+XKC5 avdd g5 cr vss sg13_hv_nmos w=5u l=1u            ; KC1's density at 5 uA
+XSH5 vss er h5 avdd sg13_hv_pmos w=10u l=1u
+XRH5 g5 h5 vss rppd w=0.5u l=170u
+XFH5 g5 vbp sfh5 avdd sg13_hv_pmos w=10u l=8u
+XRFH5 avdd sfh5 vss rppd w=1u l=227u
+* The mirror runs in weak inversion at 2 to 20 nA a unit, so every unit is 140 um2 for
+* matching and each output is four separate units of gate. The cascodes hold the outputs'
+* drains at the input diode's level and drop Q5's base a VSG below it.
+XMR0 dr dr avdd avdd sg13_hv_pmos w=10u l=14u
+XMR1 mr1 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMR2 mr2 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMRC0 br br dr avdd sg13_hv_pmos w=2u l=2u
+XMRC1 inp br mr1 avdd sg13_hv_pmos w=8u l=2u ng=2
+XMRC2 inn br mr2 avdd sg13_hv_pmos w=8u l=2u ng=2
 
 * FOLDING CASCODES
 * One gate for all four, so M1 and M3 see the same drain voltage
@@ -61,4 +92,10 @@ CW3 c1 vss 10f
 CW4 c2 vss 10f
 CW5 c3 vss 10f
 CW6 c4 vss 10f
+CW7 cr vss 10f
+CW8 br vss 10f
+CW9 er vss 10f
+CW10 g5 vss 10f
+CW11 g1 vss 10f
+CW12 g2 vss 10f
 .ends cfia
