@@ -18,6 +18,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 ac dec 50 1k 200meg
 let gain_db = db(v(outp,outn)/v(inp,inn))
 meas ac ref_db find gain_db at=10k

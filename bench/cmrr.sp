@@ -20,6 +20,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 ac lin 1 10k 10k
 let differential = mag(v(outp,outn)/v(inp,inn))
 set differential = $&differential

@@ -24,6 +24,8 @@ Vm3 d3a d3b 0
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 set wr_singlescale
 set wr_vecnames
 foreach g 1 2 5 10

@@ -21,6 +21,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 * Full scale is 0.8 Vpp differential at the output, so 0.4 V of input at gain 1
 * and 40 mV at gain 10
 foreach g 1 10

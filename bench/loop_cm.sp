@@ -24,6 +24,8 @@ Iinj 0 ctlb dc 0 ac {inject}
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1k 1g

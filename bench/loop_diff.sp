@@ -26,6 +26,8 @@ Iinj2 0 y2b dc 0 ac {inject} 180
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1k 1g

@@ -19,6 +19,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) vsp dec 10 50 20k 1

@@ -21,6 +21,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 .options chgtol=1e-16 abstol=1e-13
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 tran 50n 100u
 let supply_w = -(v(avdd)*i(vdd) + v(dvdd)*i(vdvdd))
 let avdd_a = -i(vdd)

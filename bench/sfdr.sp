@@ -22,6 +22,8 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
 .options reltol=2e-5
 .control
 set num_threads=1
+alterparam tnow=$temp
+reset
 set wr_singlescale
 set wr_vecnames
 tran 100n 500u 0 100n

@@ -1,0 +1,136 @@
+"""Writes the operating-point hints of amp_open from DC solutions at the four corners.
+
+Run from the project root as `python3 spice/nodesets.py`. Each corner is solved with the
+hints already in spice/amp.spice, so the block can only be refreshed from a state that
+converges; the new values replace the block between the two marker lines.
+"""
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+BEGIN = "* BEGIN GENERATED HINTS"
+END = "* END GENERATED HINTS"
+
+# name, process, res/cap/hbt, vdd, dvdd, temp
+CORNERS = [
+    ("slow_cold", "ss", "wcs", 3.0, 1.08, -40),
+    ("tt", "tt", "typ", 3.3, 1.2, 27),
+    ("slow_hot", "ss", "wcs", 3.0, 1.08, 105),
+    ("fast_hot", "ff", "bcs", 3.6, 1.32, 105),
+]
+
+# amp_open's own nets; the ports x1, x2, d1 to d4, y1, y2 and ctl appear in both halves
+LOCAL = re.compile(r"^xdut\.xopen\.([a-z0-9_]+)$")
+JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
+TOP = {"inp", "inn", "outp", "outn"}
+
+
+def deck(corner):
+    name, process, passive, vdd, dvdd, temp = corner
+    res = "res_typ" if passive == "typ" else "res_" + passive
+    lines = [
+        "* operating-point hints at " + name,
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e10",
+        f".temp {temp}",
+        f".param vdd={vdd} dvdd={dvdd}",
+    ]
+    for block in ("core", "cfia", "outbuf", "cmfb", "bias", "lvlshift", "amp"):
+        lines.append(f".include {ROOT}/spice/{block}.spice")
+    lines += [
+        f".include {ROOT}/bench/fixture.spice",
+        "Vdd avdd 0 {vdd}",
+        "Vdvdd dvdd 0 {dvdd}",
+        "Vsp sp 0 0",
+        "Vsn sn 0 0",
+        "Xsensor sp sn inp inn sensor",
+        "Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10",
+        "CLp outp 0 5p",
+        "CLn outn 0 5p",
+        "Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp",
+        ".control",
+        "set num_threads=1",
+        f"alterparam tnow={temp}",
+        "reset",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def solve(corner):
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder)
+        (path / ".spiceinit").write_text(
+            "".join(f"osdi '{OSDI}/{model}.osdi'\n" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+        (path / "run.sp").write_text(deck(corner))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    if "Transient op" in log or "could not be simulated" in log:
+        raise RuntimeError(f"{corner[0]}: no DC solution")
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([a-z0-9_.]+) = ([-0-9.e+]+)$", line.strip())
+        if not match:
+            continue
+        node, value = match.group(1), float(match.group(2))
+        local = LOCAL.match(node)
+        if node in TOP:
+            values[node] = value
+        elif local:
+            values[local.group(1)] = value
+        elif node.startswith("xdut.") and node[5:] in JOINED:
+            values[node[5:] + "a"] = value
+            values[node[5:] + "b"] = value
+    if not values:
+        raise RuntimeError(f"{corner[0]}: nothing printed")
+    return values
+
+
+def expression(node, solutions):
+    # nodes of the upper half follow avdd, the outputs follow avdd/2
+    typical = solutions["tt"][node]
+    if node in ("outp", "outn"):
+        parts = [f"vdd/2{value - corner[3] / 2:+.4f}" for corner, value in
+                 ((c, solutions[c[0]][node]) for c in CORNERS)]
+    elif typical > 1.65:
+        parts = [f"vdd{value - corner[3]:+.4f}" for corner, value in
+                 ((c, solutions[c[0]][node]) for c in CORNERS)]
+    else:
+        parts = [f"{solutions[c[0]][node]:.4f}" for c in CORNERS]
+    cold, typ, slow_hot, fast_hot = parts
+    return f"{{tnow<-10 ? {cold} : tnow<60 ? {typ} : vdd<3.3 ? {slow_hot} : {fast_hot}}}"
+
+
+def main():
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        solutions = dict(zip((c[0] for c in CORNERS), pool.map(solve, CORNERS)))
+    nodes = sorted(set.intersection(*(set(s) for s in solutions.values())))
+    # the string's nodes move with the gain setting and Newton finds them from e1 and e2
+    string = re.compile(r"^(a1|a2|tp\d+|tn\d+|hsel\d)$")
+    nodes = [n for n in nodes if not string.match(n) and n not in ("avdd", "dvdd")]
+    block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners; do not edit."]
+    block += [f".nodeset v({node})={expression(node, solutions)}" for node in nodes]
+    block.append(END)
+    path = ROOT / "spice" / "amp.spice"
+    text = path.read_text()
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    path.write_text(text[:start] + "\n".join(block) + text[stop:])
+    print(f"{len(nodes)} hints written")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
