@@ -34,6 +34,7 @@ gains: rtl
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/coolina.toml
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf $(BUILD)

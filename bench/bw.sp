@@ -1,4 +1,9 @@
 coolina bandwidth at gain 10
+.include ../spice/cfia.spice
+.include ../spice/outbuf.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+.include ../spice/lvlshift.spice
 .include ../spice/amp.spice
 .include fixture.spice
 

@@ -15,8 +15,14 @@ Where the netlist differs from the plan
 - F3 and F4 are each split into a fixed part on the wide pMOS reference (16 uA) and a part on
   the CMFB output (4 uA), so the common-mode loop trims only the smaller current.
 - KC3 and KC4 take their gate from a divider at 0.8 avdd, not from a vss-referred voltage,
-  because Q3's emitter follows the output common mode at avdd/2. KC1 and KC2 are referred to
-  vss as planned.
+  because Q3's emitter follows the output common mode at avdd/2.
+- KC1 and KC2 take their gate from a pMOS follower on e1 (e2) and 90 kOhm of rppd at 5 uA, so
+  Q1 keeps 0.5 to 0.6 V of VCE whatever e1 does. The follower's VSG is within 40 mV of KC1's
+  VGS at every corner.
+- The base-current replica Q5 is in the core; its sink, bootstrap and the 1:4:4 pMOS mirror with
+  cascodes are in cfia, which gains the ports inp, inn, br, cr and er. The mirror's input
+  diode stack puts Q5's base a few hundred mV from the inputs, so Q5's VCE is set by its own
+  copy of the bootstrap.
 - Every npn13G2 is the five-terminal model with its thermal node on vss, and the follower
   dummies are left out of the schematic (see below).
 
@@ -81,9 +87,20 @@ Gain-1 level shifter
 --------------------
 
 The gain-1 copy must close its tap while dvdd is absent, the others must open theirs. One cell
-serves both through the parameter ``absent_high``, which picks which of two hold devices wins.
-Setting the unused one's m to 0 leaves its internal nodes floating, and ``.if`` inside a listed
-cell is rewritten by signoff so that both branches are instanced.
+serves both through the parameter ``absent_high``, which swaps the sizes of two preset pull-ups
+on the latch nodes, one strong (1/0.5 um) and one weak (0.3/100 um). Cross-coupled keepers settle
+the latch on the strong side.
+
+- The first cell held the latch with a weak hold device that fought a latch pMOS and drew 15.6
+  to 23.3 uA while dvdd was absent. With the presets only the weak one draws current, 0.19 to
+  0.44 uA a copy (lvlshift bench, four corners and two crossings).
+- ``.if`` inside a listed cell is rewritten by signoff so that both branches are instanced,
+  and ngspice then stops with "device already exists", so the cell keeps one topology.
+- The detector's hysteresis device formed a positive-feedback loop, and its 4 um valid inverter
+  gave Newton a node that ran to -42875 V inside the amplifier. Both are gone, and the cell
+  alone reaches a DC solution by Newton at every corner. The presets release at 0.50 to 0.73 V
+  of dvdd.
+- The bench now loads each output with two 90/0.45 um taps, as in cfia.
 
 Logic model at time zero
 ------------------------
@@ -107,3 +124,38 @@ holds b1 near 0 V. Once the loops settle, VCE is 0.55 V.
   0.46 V, so the change was not kept.
 - The row ``startup_vce`` stays open. A fix needs a start-up path for the y nodes or a clamp on
   KC3's gate while the outputs are low.
+
+Operating point of the revised amplifier
+----------------------------------------
+
+Without hints, neither the first circuit nor the revised one reaches a DC solution at tt:
+gmin and source stepping end in NaN or in a dead state with the outputs at 0 V, and a
+transient from a supply ramp stops with "timestep too small" in the VBIC model of Q1 or Q5
+while they saturate during the ramp. Newton does converge at once when it starts close to the
+working state.
+
+- ``spice/amp.spice`` now carries one nodeset a net of ``amp_open``, each an expression that
+  picks the value of the corner by ``tnow`` and ``vdd`` (upper nets are kept relative to avdd,
+  the outputs to avdd/2). Every op-based bench sets ``tnow`` to ``$temp`` and resets before its
+  analyses. ``spice/nodesets.py`` writes the block from DC solutions at the four corners,
+  solved from the block already there.
+- The string's nets have no hint, because they move with the gain setting and Newton finds them
+  from e1 and e2.
+- The transient fallback of ngspice is cut to 1 ns, so an operating point that Newton, gmin and
+  source stepping cannot reach fails the run instead of giving a figure from an unsettled state.
+- ``rshunt`` (10 GOhm) is still needed for convergence. It draws about 0.3 nA from every node
+  near 2.7 V, internal model nodes included, which is 1 to 2 nA on the nA-level nodes of the
+  base-current mirror. The mirror then returns about 30 % too much, and the inputs sit 80 mV
+  (tt) to 150 mV (fast_hot) above 1.65 V in simulation. The mirror alone returns 4.00 times
+  Q5's base current.
+
+Core drawn
+----------
+
+- The wire-load capacitors of the core left the schematic once it was drawn, because LVS
+  refuses ideal elements; the extracted view carries the wiring.
+- Ring corners, a shared ring edge, latch-up spacing of the long pMOS fingers, an off-grid via
+  on the npn emitter and two small metal pads each failed DRC once, and were mended in
+  ``layout/core.py``.
+- Via resistance is not extracted. Each tap leaves from the head of the unit before it, so every
+  RD holds as many jumpers as units, and RL holds 19 jumpers for 20 units, about 0.006 dB.

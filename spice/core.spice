@@ -73,14 +73,4 @@ XRL18 l17 l18 vss rsil w=1u l=100u
 XRL19 l18 l19 vss rsil w=1u l=100u
 XRL20 l19 b2  vss rsil w=1u l=100u
 
-* WIRE LOADS
-* Estimates for the array's routing, removed once the core is extracted
-CW1 x1 vss 30f
-CW2 x2 vss 30f
-CW3 e1 vss 40f
-CW4 e2 vss 40f
-CW5 a1 vss 20f
-CW6 a2 vss 20f
-CW7 b1 vss 20f
-CW8 b2 vss 20f
 .ends core

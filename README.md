@@ -24,31 +24,26 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the typical corner
-(tt, 3.3 V, 27 C), from `signoff run signoff/coolina.toml` on this revision. The same run covers
-slow_cold, slow_hot and fast_hot, and `signoff/pending` lists every row that is not yet met or
-not yet built, with its figures at the other corners.
+The core (Q1, Q5, Q2, M1 to M4, the gain string and RL) is drawn in KLayout from the kit's
+PCells (`layout/core.py`, 154 x 161 um), passes the kit's DRC and matches its schematic in LVS
+(`signoff run signoff/core.toml`). CI judges every row with the core extracted
+(`signoff run signoff/coolina.toml`); the same configuration run with `-D view=schematic
+-D core_layout=` gives the schematic figures, and is not in CI yet.
 
-| row | limit | schematic, tt | bench |
-|---|---|---|---|
-| input noise at 1 kHz, gain 10 | at most 20 nV/rtHz | 14.0 nV/rtHz | noise |
-| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 38.8 nV/rtHz | noise |
-| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.035 dB | gain |
-| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.76 MHz | bw |
-| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 94.0 dB | sfdr |
-| supply power | at most 1.5 mW | 1.27 mW | power |
-| inner loop phase margin, gain 1 | at least 50 deg | 75 deg | loop_inner |
-| common-mode loop phase margin, gain 1 | at least 50 deg | 80 deg | loop_cm |
-| differential loop phase margin, gain 1 | at least 50 deg | 84 deg | loop_diff |
-| master current after a 10 us ramp | 0.98 to 1.02 of working value | 1.000 (every corner) | startup |
-| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.85 V | headroom |
-| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.035 dB (0.045 dB worst corner) | system |
+The schematic figures below come from `signoff sim signoff/coolina.toml BENCH --corner C
+--samples 0` on this revision. `signoff/pending` lists every row that is not yet met or not yet
+built, with its figures, and the CI run prints the extracted ones.
 
-CMRR is run over 30 fixed-seed mismatch samples at typical. The samples whose operating point
-converges give 93 dB or more against 70 dB, but 6 samples do not converge, so the row is open.
-At slow_cold no AC operating point converges yet, although the whole circuit starts and meets
-its gain there from a supply ramp. These rows, the start-up VCE of Q3 and Q4, and the parts not
-built yet are listed in `signoff/pending` with their reasons.
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| input noise at 1 kHz, gain 10 (nV/rtHz) | at most 20 | 14.3 | 11.2 | 20.5 | 18.2 |
+| input noise at 100 Hz, gain 10 (nV/rtHz) | at most 60 | 40.1 | 30.0 | 58.7 | 53.2 |
+| worst gain error at 10 kHz, four settings (dB) | at most 0.1 | 0.034 | 0.034 | 0.046 | 0.172 |
+| -3 dB bandwidth, gain 10, 5 pF (MHz) | at least 2 | 3.36 | 3.25 | 2.38 | 3.56 |
+
+Noise at slow_hot and the gain error at fast_hot miss their limits on this revision. Every
+corner now has a true DC operating point, reached by Newton from hints of its corner, where
+the first circuit found none at slow_cold.
 
 ## Use
 
@@ -57,7 +52,7 @@ Two commands on a fresh machine, from the project root:
 | command | what it does |
 |---|---|
 | `make gains` | builds the logic and runs the whole amplifier with gainctl from a supply ramp through gains 1, 2, 5 and 10 at typical, printing the error of each gain |
-| `make test` | runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` |
+| `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
@@ -71,7 +66,8 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift; `amp.spice` and `coolina.spice` join them |
+| `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift; `amp.spice` and `coolina.spice` join them; `nodesets.py` writes the operating-point hints in `amp.spice` |
+| `layout/` | `core.py`, the KLayout script that draws the core (`make layout`) |
 | `rtl/` | `gainctl.sv`, the gain controller |
 | `bench/` | ngspice testbenches, one a row of the specification, and the sensor fixture |
 | `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain |
