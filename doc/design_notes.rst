@@ -141,8 +141,10 @@ working state.
   solved from the block already there.
 - The string's nets have no hint, because they move with the gain setting and Newton finds them
   from e1 and e2.
-- The transient fallback of ngspice is cut to 1 ns, so an operating point that Newton, gmin and
-  source stepping cannot reach fails the run instead of giving a figure from an unsettled state.
+- Source stepping is off and the transient fallback of ngspice is cut to 1 ns, so an operating
+  point that Newton and gmin stepping cannot reach fails the run instead of giving a figure
+  from an unsettled state. A CMRR mismatch sample that failed took about seven minutes in the
+  three methods before.
 - ``rshunt`` (10 GOhm) is still needed for convergence. It draws about 0.3 nA from every node
   near 2.7 V, internal model nodes included, which is 1 to 2 nA on the nA-level nodes of the
   base-current mirror. The mirror then returns about 30 % too much, and the inputs sit 80 mV
