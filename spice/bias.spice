@@ -1,20 +1,35 @@
 .subckt bias vbn vbp vbpw vcn1 vcn3 vcp avdd vss
 * MASTER CURRENT
-* Beta multiplier, 5 uA set by RB and the 4:1 ratio of MN2 to MN1
-XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=16u         ; nMOS bias unit, long to match the sinks
-XMN2 vbp vbn nsrc vss sg13_hv_nmos w=160u l=16u ng=4
-XRB nsrc vss vss rppd w=1u l=75u                      ; about 20 kOhm
+* Current-mode bandgap. XMN5 and XMN2 hold nb at na, so each branch carries VBE/R of
+* XRCA plus the PTAT current that XRD takes from the 8:1 pair, and the sum follows the
+* rppd sheet only. The HBTs are diodes, so none sees more than a VBE.
 XMP1 vbp vbp sp1 avdd sg13_hv_pmos w=10u l=8u         ; pMOS bias unit
-XMP2 vbn vbp sp2 avdd sg13_hv_pmos w=10u l=8u
 XRP1 avdd sp1 vss rppd w=1u l=227u                    ; 60 kOhm, degeneration of the unit
-XRP2 avdd sp2 vss rppd w=1u l=227u
+XMP2 ng vbp sp2 avdd sg13_hv_pmos w=10u l=8u          ; unit copy, equal branch currents
+XRP2 avdd sp2 vss rppd w=1u l=227u                    ; as XRP1
+XMN5 ng ng na vss sg13_hv_nmos w=40u l=16u            ; diode on the low-impedance side, loop gain under 1 at the working point
+XMN2 vbp ng nb vss sg13_hv_nmos w=40u l=16u           ; long, nb within 0.6 mV of na at 3.0 to 3.6 V
+XQ1 na na nsrc vss vss npn13G2_5t nx=1 selft=0        ; about 2 uA, one emitter
+XQ2 e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0        ; eight emitters, 59 mV of delta VBE at 27 C
+XRD nb e2 vss rppd w=1u l=120u                        ; 31 kOhm, PTAT share of about 2 uA
+XRCA na nsrc vss rppd w=1u l=960u                     ; 250 kOhm, VBE/R share of about 3 uA, sets the level
+XRCB nb nsrc vss rppd w=1u l=864u                     ; 10 % under XRCA, see below
+XRN nsrc vss vss rppd w=1u l=19u                      ; 5 kOhm, nsrc near 50 mV
+XMP5 vbn vbp sp5 avdd sg13_hv_pmos w=10u l=8u         ; unit copy into the nMOS unit
+XRP5 avdd sp5 vss rppd w=1u l=227u                    ; as XRP1
+XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=16u         ; nMOS bias unit, long to match the sinks
+
+* With XRCB equal to XRCA the loop gain is 1 while both HBTs are off, so the loop can rest
+* at a low current. XRCB is made smaller to break that tie. XRN is kept small because
+* 10 kOhm there stopped Newton in the amplifier's benches.
 
 * START-UP
-* With the loop off, vbn is low and nst is pulled up, so XMS3 pulls current from the
-* vbp diode into the vbn diode. Once vbn is up, XMS2 holds nst low.
-XMS1 nst vss avdd avdd sg13_hv_pmos w=0.5u l=80u      ; under 1 uA, always on
-XMS2 nst vbn vss vss sg13_hv_nmos w=2u l=1u
-XMS3 vbp nst vbn vss sg13_hv_nmos w=2u l=1u
+* With the loop off, vbn is low and XMS1 pulls nst up, so XMS3 pulls current from the
+* vbp diode into na. XMS2 takes about twice the unit current at vbn, so it holds nst
+* low from about 0.3 uA on, and the loop regenerates from there.
+XMS1 nst vss avdd avdd sg13_hv_pmos w=0.5u l=80u      ; 0.3 to 0.9 uA, always on
+XMS2 nst vbn vss vss sg13_hv_nmos w=8u l=1u           ; wide, releases early and holds XMS3 off
+XMS3 vbp nst na vss sg13_hv_nmos w=2u l=1u            ; a few uA while nst is high
 
 * WIDE PMOS REFERENCE
 XMN3 vbpw vbn vss vss sg13_hv_nmos w=40u l=16u
