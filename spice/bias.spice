@@ -9,10 +9,18 @@ XMP2 ng vbp sp2 avdd sg13_hv_pmos w=10u l=8u          ; unit copy, equal branch 
 XRP2 avdd sp2 vss rppd w=1u l=227u                    ; as XRP1
 XMN5 ng ng na vss sg13_hv_nmos w=40u l=16u            ; diode on the low-impedance side, loop gain under 1 at the working point
 XMN2 vbp ng nb vss sg13_hv_nmos w=40u l=16u           ; long, nb within 0.6 mV of na at 3.0 to 3.6 V
-XQ1 na na nsrc vss vss npn13G2_5t nx=1 selft=0        ; about 2 uA, one emitter
-XQ2 e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0        ; eight emitters, 59 mV of delta VBE at 27 C
-XRD nb e2 vss rppd w=1u l=120u                        ; 31 kOhm, PTAT share of about 2 uA
-XRCA na nsrc vss rppd w=1u l=960u                     ; 250 kOhm, VBE/R share of about 3 uA, sets the level
+* Four devices a side, because the kit draws the emitter area of each instance
+* independently (10 %), and one pair alone spread the unit current by 2.9 % (sigma).
+XQ1A na na nsrc vss vss npn13G2_5t nx=1 selft=0       ; one emitter each, 2.4 uA in all
+XQ1B na na nsrc vss vss npn13G2_5t nx=1 selft=0
+XQ1C na na nsrc vss vss npn13G2_5t nx=1 selft=0
+XQ1D na na nsrc vss vss npn13G2_5t nx=1 selft=0
+XQ2A e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0       ; eight emitters each, 59 mV of delta VBE at 27 C
+XQ2B e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0
+XQ2C e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0
+XQ2D e2 e2 nsrc vss vss npn13G2_5t nx=8 selft=0
+XRD nb e2 vss rppd w=1u l=110u                        ; 28 kOhm, PTAT share of about 2.1 uA
+XRCA na nsrc vss rppd w=1u l=960u                     ; 250 kOhm, VBE/R share of about 2.6 uA, sets the level
 XRCB nb nsrc vss rppd w=1u l=864u                     ; 10 % under XRCA, see below
 XRN nsrc vss vss rppd w=1u l=19u                      ; 5 kOhm, nsrc near 50 mV
 XMP5 vbn vbp sp5 avdd sg13_hv_pmos w=10u l=8u         ; unit copy into the nMOS unit
@@ -25,10 +33,10 @@ XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=16u         ; nMOS bias unit, long to 
 
 * START-UP
 * With the loop off, vbn is low and XMS1 pulls nst up, so XMS3 pulls current from the
-* vbp diode into na. XMS2 takes about twice the unit current at vbn, so it holds nst
-* low from about 0.3 uA on, and the loop regenerates from there.
+* vbp diode into na. XMS2 takes about four times the unit current at vbn, so it holds
+* nst low once the unit current passes 0.1 to 0.2 uA, and the loop regenerates from there.
 XMS1 nst vss avdd avdd sg13_hv_pmos w=0.5u l=80u      ; 0.3 to 0.9 uA, always on
-XMS2 nst vbn vss vss sg13_hv_nmos w=8u l=1u           ; wide, releases early and holds XMS3 off
+XMS2 nst vbn vss vss sg13_hv_nmos w=16u l=1u          ; wide, releases early and holds XMS3 off
 XMS3 vbp nst na vss sg13_hv_nmos w=2u l=1u            ; a few uA while nst is high
 
 * WIDE PMOS REFERENCE
