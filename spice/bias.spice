@@ -8,7 +8,7 @@ XRP1 avdd sp1 vss rppd w=1u l=227u                    ; 60 kOhm, degeneration of
 XMP2 ng vbp sp2 avdd sg13_hv_pmos w=10u l=8u          ; unit copy, equal branch currents
 XRP2 avdd sp2 vss rppd w=1u l=227u                    ; as XRP1
 XMN5 ng ng na vss sg13_hv_nmos w=40u l=16u            ; diode on the low-impedance side, loop gain under 1 at the working point
-XMN2 vbp ng nb vss sg13_hv_nmos w=40u l=16u           ; long, nb within 0.6 mV of na at 3.0 to 3.6 V
+XMN2 vbp ng nb vss sg13_hv_nmos w=40u l=16u           ; long, nb within 0.5 mV of na at 3.0 to 3.6 V
 * Four devices a side, because the kit draws the emitter area of each instance
 * independently (10 %), and one pair alone spread the unit current by 2.9 % (sigma).
 XQ1A na na nsrc vss vss npn13G2_5t nx=1 selft=0       ; one emitter each, 2.4 uA in all
