@@ -10,6 +10,10 @@ Vdvdd dvdd 0 pwl(0 0 20u 0 30u {dvdd})
 Vsp sp 0 0
 Vsn sn 0 0
 Xsensor sp sn inp inn sensor
+* The sensor network starts at its settled 1.65 V. From a cold start its 10 ms time
+* constant would hold the inputs low for the whole run, because Q1 and Q2 pull them down
+* while avdd is absent.
+.ic v(inp)=1.65 v(inn)=1.65
 Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
 CLn outn 0 5p

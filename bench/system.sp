@@ -26,6 +26,10 @@ Rg1 gain1d gain1 1k
 Vsp sp 0 sin(0 9.35m 10k)
 Vsn sn 0 sin(0 9.35m 10k 0 0 180)
 Xsensor sp sn inp inn sensor
+* The sensor network starts at its settled 1.65 V. From a cold start its 10 ms time
+* constant would hold the inputs low for the whole run, because Q1 and Q2 pull them down
+* while avdd is absent.
+.ic v(inp)=1.65 v(inn)=1.65
 CLp outp 0 5p
 CLn outn 0 5p
 Cready ready 0 10f

@@ -1,8 +1,9 @@
 """Writes the operating-point hints of amp_open from DC solutions at the four corners.
 
-Run from the project root as `python3 spice/nodesets.py`. Each corner is solved with the
-hints already in spice/amp.spice, so the block can only be refreshed from a state that
-converges; the new values replace the block between the two marker lines.
+Run from the project root as `python3 spice/nodesets.py [CORNER=FILE ...]`. Each corner is
+solved with the hints already in spice/amp.spice, plus the .nodeset lines of FILE for that
+corner where a change has moved it too far, and the new values replace the block between the
+two marker lines.
 """
 import concurrent.futures
 import pathlib
@@ -25,13 +26,16 @@ CORNERS = [
     ("fast_hot", "ff", "bcs", 3.6, 1.32, 105),
 ]
 
-# amp_open's own nets; the ports x1, x2, d1 to d4, y1, y2 and ctl appear in both halves
-LOCAL = re.compile(r"^xdut\.xopen\.([a-z0-9_]+)$")
+# amp_open's own nets and the inner nets of its blocks, but none inside a device's model, in
+# the level shifters, whose latches follow the gain, or in the core, whose nets are named
+# otherwise once it is extracted; the ports x1, x2, d1
+# to d4, y1, y2 and ctl appear in both halves
+LOCAL = re.compile(r"^xdut\.xopen\.((?:(?:xcore|xcfia|xoutbuf|xcmfb|xbias)\.)?[a-z0-9_]+)$")
 JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
 TOP = {"inp", "inn", "outp", "outn"}
 
 
-def deck(corner):
+def deck(corner, seed=None):
     name, process, passive, vdd, dvdd, temp = corner
     res = "res_typ" if passive == "typ" else "res_" + passive
     lines = [
@@ -59,6 +63,10 @@ def deck(corner):
         "CLp outp 0 5p",
         "CLn outn 0 5p",
         "Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp",
+    ]
+    if seed:
+        lines.append(f".include {seed}")
+    lines += [
         ".control",
         "set num_threads=1",
         f"alterparam tnow={temp}",
@@ -71,16 +79,16 @@ def deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def solve(corner):
+def solve(corner, seed=None):
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder)
         (path / ".spiceinit").write_text(
             "".join(f"osdi '{OSDI}/{model}.osdi'\n" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-        (path / "run.sp").write_text(deck(corner))
+        (path / "run.sp").write_text(deck(corner, seed))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     if "Transient op" in log or "could not be simulated" in log:
-        raise RuntimeError(f"{corner[0]}: no DC solution")
+        return None
     values = {}
     for line in log.splitlines():
         match = re.match(r"^([a-z0-9_.]+) = ([-0-9.e+]+)$", line.strip())
@@ -116,11 +124,17 @@ def expression(node, solutions):
 
 
 def main():
+    seeds = dict(argument.split("=", 1) for argument in sys.argv[1:])
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        solutions = dict(zip((c[0] for c in CORNERS), pool.map(solve, CORNERS)))
+        results = pool.map(lambda corner: solve(corner, seeds.get(corner[0])), CORNERS)
+        solutions = dict(zip((c[0] for c in CORNERS), results))
+    missing = [name for name, values in solutions.items() if values is None]
+    if missing:
+        print("no DC solution at " + ", ".join(missing))
+        return 1
     nodes = sorted(set.intersection(*(set(s) for s in solutions.values())))
     # the string's nodes move with the gain setting and Newton finds them from e1 and e2
-    string = re.compile(r"^(a1|a2|tp\d+|tn\d+|hsel\d)$")
+    string = re.compile(r"^(hsel\d)$")
     nodes = [n for n in nodes if not string.match(n) and n not in ("avdd", "dvdd")]
     block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners; do not edit."]
     block += [f".nodeset v({node})={expression(node, solutions)}" for node in nodes]
