@@ -60,6 +60,7 @@ foreach g 10 1
     let input_cm_v = (v(inp)[k] + v(inn)[k])/2
     let output_cm_v = (v(outp)[k] + v(outn)[k])/2
     let output_v = v(outp)[k] - v(outn)[k]
+    let output_cm_error_mv = 1000*abs(output_cm_v - v(avdd)[k]/2)
     echo "case gain $g, input $&level V"
     echo "vce_max_v = $&vce_max_v"
     echo "vce_min_v = $&vce_min_v"
@@ -71,6 +72,7 @@ foreach g 10 1
     echo "kc1_vds_min_v = $&kc1_vds_min_v"
     echo "input_cm_v = $&input_cm_v"
     echo "output_cm_v = $&output_cm_v"
+    echo "output_cm_error_mv = $&output_cm_error_mv"
     echo "output_v = $&output_v"
   end
 end
