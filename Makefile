@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout gains test clean
+.PHONY: all rtl layout extracted gains test clean
 
 all: rtl
 
@@ -25,13 +25,24 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.py
 	$(KLAYOUT_PYTHON) layout/core.py
 
+# Magic's netlist of the core, with the followers as the schematic has them (five-terminal
+# npn13G2, self-heating off, thermal node on vss) and the shorted dummies left out, because
+# the kit's self-heating network stalls the operating point
+extracted: $(BUILD)/extracted/core_sim.spice
+
+$(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
+	$(SIGNOFF) extract signoff/core.toml core
+	sed -e '/^X[0-9]* vss vss vss vss npn13g2 /d' \
+	    -e 's/^\(XQ[0-9]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
+	    $(BUILD)/extracted/core.spice > $@
+
 # MAIN JOB
 # The whole amplifier with its logic, from a supply ramp through the four gains at typical
 gains: rtl
 	$(SIGNOFF) sim signoff/coolina.toml system --corner tt
 
 # TESTS
-test: rtl layout
+test: rtl layout extracted
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/coolina.toml
 	$(SIGNOFF) run signoff/core.toml

@@ -131,25 +131,57 @@ Operating point of the revised amplifier
 Without hints, neither the first circuit nor the revised one reaches a DC solution at tt:
 gmin and source stepping end in NaN or in a dead state with the outputs at 0 V, and a
 transient from a supply ramp stops with "timestep too small" in the VBIC model of Q1 or Q5
-while they saturate during the ramp. Newton does converge at once when it starts close to the
-working state.
+while they saturate during the ramp. Newton does converge when it starts close to the working
+state.
 
-- ``spice/amp.spice`` now carries one nodeset a net of ``amp_open``, each an expression that
-  picks the value of the corner by ``tnow`` and ``vdd`` (upper nets are kept relative to avdd,
-  the outputs to avdd/2). Every op-based bench sets ``tnow`` to ``$temp`` and resets before its
-  analyses. ``spice/nodesets.py`` writes the block from DC solutions at the four corners,
-  solved from the block already there.
-- The string's nets have no hint, because they move with the gain setting and Newton finds them
-  from e1 and e2.
-- Source stepping is off and the transient fallback of ngspice is cut to 1 ns, so an operating
-  point that Newton and gmin stepping cannot reach fails the run instead of giving a figure
-  from an unsettled state. A CMRR mismatch sample that failed took about seven minutes in the
-  three methods before.
+- ``spice/amp.spice`` carries one nodeset for every net of ``amp_open`` and of the blocks in
+  it, each an expression that picks the value of the corner by ``tnow`` and ``vdd`` (upper nets
+  are kept relative to avdd, the outputs to avdd/2). Every op-based bench sets ``tnow`` to
+  ``$temp`` and resets before its analyses. ``spice/nodesets.py`` writes the block from DC
+  solutions at the four corners, solved from the block already there.
+- The level shifters' latch nets have no hint, because they follow the gain setting. The
+  core's inner nets are named otherwise once the core is extracted; ngspice then ignores
+  their hints with a warning.
+- Hints on only amp_open's own nets were not enough: slow_hot, the mismatch samples and the
+  headroom cases failed. With the inner nets hinted too, Newton, gmin or source stepping
+  reach every corner and the CMRR samples tried.
+- The transient fallback of ngspice is cut to 1 ns, so an operating point that Newton, gmin
+  and source stepping cannot reach fails the run instead of giving a figure from an unsettled
+  state.
+- The headroom cases at full scale are reached by a DC sweep of the input bias from zero, so
+  each one is a continuation of the zero-input solution.
 - ``rshunt`` (10 GOhm) is still needed for convergence. It draws about 0.3 nA from every node
   near 2.7 V, internal model nodes included, which is 1 to 2 nA on the nA-level nodes of the
-  base-current mirror. The mirror then returns about 30 % too much, and the inputs sit 80 mV
-  (tt) to 150 mV (fast_hot) above 1.65 V in simulation. The mirror alone returns 4.00 times
-  Q5's base current.
+  base-current mirror. The mirror then returns about 30 % too much in simulation, and the
+  inputs sit 80 mV above 1.65 V at tt. The mirror alone returns 4.00 times Q5's base current.
+
+Benches from a supply ramp read a dead amplifier
+------------------------------------------------
+
+The power bench read 0.61 mW at tt on the revised circuit. While avdd is absent, Q1 and Q2
+pull the inputs down through their junctions, so at the end of the ramp the inputs sat at
+0.44 V and e1 at 0 V, and the 10 ms time constant of the sensor network kept them there for
+the whole run. The power and system benches now start the sensor network at its settled
+1.65 V with ``.ic``; power is then 1.31 mW and the system bench meets every gain at tt. The
+recovery of the inputs after a real power-up is a property of the sensor network, and belongs
+in the datasheet's start-up time.
+
+Master current
+--------------
+
+The beta multiplier on rppd gave 3.99 to 7.07 uA over the corners. rppd's own corner spread
+uses most of a 4.5 to 5.6 uA window, so the rest must stay within about 2 %, which no MOS
+beta multiplier does.
+
+- The master current is now a VBE/R plus dVBE/R bandgap on rppd alone, which follows only
+  rppd's sheet resistance: 4.52 to 5.56 uA at the four corners and the four crossings, with
+  the block alone.
+- With the two resistors equal, the loop gain is one while the npn13G2 are off, and a DC
+  solution was found at 1.14 uA. The second resistor is 10 % smaller.
+- A 10 kOhm shared return resistor made the start-up bench's operating point fail at
+  slow_cold; it is 5 kOhm.
+- The kit draws each npn13G2's emitter area on its own, so a single pair gave 2.9 % sigma of
+  the unit current. Four devices a side give 1.8 %.
 
 Core drawn
 ----------

@@ -18,6 +18,12 @@ RSIL_UNITS = 20               # string and RL each
 RSIL_DUMMIES = 2              # at each end of the stack
 STRING_TAPS = {5: "tp2", 8: "tp5", 9: "tp10", 11: "tn10", 12: "tn5", 15: "tn2"}
 
+# Inner nets of the string and RL after each unit, named as in the schematic so that the
+# operating-point hints reach them in the extracted netlist too
+STRING_NETS = ["s1", "s2", "s3", "s4", "tp2", "s6", "s7", "tp5", "tp10", "mid",
+               "tn10", "tn5", "s13", "s14", "tn2", "s16", "s17", "s18", "s19"]
+LOAD_NETS = [f"l{number}" for number in range(1, 20)]
+
 # PITCHES
 RING = 1.0                    # ntap1 under 1 um breaks NBL.a
 RING_CLEAR = 1.5
@@ -92,6 +98,11 @@ def port(net, metal, x, y):
     box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2, purpose=2)
     top.shapes(layout.layer(LAYERS[metal], 2)).insert(pya.DText(net, snap(x), snap(y)))
+
+
+def label(net, metal, x, y):
+    # Text on the label purpose names the net without making it a port
+    top.shapes(layout.layer(LAYERS[metal], 25)).insert(pya.DText(net, snap(x), snap(y)))
 
 
 def pcell(name, params):
@@ -181,6 +192,9 @@ for row, kind in enumerate(order):
         hwire("Metal1", head_x(exit_, 0), x, current_y)
         via(x, current_y, cuts=2)
         last_jumper[kind] = current_y
+        names = STRING_NETS if kind == "string" else LOAD_NETS
+        if not names[number - 1].startswith(("tp", "tn")):
+            label(names[number - 1], "Metal1", (head_x(exit_, 0) + x) / 2, current_y)
     if kind == "string" and number in STRING_TAPS:
         ends.append((exit_, STRING_TAPS[number], sense_y))
 

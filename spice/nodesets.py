@@ -26,9 +26,8 @@ CORNERS = [
     ("fast_hot", "ff", "bcs", 3.6, 1.32, 105),
 ]
 
-# amp_open's own nets and the inner nets of its blocks, but none inside a device's model, in
-# the level shifters, whose latches follow the gain, or in the core, whose nets are named
-# otherwise once it is extracted; the ports x1, x2, d1
+# amp_open's own nets and the inner nets of its blocks (the drawn core labels its own), but
+# none inside a device's model or in the level shifters, whose latches follow the gain; the ports x1, x2, d1
 # to d4, y1, y2 and ctl appear in both halves
 LOCAL = re.compile(r"^xdut\.xopen\.((?:(?:xcore|xcfia|xoutbuf|xcmfb|xbias)\.)?[a-z0-9_]+)$")
 JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
