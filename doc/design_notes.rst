@@ -191,5 +191,13 @@ Core drawn
 - Ring corners, a shared ring edge, latch-up spacing of the long pMOS fingers, an off-grid via
   on the npn emitter and two small metal pads each failed DRC once, and were mended in
   ``layout/core.py``.
+- Magic's netlist gives the followers as the four-terminal npn13G2, whose self-heating
+  network stalled the operating point of the extracted view, and keeps the shorted dummies.
+  ``make extracted`` writes the netlist that is simulated: Magic's, with Q1, Q2 and Q5 as the
+  schematic has them (five-terminal, self-heating off, thermal node on vss) and the dummies
+  left out. It still matches the schematic in LVS.
+- The string's inner nets are labelled in the layout with their schematic names, so the
+  operating-point hints reach them in the extracted netlist too; a hint on a net that does not
+  exist is a syntax error in ngspice.
 - Via resistance is not extracted. Each tap leaves from the head of the unit before it, so every
   RD holds as many jumpers as units, and RL holds 19 jumpers for 20 units, about 0.006 dB.
