@@ -45,6 +45,7 @@ gains: rtl
 test: rtl layout extracted
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/coolina.toml
+	$(SIGNOFF) run signoff/coolina.toml -D view=schematic -D core_layout= -D core_extracted=
 	$(SIGNOFF) run signoff/core.toml
 
 clean:

@@ -25,25 +25,37 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 ## Results
 
 The core (Q1, Q5, Q2, M1 to M4, the gain string and RL) is drawn in KLayout from the kit's
-PCells (`layout/core.py`, 154 x 161 um), passes the kit's DRC and matches its schematic in LVS
-(`signoff run signoff/core.toml`). CI judges every row with the core extracted
-(`signoff run signoff/coolina.toml`); the same configuration run with `-D view=schematic
--D core_layout=` gives the schematic figures, and is not in CI yet.
+PCells (`layout/core.py`, 154 x 161 um). It passes the kit's DRC and matches its schematic in
+LVS, and its bandwidth row is met at every corner with the core extracted
+(`signoff run signoff/core.toml`: 3.34 tt, 3.46 slow_cold, 2.27 slow_hot, 3.25 fast_hot MHz).
 
-The schematic figures below come from `signoff sim signoff/coolina.toml BENCH --corner C
---samples 0` on this revision. `signoff/pending` lists every row that is not yet met or not yet
-built, with its figures, and the CI run prints the extracted ones.
+CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
+(`-D view=schematic -D core_layout= -D core_extracted=`). The figures below are the worst over
+the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from
+`signoff run signoff/coolina.toml` on this revision, with the core extracted; the
+other blocks are schematic. `signoff/pending` lists every row that is not yet met or not yet
+built.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| input noise at 1 kHz, gain 10 (nV/rtHz) | at most 20 | 14.3 | 11.2 | 20.5 | 18.2 |
-| input noise at 100 Hz, gain 10 (nV/rtHz) | at most 60 | 40.1 | 30.0 | 58.7 | 53.2 |
-| worst gain error at 10 kHz, four settings (dB) | at most 0.1 | 0.034 | 0.034 | 0.046 | 0.172 |
-| -3 dB bandwidth, gain 10, 5 pF (MHz) | at least 2 | 3.36 | 3.25 | 2.38 | 3.56 |
+| row | limit | worst, core extracted | where |
+|---|---|---|---|
+| input noise at 1 kHz, gain 10 | at most 20 nV/rtHz | 19.49 nV/rtHz | slow_hot |
+| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 54.1 nV/rtHz | slow_hot |
+| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.063 dB | fast_hot |
+| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.27 MHz | slow_hot |
+| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | **65.7 dB** (94.0 at tt) | fast_hot |
+| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 89.9 dB | tt, sample 5 |
+| supply power | at most 1.5 mW | 1.31 mW | tt |
+| phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 71.9, 78.8, 83.0 deg | |
+| master current after a 10 us ramp | 0.98 to 1.02 | 1.0004 | fast_hot |
+| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.75 V | tt |
+| highest npn13G2 VCE during start-up | at most 1.3 V | **1.79 V** | tt |
+| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.079 dB | fast_hot |
 
-Noise at slow_hot and the gain error at fast_hot miss their limits on this revision. Every
-corner now has a true DC operating point, reached by Newton from hints of its corner, where
-the first circuit found none at slow_cold.
+Over 30 mismatch samples at tt, 29 meet the gain row and one finds no operating point. The
+base-current cancellation leaves at most 15.8 nA in a bias resistor (limit 10), the replica's
+VCE is up to 0.49 V from Q1's (limit 0.1), and the output common mode is up to 16 mV from
+avdd/2 (limit 10), each at fast_hot. Only the level shifter has been run at the crossings of
+the ranges so far (every row met).
 
 ## Use
 
