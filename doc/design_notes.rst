@@ -201,3 +201,23 @@ Core drawn
   exist is a syntax error in ngspice.
 - Via resistance is not extracted. Each tap leaves from the head of the unit before it, so every
   RD holds as many jumpers as units, and RL holds 19 jumpers for 20 units, about 0.006 dB.
+
+Replica VCE and residual base current at fast_hot
+-------------------------------------------------
+
+At fast_hot (3.6 V, 105 C) the replica's VCE is 0.49 V from Q1's and 15.8 nA of base current
+is left in a bias resistor. The mirror's input diodes put Q5's base about 2.6 V up, so the
+top of Q5's bootstrap (its follower's current source on vbp with 0.3 V of degeneration) has
+almost no room and Q5's collector falls toward its emitter.
+
+- We tried the followers with their bulk on their own source, 130 kOhm of shift, and their
+  current from the wide pMOS reference, which needs only about 0.2 V. At tt the replica then
+  sits within 0.05 V of Q1, and at fast_hot within 0.16 V with 12.6 nA left, but at slow_hot
+  the gain-1 cases of the headroom bench found no operating point. The change was not kept.
+
+Start-up VCE of Q3 and Q4
+-------------------------
+
+The start-up bench records 1.56 to 1.79 V across Q3 and Q4 on the revised circuit, against
+1.42 to 1.47 V on the first one, while the y nodes come up. It is still open; a start-up path
+for the y nodes or a clamp on KC3's gate is needed.
