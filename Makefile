@@ -31,7 +31,7 @@ $(BUILD)/layout/core.gds: layout/core.py
 extracted: $(BUILD)/extracted/core_sim.spice
 
 $(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract signoff/coolina.toml core -D core_extracted=
 	sed -e '/^X[0-9]* vss vss vss vss npn13g2 /d' \
 	    -e 's/^\(XQ[0-9]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
 	    $(BUILD)/extracted/core.spice > $@
