@@ -55,7 +55,9 @@ Over 30 mismatch samples at tt, 29 meet the gain row and one finds no operating 
 base-current cancellation leaves at most 15.8 nA in a bias resistor (limit 10), the replica's
 VCE is up to 0.49 V from Q1's (limit 0.1), and the output common mode is up to 16 mV from
 avdd/2 (limit 10), each at fast_hot. Only the level shifter has been run at the crossings of
-the ranges so far (every row met).
+the ranges so far (every row met). Two planted faults are caught in CI: a gain tap wired to the
+wrong resistor unit in the layout (LVS) and M3's cascode drawn at a quarter of its width (the
+M3 to M1 copy row).
 
 ## Use
 
