@@ -139,9 +139,9 @@ state.
   are kept relative to avdd, the outputs to avdd/2). Every op-based bench sets ``tnow`` to
   ``$temp`` and resets before its analyses. ``spice/nodesets.py`` writes the block from DC
   solutions at the four corners, solved from the block already there.
-- The level shifters' latch nets have no hint, because they follow the gain setting. The
-  core's inner nets are named otherwise once the core is extracted; ngspice then ignores
-  their hints with a warning.
+- The level shifters' latch nets and outputs have no hint, because they follow the gain
+  setting. The core's inner nets carry their schematic names in the layout, so their hints
+  hold in the extracted view too.
 - Hints on only amp_open's own nets were not enough: slow_hot, the mismatch samples and the
   headroom cases failed. With the inner nets hinted too, Newton, gmin or source stepping
   reach every corner and the CMRR samples tried.
@@ -191,6 +191,9 @@ Core drawn
 - Ring corners, a shared ring edge, latch-up spacing of the long pMOS fingers, an off-grid via
   on the npn emitter and two small metal pads each failed DRC once, and were mended in
   ``layout/core.py``.
+- The bias block still holds the KC1 gate generator (XMP3, XKR1, XR1) of the first circuit.
+  Its output vcn1 now drives nothing and the branch draws one bias unit; it is to be removed
+  with the next revision of the block.
 - Magic's netlist gives the followers as the four-terminal npn13G2, whose self-heating
   network stalled the operating point of the extracted view, and keeps the shorted dummies.
   ``make extracted`` writes the netlist that is simulated: Magic's, with Q1, Q2 and Q5 as the

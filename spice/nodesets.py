@@ -27,8 +27,8 @@ CORNERS = [
 ]
 
 # amp_open's own nets and the inner nets of its blocks (the drawn core labels its own), but
-# none inside a device's model or in the level shifters, whose latches follow the gain; the ports x1, x2, d1
-# to d4, y1, y2 and ctl appear in both halves
+# none inside a device's model or in the level shifters, whose latches follow the gain; the
+# ports x1, x2, d1 to d4, y1, y2 and ctl appear in both halves
 LOCAL = re.compile(r"^xdut\.xopen\.((?:(?:xcore|xcfia|xoutbuf|xcmfb|xbias)\.)?[a-z0-9_]+)$")
 JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
 TOP = {"inp", "inn", "outp", "outn"}
@@ -109,15 +109,16 @@ def solve(corner, seed=None):
 
 def expression(node, solutions):
     # nodes of the upper half follow avdd, the outputs follow avdd/2
-    typical = solutions["tt"][node]
     if node in ("outp", "outn"):
-        parts = [f"vdd/2{value - corner[3] / 2:+.4f}" for corner, value in
-                 ((c, solutions[c[0]][node]) for c in CORNERS)]
-    elif typical > 1.65:
-        parts = [f"vdd{value - corner[3]:+.4f}" for corner, value in
-                 ((c, solutions[c[0]][node]) for c in CORNERS)]
+        reference, share = "vdd/2", 0.5
+    elif solutions["tt"][node] > 1.65:
+        reference, share = "vdd", 1.0
     else:
-        parts = [f"{solutions[c[0]][node]:.4f}" for c in CORNERS]
+        reference, share = "", 0.0
+    parts = []
+    for name, _, _, vdd, _, _ in CORNERS:
+        value = solutions[name][node] - share * vdd
+        parts.append(f"{reference}{value:+.4f}" if reference else f"{value:.4f}")
     cold, typ, slow_hot, fast_hot = parts
     return f"{{tnow<-10 ? {cold} : tnow<60 ? {typ} : vdd<3.3 ? {slow_hot} : {fast_hot}}}"
 
@@ -131,10 +132,9 @@ def main():
     if missing:
         print("no DC solution at " + ", ".join(missing))
         return 1
+    # the level shifters' outputs follow the gain setting
     nodes = sorted(set.intersection(*(set(s) for s in solutions.values())))
-    # the string's nodes move with the gain setting and Newton finds them from e1 and e2
-    string = re.compile(r"^(hsel\d)$")
-    nodes = [n for n in nodes if not string.match(n) and n not in ("avdd", "dvdd")]
+    nodes = [n for n in nodes if not n.startswith("hsel") and n not in ("avdd", "dvdd")]
     block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners; do not edit."]
     block += [f".nodeset v({node})={expression(node, solutions)}" for node in nodes]
     block.append(END)
