@@ -182,6 +182,9 @@ beta multiplier does.
   slow_cold; it is 5 kOhm.
 - The kit draws each npn13G2's emitter area on its own, so a single pair gave 2.9 % sigma of
   the unit current. Four devices a side give 1.8 %.
+- The bias block still holds the KC1 gate generator (XMP3, XKR1, XR1) of the first circuit.
+  Its output vcn1 now drives nothing and the branch draws one bias unit; it is to be removed
+  with the next revision of the block.
 
 Core drawn
 ----------
@@ -191,9 +194,6 @@ Core drawn
 - Ring corners, a shared ring edge, latch-up spacing of the long pMOS fingers, an off-grid via
   on the npn emitter and two small metal pads each failed DRC once, and were mended in
   ``layout/core.py``.
-- The bias block still holds the KC1 gate generator (XMP3, XKR1, XR1) of the first circuit.
-  Its output vcn1 now drives nothing and the branch draws one bias unit; it is to be removed
-  with the next revision of the block.
 - Magic's netlist gives the followers as the four-terminal npn13G2, whose self-heating
   network stalled the operating point of the extracted view, and keeps the shorted dummies.
   ``make extracted`` writes the netlist that is simulated: Magic's, with Q1, Q2 and Q5 as the
