@@ -32,8 +32,8 @@ LVS, and its bandwidth row is met at every corner with the core extracted
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
 (`-D view=schematic -D core_layout= -D core_extracted=`). The figures below are the worst over
 the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from
-`signoff run signoff/coolina.toml` on this revision, with the core extracted; the
-other blocks are schematic. `signoff/pending` lists every row that is not yet met or not yet
+`signoff run signoff/coolina.toml` in the clean-clone CI run of 99e5bd3 (same circuit as this
+revision), with the core extracted; the other blocks are schematic. `signoff/pending` lists every row that is not yet met or not yet
 built.
 
 | row | limit | worst, core extracted | where |
