@@ -182,9 +182,9 @@ beta multiplier does.
   slow_cold; it is 5 kOhm.
 - The kit draws each npn13G2's emitter area on its own, so a single pair gave 2.9 % sigma of
   the unit current. Four devices a side give 1.8 %.
-- The bias block still holds the KC1 gate generator (XMP3, XKR1, XR1) of the first circuit.
-  Its output vcn1 now drives nothing and the branch draws one bias unit; it is to be removed
-  with the next revision of the block.
+- The KC1 gate generator of the first circuit (XMP3, XKR1, XR1) stayed in the bias block
+  after the bootstrap replaced it, drawing one bias unit and driving nothing. It is removed,
+  with its three hints.
 
 Core drawn
 ----------

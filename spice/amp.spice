@@ -22,7 +22,7 @@ Xcfia inp inn e1 e2 c1 c2 x1a x2a a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1b d2b 
 + br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vbn vbp vbpw vcn3 vcp avdd vss cfia
 Xoutbuf y1b y2b outp outn vbn avdd vss outbuf
 Xcmfb outp outn ctla vbn avdd vss cmfb
-Xbias vbn vbp vbpw vcn1 vcn3 vcp avdd vss bias
+Xbias vbn vbp vbpw vcn3 vcp avdd vss bias
 Xls0 sel0 hsel0 dvdd avdd vss lvlshift absent_high=1
 Xls1 sel1 hsel1 dvdd avdd vss lvlshift absent_high=0
 Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
@@ -63,7 +63,6 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(vbn)={tnow<-10 ? 0.8514 : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7531 : 0.6783}
 .nodeset v(vbp)={tnow<-10 ? vdd-1.6726 : tnow<60 ? vdd-1.6327 : vdd<3.3 ? vdd-1.6607 : vdd-1.5888}
 .nodeset v(vbpw)={tnow<-10 ? vdd-0.8743 : tnow<60 ? vdd-0.7655 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
-.nodeset v(vcn1)={tnow<-10 ? vdd-0.4030 : tnow<60 ? vdd-0.9416 : vdd<3.3 ? vdd-0.7162 : vdd-1.7884}
 .nodeset v(vcn3)={tnow<-10 ? vdd-0.6008 : tnow<60 ? vdd-0.6609 : vdd<3.3 ? vdd-0.6007 : vdd-0.7210}
 .nodeset v(vcp)={tnow<-10 ? 0.9445 : tnow<60 ? 1.6172 : vdd<3.3 ? 1.3831 : 2.3019}
 .nodeset v(x1a)={tnow<-10 ? vdd-1.0582 : tnow<60 ? vdd-0.9611 : vdd<3.3 ? vdd-0.9298 : vdd-0.8457}
@@ -75,12 +74,10 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xbias.nb)={tnow<-10 ? 0.7953 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5965 : 0.5860}
 .nodeset v(xbias.nc)={tnow<-10 ? vdd-0.8162 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5804 : vdd-0.4253}
 .nodeset v(xbias.ng)={tnow<-10 ? vdd-1.1345 : tnow<60 ? vdd-1.6307 : vdd<3.3 ? vdd-1.4628 : vdd-2.1623}
-.nodeset v(xbias.nk1)={tnow<-10 ? 1.4321 : tnow<60 ? 1.2717 : vdd<3.3 ? 1.1900 : 0.8735}
 .nodeset v(xbias.nsrc)={tnow<-10 ? 0.0492 : tnow<60 ? 0.0495 : vdd<3.3 ? 0.0498 : 0.0497}
 .nodeset v(xbias.nst)={tnow<-10 ? 0.0017 : tnow<60 ? 0.0020 : vdd<3.3 ? 0.0016 : 0.0023}
 .nodeset v(xbias.sp1)={tnow<-10 ? vdd-0.2904 : tnow<60 ? vdd-0.2922 : vdd<3.3 ? vdd-0.2948 : vdd-0.2931}
 .nodeset v(xbias.sp2)={tnow<-10 ? vdd-0.2902 : tnow<60 ? vdd-0.2922 : vdd<3.3 ? vdd-0.2947 : vdd-0.2933}
-.nodeset v(xbias.sp3)={tnow<-10 ? vdd-0.2463 : tnow<60 ? vdd-0.2919 : vdd<3.3 ? vdd-0.2930 : vdd-0.2932}
 .nodeset v(xbias.sp5)={tnow<-10 ? vdd-0.2905 : tnow<60 ? vdd-0.2924 : vdd<3.3 ? vdd-0.2949 : vdd-0.2934}
 .nodeset v(xcfia.c3)={tnow<-10 ? 1.2448 : tnow<60 ? 1.5007 : vdd<3.3 ? 1.2810 : 1.7638}
 .nodeset v(xcfia.c4)={tnow<-10 ? 1.2448 : tnow<60 ? 1.5007 : vdd<3.3 ? 1.2810 : 1.7638}

@@ -1,4 +1,4 @@
-.subckt bias vbn vbp vbpw vcn1 vcn3 vcp avdd vss
+.subckt bias vbn vbp vbpw vcn3 vcp avdd vss
 * MASTER CURRENT
 * Current-mode bandgap. XMN5 and XMN2 hold nb at na, so each branch carries VBE/R of
 * XRCA plus the PTAT current that XRD takes from the 8:1 pair, and the sum follows the
@@ -42,13 +42,6 @@ XMS3 vbp nst na vss sg13_hv_nmos w=2u l=1u            ; a few uA while nst is hi
 * WIDE PMOS REFERENCE
 XMN3 vbpw vbn vss vss sg13_hv_nmos w=40u l=16u
 XMPW vbpw vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; density of F3A, Vov near 0.13 V
-
-* KC1 AND KC2 GATE
-* One replica VGS above 1.25 V, so Q1's collector sits near 1.25 V from vss
-XMP3 vcn1 vbp sp3 avdd sg13_hv_pmos w=10u l=8u
-XRP3 avdd sp3 vss rppd w=1u l=227u
-XKR1 vcn1 vcn1 nk1 vss sg13_hv_nmos w=2.5u l=1u       ; density of KC1 at 20 uA
-XR1 nk1 vss vss rhigh w=1u l=172u                     ; 250 kOhm
 
 * KC3 AND KC4 GATE
 * Tracks avdd, so Q3's collector follows the output common mode at avdd/2

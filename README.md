@@ -19,7 +19,7 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
                  outbuf: source followers ---> outp      outn
                              cmfb: (outp+outn)/2 against avdd/2 -> F3B, F4B
  gain[1:0] -> gainctl -> sel[3:0] -> lvlshift x4 -> tap switches
- bias: resistor-set beta multiplier with start-up -> vbn vbp vbpw vcn1 vcn3 vcp
+ bias: rppd-set bandgap current with start-up -> vbn vbp vbpw vcn3 vcp
 ```
 
 ## Results
