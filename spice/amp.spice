@@ -19,7 +19,7 @@ Xopen inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
 Xcore inp inn e1 e2 c1 c2 x1b x2b a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1a d2a d3a d4a
 + br cr er avdd vss core
 Xcfia inp inn e1 e2 c1 c2 x1a x2a a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1b d2b d3b d4b
-+ br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vbn vbp vbpw vcn3 vcp avdd vss cfia
++ br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vbn vbpw vcn3 vcp avdd vss cfia
 Xoutbuf y1b y2b outp outn vbn avdd vss outbuf
 Xcmfb outp outn ctla vbn avdd vss cmfb
 Xbias vbn vbp vbpw vcn3 vcp avdd vss bias
@@ -29,115 +29,120 @@ Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * BEGIN GENERATED HINTS
 * Written by spice/nodesets.py from DC solutions at the four corners; do not edit.
-.nodeset v(a1)={tnow<-10 ? 1.1484 : tnow<60 ? 1.3089 : vdd<3.3 ? 1.4732 : 1.5375}
-.nodeset v(a2)={tnow<-10 ? 1.1484 : tnow<60 ? 1.3089 : vdd<3.3 ? 1.4732 : 1.5375}
-.nodeset v(b1)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(b2)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(br)={tnow<-10 ? vdd-1.7575 : tnow<60 ? vdd-1.4260 : vdd<3.3 ? vdd-1.3527 : vdd-1.0179}
-.nodeset v(c1)={tnow<-10 ? 1.4063 : tnow<60 ? 1.5809 : vdd<3.3 ? 1.4745 : 1.7665}
-.nodeset v(c2)={tnow<-10 ? 1.4063 : tnow<60 ? 1.5809 : vdd<3.3 ? 1.4745 : 1.7665}
-.nodeset v(cr)={tnow<-10 ? vdd-1.8267 : tnow<60 ? vdd-1.6379 : vdd<3.3 ? vdd-1.5432 : vdd-1.4677}
-.nodeset v(ctla)={tnow<-10 ? vdd-0.8595 : tnow<60 ? vdd-0.7496 : vdd<3.3 ? vdd-0.7017 : vdd-0.6152}
-.nodeset v(ctlb)={tnow<-10 ? vdd-0.8595 : tnow<60 ? vdd-0.7496 : vdd<3.3 ? vdd-0.7017 : vdd-0.6152}
-.nodeset v(d1a)={tnow<-10 ? vdd-0.8157 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5799 : vdd-0.4258}
-.nodeset v(d1b)={tnow<-10 ? vdd-0.8157 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5799 : vdd-0.4258}
-.nodeset v(d2a)={tnow<-10 ? vdd-0.8157 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5799 : vdd-0.4258}
-.nodeset v(d2b)={tnow<-10 ? vdd-0.8157 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5799 : vdd-0.4258}
-.nodeset v(d3a)={tnow<-10 ? vdd-0.8161 : tnow<60 ? vdd-0.6185 : vdd<3.3 ? vdd-0.5806 : vdd-0.4261}
-.nodeset v(d3b)={tnow<-10 ? vdd-0.8161 : tnow<60 ? vdd-0.6185 : vdd<3.3 ? vdd-0.5806 : vdd-0.4261}
-.nodeset v(d4a)={tnow<-10 ? vdd-0.8161 : tnow<60 ? vdd-0.6185 : vdd<3.3 ? vdd-0.5806 : vdd-0.4261}
-.nodeset v(d4b)={tnow<-10 ? vdd-0.8161 : tnow<60 ? vdd-0.6185 : vdd<3.3 ? vdd-0.5806 : vdd-0.4261}
-.nodeset v(e1)={tnow<-10 ? 0.9146 : tnow<60 ? 1.0245 : vdd<3.3 ? 1.1096 : 1.2021}
-.nodeset v(e2)={tnow<-10 ? 0.9146 : tnow<60 ? 1.0245 : vdd<3.3 ? 1.1096 : 1.2021}
-.nodeset v(er)={tnow<-10 ? 0.4485 : tnow<60 ? 1.1658 : vdd<3.3 ? 1.0338 : 1.9793}
-.nodeset v(inn)={tnow<-10 ? vdd-1.2914 : tnow<60 ? vdd-1.5674 : vdd<3.3 ? vdd-1.2771 : vdd-1.7960}
-.nodeset v(inp)={tnow<-10 ? vdd-1.2914 : tnow<60 ? vdd-1.5674 : vdd<3.3 ? vdd-1.2771 : vdd-1.7960}
-.nodeset v(outn)={tnow<-10 ? vdd/2+0.0055 : tnow<60 ? vdd/2+0.0069 : vdd<3.3 ? vdd/2+0.0087 : vdd/2+0.0118}
-.nodeset v(outp)={tnow<-10 ? vdd/2+0.0055 : tnow<60 ? vdd/2+0.0069 : vdd<3.3 ? vdd/2+0.0087 : vdd/2+0.0118}
-.nodeset v(tn10)={tnow<-10 ? 0.9155 : tnow<60 ? 1.0256 : vdd<3.3 ? 1.1113 : 1.2034}
-.nodeset v(tn2)={tnow<-10 ? 1.0190 : tnow<60 ? 1.1515 : vdd<3.3 ? 1.2722 : 1.3519}
-.nodeset v(tn5)={tnow<-10 ? 0.9414 : tnow<60 ? 1.0570 : vdd<3.3 ? 1.1515 : 1.2405}
-.nodeset v(tp10)={tnow<-10 ? 0.9155 : tnow<60 ? 1.0256 : vdd<3.3 ? 1.1113 : 1.2034}
-.nodeset v(tp2)={tnow<-10 ? 1.0190 : tnow<60 ? 1.1515 : vdd<3.3 ? 1.2722 : 1.3519}
-.nodeset v(tp5)={tnow<-10 ? 0.9414 : tnow<60 ? 1.0570 : vdd<3.3 ? 1.1515 : 1.2405}
-.nodeset v(vbn)={tnow<-10 ? 0.8514 : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7531 : 0.6783}
-.nodeset v(vbp)={tnow<-10 ? vdd-1.6726 : tnow<60 ? vdd-1.6327 : vdd<3.3 ? vdd-1.6607 : vdd-1.5888}
-.nodeset v(vbpw)={tnow<-10 ? vdd-0.8743 : tnow<60 ? vdd-0.7655 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
+.nodeset v(a1)={tnow<-10 ? 1.1385 : tnow<60 ? 1.2843 : vdd<3.3 ? 1.4505 : 1.4533}
+.nodeset v(a2)={tnow<-10 ? 1.1385 : tnow<60 ? 1.2843 : vdd<3.3 ? 1.4505 : 1.4533}
+.nodeset v(b1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(b2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(br)={tnow<-10 ? vdd-1.4186 : tnow<60 ? vdd-1.5833 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
+.nodeset v(c1)={tnow<-10 ? 1.3909 : tnow<60 ? 1.4599 : vdd<3.3 ? 1.4931 : 1.5386}
+.nodeset v(c2)={tnow<-10 ? 1.3909 : tnow<60 ? 1.4599 : vdd<3.3 ? 1.4931 : 1.5386}
+.nodeset v(cr)={tnow<-10 ? 1.3056 : tnow<60 ? 1.4769 : vdd<3.3 ? 1.3636 : 1.6654}
+.nodeset v(ctla)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
+.nodeset v(ctlb)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
+.nodeset v(d1a)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
+.nodeset v(d1b)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
+.nodeset v(d2a)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
+.nodeset v(d2b)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
+.nodeset v(d3a)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
+.nodeset v(d3b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
+.nodeset v(d4a)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
+.nodeset v(d4b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
+.nodeset v(e1)={tnow<-10 ? 0.9066 : tnow<60 ? 1.0015 : vdd<3.3 ? 1.0896 : 1.1177}
+.nodeset v(e2)={tnow<-10 ? 0.9066 : tnow<60 ? 1.0015 : vdd<3.3 ? 1.0896 : 1.1177}
+.nodeset v(er)={tnow<-10 ? 0.7873 : tnow<60 ? 1.0085 : vdd<3.3 ? 0.9187 : 1.2580}
+.nodeset v(inn)={tnow<-10 ? vdd-1.2994 : tnow<60 ? vdd-1.5903 : vdd<3.3 ? vdd-1.2969 : vdd-1.8801}
+.nodeset v(inp)={tnow<-10 ? vdd-1.2994 : tnow<60 ? vdd-1.5903 : vdd<3.3 ? vdd-1.2969 : vdd-1.8801}
+.nodeset v(outn)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
+.nodeset v(outp)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
+.nodeset v(tn10)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
+.nodeset v(tn2)={tnow<-10 ? 1.0101 : tnow<60 ? 1.1278 : vdd<3.3 ? 1.2509 : 1.2676}
+.nodeset v(tn5)={tnow<-10 ? 0.9331 : tnow<60 ? 1.0339 : vdd<3.3 ? 1.1312 : 1.1561}
+.nodeset v(tp10)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
+.nodeset v(tp2)={tnow<-10 ? 1.0101 : tnow<60 ? 1.1278 : vdd<3.3 ? 1.2509 : 1.2676}
+.nodeset v(tp5)={tnow<-10 ? 0.9331 : tnow<60 ? 1.0339 : vdd<3.3 ? 1.1312 : 1.1561}
+.nodeset v(vbn)={tnow<-10 ? 0.8514 : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7530 : 0.6782}
+.nodeset v(vbp)={tnow<-10 ? vdd-1.6724 : tnow<60 ? vdd-1.6324 : vdd<3.3 ? vdd-1.6604 : vdd-1.5884}
+.nodeset v(vbpw)={tnow<-10 ? vdd-0.8742 : tnow<60 ? vdd-0.7654 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
 .nodeset v(vcn3)={tnow<-10 ? vdd-0.6008 : tnow<60 ? vdd-0.6609 : vdd<3.3 ? vdd-0.6007 : vdd-0.7210}
-.nodeset v(vcp)={tnow<-10 ? 0.9445 : tnow<60 ? 1.6172 : vdd<3.3 ? 1.3831 : 2.3019}
-.nodeset v(x1a)={tnow<-10 ? vdd-1.0582 : tnow<60 ? vdd-0.9611 : vdd<3.3 ? vdd-0.9298 : vdd-0.8457}
-.nodeset v(x1b)={tnow<-10 ? vdd-1.0582 : tnow<60 ? vdd-0.9611 : vdd<3.3 ? vdd-0.9298 : vdd-0.8457}
-.nodeset v(x2a)={tnow<-10 ? vdd-1.0582 : tnow<60 ? vdd-0.9611 : vdd<3.3 ? vdd-0.9298 : vdd-0.8457}
-.nodeset v(x2b)={tnow<-10 ? vdd-1.0582 : tnow<60 ? vdd-0.9611 : vdd<3.3 ? vdd-0.9298 : vdd-0.8457}
-.nodeset v(xbias.e2)={tnow<-10 ? 0.7497 : tnow<60 ? 0.6423 : vdd<3.3 ? 0.5233 : 0.5123}
-.nodeset v(xbias.na)={tnow<-10 ? 0.7958 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5967 : 0.5857}
-.nodeset v(xbias.nb)={tnow<-10 ? 0.7953 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5965 : 0.5860}
-.nodeset v(xbias.nc)={tnow<-10 ? vdd-0.8162 : tnow<60 ? vdd-0.6181 : vdd<3.3 ? vdd-0.5804 : vdd-0.4253}
-.nodeset v(xbias.ng)={tnow<-10 ? vdd-1.1345 : tnow<60 ? vdd-1.6307 : vdd<3.3 ? vdd-1.4628 : vdd-2.1623}
+.nodeset v(vcp)={tnow<-10 ? 0.9448 : tnow<60 ? 1.6175 : vdd<3.3 ? 1.3834 : 2.3023}
+.nodeset v(x1a)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
+.nodeset v(x1b)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
+.nodeset v(x2a)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
+.nodeset v(x2b)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
+.nodeset v(xbias.e2)={tnow<-10 ? 0.7496 : tnow<60 ? 0.6423 : vdd<3.3 ? 0.5233 : 0.5123}
+.nodeset v(xbias.na)={tnow<-10 ? 0.7957 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5966 : 0.5856}
+.nodeset v(xbias.nb)={tnow<-10 ? 0.7952 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5965 : 0.5860}
+.nodeset v(xbias.nc)={tnow<-10 ? vdd-0.8160 : tnow<60 ? vdd-0.6178 : vdd<3.3 ? vdd-0.5802 : vdd-0.4251}
+.nodeset v(xbias.ng)={tnow<-10 ? vdd-1.1346 : tnow<60 ? vdd-1.6308 : vdd<3.3 ? vdd-1.4629 : vdd-2.1624}
 .nodeset v(xbias.nsrc)={tnow<-10 ? 0.0492 : tnow<60 ? 0.0495 : vdd<3.3 ? 0.0498 : 0.0497}
 .nodeset v(xbias.nst)={tnow<-10 ? 0.0017 : tnow<60 ? 0.0020 : vdd<3.3 ? 0.0016 : 0.0023}
-.nodeset v(xbias.sp1)={tnow<-10 ? vdd-0.2904 : tnow<60 ? vdd-0.2922 : vdd<3.3 ? vdd-0.2948 : vdd-0.2931}
-.nodeset v(xbias.sp2)={tnow<-10 ? vdd-0.2902 : tnow<60 ? vdd-0.2922 : vdd<3.3 ? vdd-0.2947 : vdd-0.2933}
-.nodeset v(xbias.sp5)={tnow<-10 ? vdd-0.2905 : tnow<60 ? vdd-0.2924 : vdd<3.3 ? vdd-0.2949 : vdd-0.2934}
-.nodeset v(xcfia.c3)={tnow<-10 ? 1.2448 : tnow<60 ? 1.5007 : vdd<3.3 ? 1.2810 : 1.7638}
-.nodeset v(xcfia.c4)={tnow<-10 ? 1.2448 : tnow<60 ? 1.5007 : vdd<3.3 ? 1.2810 : 1.7638}
-.nodeset v(xcfia.dr)={tnow<-10 ? vdd-0.7334 : tnow<60 ? vdd-0.5944 : vdd<3.3 ? vdd-0.5543 : vdd-0.4234}
-.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.4520 : tnow<60 ? vdd-0.6229 : vdd<3.3 ? vdd-0.4324 : vdd-0.7917}
-.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.4520 : tnow<60 ? vdd-0.6229 : vdd<3.3 ? vdd-0.4324 : vdd-0.7917}
-.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.7483 : tnow<60 ? vdd-0.5397 : vdd<3.3 ? vdd-0.4663 : vdd-0.3706}
-.nodeset v(xcfia.h1)={tnow<-10 ? vdd-0.8411 : tnow<60 ? vdd-1.0489 : vdd<3.3 ? vdd-0.7874 : vdd-1.2243}
-.nodeset v(xcfia.h2)={tnow<-10 ? vdd-0.8411 : tnow<60 ? vdd-1.0489 : vdd<3.3 ? vdd-0.7874 : vdd-1.2243}
-.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.1776 : tnow<60 ? vdd-0.9480 : vdd<3.3 ? vdd-0.8380 : vdd-0.6807}
-.nodeset v(xcfia.mr1)={tnow<-10 ? vdd-0.7305 : tnow<60 ? vdd-0.5908 : vdd<3.3 ? vdd-0.5526 : vdd-0.4189}
-.nodeset v(xcfia.mr2)={tnow<-10 ? vdd-0.7305 : tnow<60 ? vdd-0.5908 : vdd<3.3 ? vdd-0.5526 : vdd-0.4189}
-.nodeset v(xcfia.sf1)={tnow<-10 ? vdd-0.2911 : tnow<60 ? vdd-0.2930 : vdd<3.3 ? vdd-0.2955 : vdd-0.2937}
-.nodeset v(xcfia.sf2)={tnow<-10 ? vdd-0.2911 : tnow<60 ? vdd-0.2930 : vdd<3.3 ? vdd-0.2955 : vdd-0.2937}
-.nodeset v(xcfia.sfh1)={tnow<-10 ? vdd-0.2628 : tnow<60 ? vdd-0.2878 : vdd<3.3 ? vdd-0.2398 : vdd-0.2922}
-.nodeset v(xcfia.sfh2)={tnow<-10 ? vdd-0.2628 : tnow<60 ? vdd-0.2878 : vdd<3.3 ? vdd-0.2398 : vdd-0.2922}
-.nodeset v(xcfia.sfh5)={tnow<-10 ? vdd-0.2900 : tnow<60 ? vdd-0.2758 : vdd<3.3 ? vdd-0.2512 : vdd-0.2095}
-.nodeset v(xcmfb.na)={tnow<-10 ? vdd-0.8685 : tnow<60 ? vdd-0.7610 : vdd<3.3 ? vdd-0.7159 : vdd-0.6344}
-.nodeset v(xcmfb.tail)={tnow<-10 ? 0.6144 : tnow<60 ? 0.8098 : vdd<3.3 ? 0.6959 : 1.0207}
-.nodeset v(xcmfb.vcm)={tnow<-10 ? vdd-1.4946 : tnow<60 ? vdd-1.6432 : vdd<3.3 ? vdd-1.4914 : vdd-1.7883}
+.nodeset v(xbias.sp1)={tnow<-10 ? vdd-0.2903 : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
+.nodeset v(xbias.sp2)={tnow<-10 ? vdd-0.2901 : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2931}
+.nodeset v(xbias.sp5)={tnow<-10 ? vdd-0.2904 : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2932}
+.nodeset v(xcfia.c3)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2804 : 1.7629}
+.nodeset v(xcfia.c4)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2804 : 1.7629}
+.nodeset v(xcfia.dr)={tnow<-10 ? vdd-0.7323 : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
+.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.4703 : tnow<60 ? vdd-0.7674 : vdd<3.3 ? vdd-0.4094 : vdd-1.0624}
+.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.4703 : tnow<60 ? vdd-0.7674 : vdd<3.3 ? vdd-0.4094 : vdd-1.0624}
+.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.5889 : tnow<60 ? vdd-0.7605 : vdd<3.3 ? vdd-0.5792 : vdd-0.9226}
+.nodeset v(xcfia.h1)={tnow<-10 ? vdd-1.1894 : tnow<60 ? vdd-1.4938 : vdd<3.3 ? vdd-1.1393 : vdd-1.7956}
+.nodeset v(xcfia.h2)={tnow<-10 ? vdd-1.1894 : tnow<60 ? vdd-1.4938 : vdd<3.3 ? vdd-1.1393 : vdd-1.7956}
+.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.3084 : tnow<60 ? vdd-1.4869 : vdd<3.3 ? vdd-1.3098 : vdd-1.6555}
+.nodeset v(xcfia.nb)={tnow<-10 ? vdd-1.4267 : tnow<60 ? vdd-1.5945 : vdd<3.3 ? vdd-1.4479 : vdd-1.7617}
+.nodeset v(xcfia.nss)={tnow<-10 ? 0.1963 : tnow<60 ? 0.1982 : vdd<3.3 ? 0.1993 : 0.1999}
+.nodeset v(xcfia.sf1)={tnow<-10 ? vdd-0.2922 : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
+.nodeset v(xcfia.sf2)={tnow<-10 ? vdd-0.2922 : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
+.nodeset v(xcfia.sfr)={tnow<-10 ? vdd-0.2916 : tnow<60 ? vdd-0.2940 : vdd<3.3 ? vdd-0.2961 : vdd-0.2954}
+.nodeset v(xcfia.ss1)={tnow<-10 ? 0.1972 : tnow<60 ? 0.1993 : vdd<3.3 ? 0.2005 : 0.2012}
+.nodeset v(xcfia.ss2)={tnow<-10 ? 0.1972 : tnow<60 ? 0.1993 : vdd<3.3 ? 0.2005 : 0.2012}
+.nodeset v(xcfia.ss3)={tnow<-10 ? 0.1971 : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
+.nodeset v(xcfia.ss4)={tnow<-10 ? 0.1971 : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
+.nodeset v(xcfia.vb)={tnow<-10 ? vdd-0.4236 : tnow<60 ? vdd-0.6745 : vdd<3.3 ? vdd-0.5850 : vdd-0.9449}
+.nodeset v(xcfia.vf)={tnow<-10 ? vdd-1.4313 : tnow<60 ? vdd-1.3511 : vdd<3.3 ? vdd-1.3412 : vdd-1.2562}
+.nodeset v(xcfia.vs)={tnow<-10 ? 1.1084 : tnow<60 ? 1.0319 : vdd<3.3 ? 1.0220 : 0.9454}
+.nodeset v(xcmfb.na)={tnow<-10 ? vdd-0.8661 : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7130 : vdd-0.6303}
+.nodeset v(xcmfb.tail)={tnow<-10 ? 0.6131 : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0185}
+.nodeset v(xcmfb.vcm)={tnow<-10 ? vdd-1.4978 : tnow<60 ? vdd-1.6467 : vdd<3.3 ? vdd-1.4952 : vdd-1.7936}
 .nodeset v(xcmfb.vref)={tnow<-10 ? 1.4995 : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
-.nodeset v(xcore.l1)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l10)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l11)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l12)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l13)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l14)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l15)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l16)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l17)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l18)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l19)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l2)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l3)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l4)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l5)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l6)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l7)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l8)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.l9)={tnow<-10 ? 0.7117 : tnow<60 ? 0.9489 : vdd<3.3 ? 0.8955 : 1.2099}
-.nodeset v(xcore.mid)={tnow<-10 ? 0.9155 : tnow<60 ? 1.0256 : vdd<3.3 ? 1.1113 : 1.2034}
-.nodeset v(xcore.s1)={tnow<-10 ? 1.1225 : tnow<60 ? 1.2774 : vdd<3.3 ? 1.4330 : 1.5004}
-.nodeset v(xcore.s13)={tnow<-10 ? 0.9672 : tnow<60 ? 1.0885 : vdd<3.3 ? 1.1918 : 1.2776}
-.nodeset v(xcore.s14)={tnow<-10 ? 0.9931 : tnow<60 ? 1.1200 : vdd<3.3 ? 1.2320 : 1.3148}
-.nodeset v(xcore.s16)={tnow<-10 ? 1.0449 : tnow<60 ? 1.1830 : vdd<3.3 ? 1.3124 : 1.3890}
-.nodeset v(xcore.s17)={tnow<-10 ? 1.0708 : tnow<60 ? 1.2144 : vdd<3.3 ? 1.3526 : 1.4261}
-.nodeset v(xcore.s18)={tnow<-10 ? 1.0966 : tnow<60 ? 1.2459 : vdd<3.3 ? 1.3928 : 1.4632}
-.nodeset v(xcore.s19)={tnow<-10 ? 1.1225 : tnow<60 ? 1.2774 : vdd<3.3 ? 1.4330 : 1.5004}
-.nodeset v(xcore.s2)={tnow<-10 ? 1.0966 : tnow<60 ? 1.2459 : vdd<3.3 ? 1.3928 : 1.4632}
-.nodeset v(xcore.s3)={tnow<-10 ? 1.0708 : tnow<60 ? 1.2144 : vdd<3.3 ? 1.3526 : 1.4261}
-.nodeset v(xcore.s4)={tnow<-10 ? 1.0449 : tnow<60 ? 1.1830 : vdd<3.3 ? 1.3124 : 1.3890}
-.nodeset v(xcore.s6)={tnow<-10 ? 0.9931 : tnow<60 ? 1.1200 : vdd<3.3 ? 1.2320 : 1.3148}
-.nodeset v(xcore.s7)={tnow<-10 ? 0.9672 : tnow<60 ? 1.0885 : vdd<3.3 ? 1.1918 : 1.2776}
-.nodeset v(xcore.sm1)={tnow<-10 ? vdd-0.0978 : tnow<60 ? vdd-0.0987 : vdd<3.3 ? vdd-0.0993 : vdd-0.0993}
-.nodeset v(xcore.sm2)={tnow<-10 ? vdd-0.0978 : tnow<60 ? vdd-0.0987 : vdd<3.3 ? vdd-0.0993 : vdd-0.0993}
-.nodeset v(xcore.sm3)={tnow<-10 ? vdd-0.0978 : tnow<60 ? vdd-0.0987 : vdd<3.3 ? vdd-0.0993 : vdd-0.0993}
-.nodeset v(xcore.sm4)={tnow<-10 ? vdd-0.0978 : tnow<60 ? vdd-0.0987 : vdd<3.3 ? vdd-0.0993 : vdd-0.0993}
-.nodeset v(y1a)={tnow<-10 ? vdd-0.4375 : tnow<60 ? vdd-0.6483 : vdd<3.3 ? vdd-0.5236 : vdd-0.8708}
-.nodeset v(y1b)={tnow<-10 ? vdd-0.4375 : tnow<60 ? vdd-0.6483 : vdd<3.3 ? vdd-0.5236 : vdd-0.8708}
-.nodeset v(y2a)={tnow<-10 ? vdd-0.4375 : tnow<60 ? vdd-0.6483 : vdd<3.3 ? vdd-0.5236 : vdd-0.8708}
-.nodeset v(y2b)={tnow<-10 ? vdd-0.4375 : tnow<60 ? vdd-0.6483 : vdd<3.3 ? vdd-0.5236 : vdd-0.8708}
+.nodeset v(xcore.l1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l10)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l11)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l12)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l13)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l14)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l15)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l16)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l17)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l18)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l19)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l3)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l4)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l5)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l6)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l7)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l8)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l9)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.mid)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
+.nodeset v(xcore.s1)={tnow<-10 ? 1.1128 : tnow<60 ? 1.2530 : vdd<3.3 ? 1.4106 : 1.4162}
+.nodeset v(xcore.s13)={tnow<-10 ? 0.9588 : tnow<60 ? 1.0652 : vdd<3.3 ? 1.1711 : 1.1933}
+.nodeset v(xcore.s14)={tnow<-10 ? 0.9844 : tnow<60 ? 1.0965 : vdd<3.3 ? 1.2110 : 1.2304}
+.nodeset v(xcore.s16)={tnow<-10 ? 1.0358 : tnow<60 ? 1.1591 : vdd<3.3 ? 1.2908 : 1.3047}
+.nodeset v(xcore.s17)={tnow<-10 ? 1.0615 : tnow<60 ? 1.1904 : vdd<3.3 ? 1.3307 : 1.3419}
+.nodeset v(xcore.s18)={tnow<-10 ? 1.0871 : tnow<60 ? 1.2217 : vdd<3.3 ? 1.3707 : 1.3790}
+.nodeset v(xcore.s19)={tnow<-10 ? 1.1128 : tnow<60 ? 1.2530 : vdd<3.3 ? 1.4106 : 1.4162}
+.nodeset v(xcore.s2)={tnow<-10 ? 1.0871 : tnow<60 ? 1.2217 : vdd<3.3 ? 1.3707 : 1.3790}
+.nodeset v(xcore.s3)={tnow<-10 ? 1.0615 : tnow<60 ? 1.1904 : vdd<3.3 ? 1.3307 : 1.3419}
+.nodeset v(xcore.s4)={tnow<-10 ? 1.0358 : tnow<60 ? 1.1591 : vdd<3.3 ? 1.2908 : 1.3047}
+.nodeset v(xcore.s6)={tnow<-10 ? 0.9844 : tnow<60 ? 1.0965 : vdd<3.3 ? 1.2110 : 1.2304}
+.nodeset v(xcore.s7)={tnow<-10 ? 0.9588 : tnow<60 ? 1.0652 : vdd<3.3 ? 1.1711 : 1.1933}
+.nodeset v(xcore.sm1)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
+.nodeset v(xcore.sm2)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
+.nodeset v(xcore.sm3)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
+.nodeset v(xcore.sm4)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
+.nodeset v(y1a)={tnow<-10 ? vdd-0.4414 : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1b)={tnow<-10 ? vdd-0.4414 : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2a)={tnow<-10 ? vdd-0.4414 : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2b)={tnow<-10 ? vdd-0.4414 : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
 * END GENERATED HINTS
 .ends amp_open

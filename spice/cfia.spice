@@ -1,46 +1,54 @@
 .subckt cfia inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
-+ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbp vbpw vcn3 vcp avdd vss
++ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbpw vcn3 vcp avdd vss
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
 * x1 its high impedance, so M1 supplies whatever keeps Q1 at 20 uA.
-XF1  x1 vbp sf1 avdd sg13_hv_pmos w=40u l=8u ng=4    ; 4 bias units, 20 uA, Vov 0.5 V for low noise
-XF2  x2 vbp sf2 avdd sg13_hv_pmos w=40u l=8u ng=4
-XRF1 avdd sf1 vss rppd w=4u l=227u                    ; 15 kOhm, 0.3 V, cuts F1's flicker noise
+XF1  x1 vf sf1 avdd sg13_hv_pmos w=160u l=8u ng=16   ; 20 uA, Vov near 0.25 V, 0.6 V of room at 3.6 V and 105 C
+XF2  x2 vf sf2 avdd sg13_hv_pmos w=160u l=8u ng=16
+XRF1 avdd sf1 vss rppd w=4u l=227u                    ; 15 kOhm, 0.3 V, cuts F1's noise
 XRF2 avdd sf2 vss rppd w=4u l=227u
+* F1's gate comes from a quarter-size copy fed by one nMOS unit. The copy's noise is
+* common to both sides.
+XNF vf vbn vss vss sg13_hv_nmos w=40u l=16u           ; nMOS bias unit, 5 uA
+XPF vf vf sfr avdd sg13_hv_pmos w=40u l=8u ng=4       ; F1's density
+XRPF avdd sfr vss rppd w=1u l=227u                    ; 60 kOhm, F1's 0.3 V at 5 uA
 XKC1 x1 g1 c1 vss sg13_hv_nmos w=20u l=1u ng=2       ; 20 uA, VGS matches the shift's VSG
 XKC2 x2 g2 c2 vss sg13_hv_nmos w=20u l=1u ng=2
 
 * COLLECTOR BOOTSTRAP
-* KC1's gate sits one follower VSG and 0.45 V above e1, so Q1 keeps about 0.45 V of VCE
-* whatever the signal and the temperature do to e1. The follower's gate draws no current.
-XSH1 vss e1 h1 avdd sg13_hv_pmos w=10u l=1u           ; VSG within 40 mV of KC1's VGS at every corner
-XSH2 vss e2 h2 avdd sg13_hv_pmos w=10u l=1u
-XRH1 g1 h1 vss rppd w=0.5u l=170u                     ; 90 kOhm, 0.45 V at 5 uA
-XRH2 g2 h2 vss rppd w=0.5u l=170u
-XFH1 g1 vbp sfh1 avdd sg13_hv_pmos w=10u l=8u         ; one pMOS bias unit, 5 uA
-XFH2 g2 vbp sfh2 avdd sg13_hv_pmos w=10u l=8u
-XRFH1 avdd sfh1 vss rppd w=1u l=227u
-XRFH2 avdd sfh2 vss rppd w=1u l=227u
+* KC1's gate sits one follower VSG and 0.75 V above e1, so Q1 keeps about 0.5 V of VCE
+* whatever the signal and the temperature do to e1. The follower's gate draws no current,
+* and its well sits on its source so that its VSG does not move with e1.
+XSH1 vss e1 h1 h1 sg13_hv_pmos w=10u l=1u             ; own well, no body effect
+XSH2 vss e2 h2 h2 sg13_hv_pmos w=10u l=1u
+XRH1 g1 h1 vss rppd w=0.5u l=283u                     ; 150 kOhm, 0.75 V at 5 uA
+XRH2 g2 h2 vss rppd w=0.5u l=283u
+XFH1 g1 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; wide unit, 5 uA with 0.2 V of room
+XFH2 g2 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 
 * BASE-CURRENT CANCELLATION
 * Q5 runs at Q1's density with the same bootstrap, so its base current is a quarter of
 * Q1's at the same VCE. The mirror returns four times it into each input.
 XS5 er vbn vss vss sg13_hv_nmos w=40u l=16u           ; one nMOS bias unit, 5 uA
 XKC5 avdd g5 cr vss sg13_hv_nmos w=5u l=1u            ; KC1's density at 5 uA
-XSH5 vss er h5 avdd sg13_hv_pmos w=10u l=1u
-XRH5 g5 h5 vss rppd w=0.5u l=170u
-XFH5 g5 vbp sfh5 avdd sg13_hv_pmos w=10u l=8u
-XRFH5 avdd sfh5 vss rppd w=1u l=227u
+XSH5 vss er h5 h5 sg13_hv_pmos w=10u l=1u
+XRH5 g5 h5 vss rppd w=0.5u l=283u
+XFH5 g5 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
+* Q5's base is XMB's source, one replica VGS below vb and so near avdd/2 and the input
+* common mode, which keeps Q5 at Q1's levels at every corner and supply. XMB passes Q5's
+* base current unchanged to the mirror diode.
+XMB dr vb br vss sg13_hv_nmos w=1u l=2u               ; 2 to 20 nA, weak inversion
+XMBR vb vb nb vss sg13_hv_nmos w=60u l=2u ng=6        ; XMB's density at 0.5 uA, near 8 nA
+XFB vb vbpw avdd avdd sg13_hv_pmos w=12u l=6u         ; a tenth of the wide unit, 0.5 uA
+XRB1 avdd nb vss rhigh w=0.5u l=68u                   ; 200 kOhm, nb near avdd/2
+XRB2 nb vss vss rhigh w=0.5u l=68u
 * The mirror runs in weak inversion at 2 to 20 nA a unit, so every unit is 140 um2 for
-* matching and each output is four separate units of gate. The cascodes hold the outputs'
-* drains at the input diode's level and drop Q5's base a VSG below it.
+* matching and each output is four separate units of gate. Long channels hold the outputs
+* within a few per cent of the diode without cascodes.
 XMR0 dr dr avdd avdd sg13_hv_pmos w=10u l=14u
-XMR1 mr1 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
-XMR2 mr2 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
-XMRC0 br br dr avdd sg13_hv_pmos w=2u l=2u
-XMRC1 inp br mr1 avdd sg13_hv_pmos w=8u l=2u ng=2
-XMRC2 inn br mr2 avdd sg13_hv_pmos w=8u l=2u ng=2
+XMR1 inp dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMR2 inn dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
 
 * FOLDING CASCODES
 * One gate for all four, so M1 and M3 see the same drain voltage
@@ -50,11 +58,20 @@ XMC3 b1 vcp d3 avdd sg13_hv_pmos w=96u l=1u ng=8
 XMC4 b2 vcp d4 avdd sg13_hv_pmos w=96u l=1u ng=8
 
 * EMITTER SINKS
-* On the emitter side of the tap switches, so a switch carries only M1's DC current
-XS1 e1 vbn vss vss sg13_hv_nmos w=520u l=16u ng=13    ; 13 bias units, 65 uA, Vov near 0.2 V, long for ro
-XS2 e2 vbn vss vss sg13_hv_nmos w=520u l=16u ng=13
-XS3 b1 vbn vss vss sg13_hv_nmos w=520u l=16u ng=13
-XS4 b2 vbn vss vss sg13_hv_nmos w=520u l=16u ng=13
+* On the emitter side of the tap switches, so a switch carries only M1's DC current.
+* 0.2 V of degeneration cuts their noise to a third, and their own reference keeps the
+* rest of the bias lines plain.
+XS1 e1 vs ss1 vss sg13_hv_nmos w=520u l=16u ng=13     ; 13 bias units, 65 uA, long for ro
+XS2 e2 vs ss2 vss sg13_hv_nmos w=520u l=16u ng=13
+XS3 b1 vs ss3 vss sg13_hv_nmos w=520u l=16u ng=13
+XS4 b2 vs ss4 vss sg13_hv_nmos w=520u l=16u ng=13
+XRS1 ss1 vss vss rppd w=4u l=47u                      ; 3.1 kOhm, 0.2 V at 65 uA
+XRS2 ss2 vss vss rppd w=4u l=47u
+XRS3 ss3 vss vss rppd w=4u l=47u
+XRS4 ss4 vss vss rppd w=4u l=47u
+XPS vs vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12  ; wide unit, 5 uA
+XNS vs vs nss vss sg13_hv_nmos w=40u l=16u            ; one sink unit
+XRNS nss vss vss rppd w=1u l=152u                     ; 40 kOhm, the sinks' 0.2 V at 5 uA
 
 * TAP SWITCHES
 * About 25 Ohm at VGS of 2 V, so the 1 mV drop of 45 uA barely moves with e1
