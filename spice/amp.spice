@@ -29,14 +29,14 @@ Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * BEGIN GENERATED HINTS
 * Written by spice/nodesets.py from DC solutions at the four corners; do not edit.
-.nodeset v(a1)={tnow<-10 ? 1.1385 : tnow<60 ? 1.2843 : vdd<3.3 ? 1.4505 : 1.4533}
-.nodeset v(a2)={tnow<-10 ? 1.1385 : tnow<60 ? 1.2843 : vdd<3.3 ? 1.4505 : 1.4533}
-.nodeset v(b1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(b2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(br)={tnow<-10 ? vdd-1.4186 : tnow<60 ? vdd-1.5833 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
-.nodeset v(c1)={tnow<-10 ? 1.3909 : tnow<60 ? 1.4599 : vdd<3.3 ? 1.4931 : 1.5386}
-.nodeset v(c2)={tnow<-10 ? 1.3909 : tnow<60 ? 1.4599 : vdd<3.3 ? 1.4931 : 1.5386}
-.nodeset v(cr)={tnow<-10 ? 1.3056 : tnow<60 ? 1.4769 : vdd<3.3 ? 1.3636 : 1.6654}
+.nodeset v(a1)={tnow<-10 ? 1.1355 : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
+.nodeset v(a2)={tnow<-10 ? 1.1355 : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
+.nodeset v(b1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(b2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(br)={tnow<-10 ? vdd-1.4186 : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
+.nodeset v(c1)={tnow<-10 ? 1.3885 : tnow<60 ? 1.4574 : vdd<3.3 ? 1.4904 : 1.5360}
+.nodeset v(c2)={tnow<-10 ? 1.3885 : tnow<60 ? 1.4574 : vdd<3.3 ? 1.4904 : 1.5360}
+.nodeset v(cr)={tnow<-10 ? 1.3055 : tnow<60 ? 1.4769 : vdd<3.3 ? 1.3636 : 1.6654}
 .nodeset v(ctla)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
 .nodeset v(ctlb)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
 .nodeset v(d1a)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
@@ -47,19 +47,19 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(d3b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
 .nodeset v(d4a)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
 .nodeset v(d4b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
-.nodeset v(e1)={tnow<-10 ? 0.9066 : tnow<60 ? 1.0015 : vdd<3.3 ? 1.0896 : 1.1177}
-.nodeset v(e2)={tnow<-10 ? 0.9066 : tnow<60 ? 1.0015 : vdd<3.3 ? 1.0896 : 1.1177}
-.nodeset v(er)={tnow<-10 ? 0.7873 : tnow<60 ? 1.0085 : vdd<3.3 ? 0.9187 : 1.2580}
-.nodeset v(inn)={tnow<-10 ? vdd-1.2994 : tnow<60 ? vdd-1.5903 : vdd<3.3 ? vdd-1.2969 : vdd-1.8801}
-.nodeset v(inp)={tnow<-10 ? vdd-1.2994 : tnow<60 ? vdd-1.5903 : vdd<3.3 ? vdd-1.2969 : vdd-1.8801}
+.nodeset v(e1)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
+.nodeset v(e2)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
+.nodeset v(er)={tnow<-10 ? 0.7873 : tnow<60 ? 1.0084 : vdd<3.3 ? 0.9187 : 1.2580}
+.nodeset v(inn)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8832}
+.nodeset v(inp)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8832}
 .nodeset v(outn)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
 .nodeset v(outp)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
-.nodeset v(tn10)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
-.nodeset v(tn2)={tnow<-10 ? 1.0101 : tnow<60 ? 1.1278 : vdd<3.3 ? 1.2509 : 1.2676}
-.nodeset v(tn5)={tnow<-10 ? 0.9331 : tnow<60 ? 1.0339 : vdd<3.3 ? 1.1312 : 1.1561}
-.nodeset v(tp10)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
-.nodeset v(tp2)={tnow<-10 ? 1.0101 : tnow<60 ? 1.1278 : vdd<3.3 ? 1.2509 : 1.2676}
-.nodeset v(tp5)={tnow<-10 ? 0.9331 : tnow<60 ? 1.0339 : vdd<3.3 ? 1.1312 : 1.1561}
+.nodeset v(tn10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
+.nodeset v(tn2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2476 : 1.2645}
+.nodeset v(tn5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1279 : 1.1531}
+.nodeset v(tp10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
+.nodeset v(tp2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2476 : 1.2645}
+.nodeset v(tp5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1279 : 1.1531}
 .nodeset v(vbn)={tnow<-10 ? 0.8514 : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7530 : 0.6782}
 .nodeset v(vbp)={tnow<-10 ? vdd-1.6724 : tnow<60 ? vdd-1.6324 : vdd<3.3 ? vdd-1.6604 : vdd-1.5884}
 .nodeset v(vbpw)={tnow<-10 ? vdd-0.8742 : tnow<60 ? vdd-0.7654 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
@@ -79,16 +79,18 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xbias.sp1)={tnow<-10 ? vdd-0.2903 : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
 .nodeset v(xbias.sp2)={tnow<-10 ? vdd-0.2901 : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2931}
 .nodeset v(xbias.sp5)={tnow<-10 ? vdd-0.2904 : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2932}
-.nodeset v(xcfia.c3)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2804 : 1.7629}
-.nodeset v(xcfia.c4)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2804 : 1.7629}
+.nodeset v(xcfia.c3)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
+.nodeset v(xcfia.c4)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
 .nodeset v(xcfia.dr)={tnow<-10 ? vdd-0.7323 : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
-.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.4703 : tnow<60 ? vdd-0.7674 : vdd<3.3 ? vdd-0.4094 : vdd-1.0624}
-.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.4703 : tnow<60 ? vdd-0.7674 : vdd<3.3 ? vdd-0.4094 : vdd-1.0624}
-.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.5889 : tnow<60 ? vdd-0.7605 : vdd<3.3 ? vdd-0.5792 : vdd-0.9226}
-.nodeset v(xcfia.h1)={tnow<-10 ? vdd-1.1894 : tnow<60 ? vdd-1.4938 : vdd<3.3 ? vdd-1.1393 : vdd-1.7956}
-.nodeset v(xcfia.h2)={tnow<-10 ? vdd-1.1894 : tnow<60 ? vdd-1.4938 : vdd<3.3 ? vdd-1.1393 : vdd-1.7956}
-.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.3084 : tnow<60 ? vdd-1.4869 : vdd<3.3 ? vdd-1.3098 : vdd-1.6555}
-.nodeset v(xcfia.nb)={tnow<-10 ? vdd-1.4267 : tnow<60 ? vdd-1.5945 : vdd<3.3 ? vdd-1.4479 : vdd-1.7617}
+.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.4733 : tnow<60 ? vdd-0.7704 : vdd<3.3 ? vdd-0.4127 : vdd-1.0654}
+.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.4733 : tnow<60 ? vdd-0.7704 : vdd<3.3 ? vdd-0.4127 : vdd-1.0654}
+.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.5889 : tnow<60 ? vdd-0.7605 : vdd<3.3 ? vdd-0.5792 : vdd-0.9227}
+.nodeset v(xcfia.h1)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1426 : vdd-1.7986}
+.nodeset v(xcfia.h2)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1426 : vdd-1.7986}
+.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.3085 : tnow<60 ? vdd-1.4870 : vdd<3.3 ? vdd-1.3098 : vdd-1.6556}
+.nodeset v(xcfia.mr1)={tnow<-10 ? vdd-0.4946 : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
+.nodeset v(xcfia.mr2)={tnow<-10 ? vdd-0.4946 : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
+.nodeset v(xcfia.nb)={tnow<-10 ? vdd-1.4268 : tnow<60 ? vdd-1.5946 : vdd<3.3 ? vdd-1.4480 : vdd-1.7617}
 .nodeset v(xcfia.nss)={tnow<-10 ? 0.1963 : tnow<60 ? 0.1982 : vdd<3.3 ? 0.1993 : 0.1999}
 .nodeset v(xcfia.sf1)={tnow<-10 ? vdd-0.2922 : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
 .nodeset v(xcfia.sf2)={tnow<-10 ? vdd-0.2922 : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
@@ -97,45 +99,45 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcfia.ss2)={tnow<-10 ? 0.1972 : tnow<60 ? 0.1993 : vdd<3.3 ? 0.2005 : 0.2012}
 .nodeset v(xcfia.ss3)={tnow<-10 ? 0.1971 : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
 .nodeset v(xcfia.ss4)={tnow<-10 ? 0.1971 : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
-.nodeset v(xcfia.vb)={tnow<-10 ? vdd-0.4236 : tnow<60 ? vdd-0.6745 : vdd<3.3 ? vdd-0.5850 : vdd-0.9449}
+.nodeset v(xcfia.vb)={tnow<-10 ? vdd-0.4237 : tnow<60 ? vdd-0.6746 : vdd<3.3 ? vdd-0.5850 : vdd-0.9450}
 .nodeset v(xcfia.vf)={tnow<-10 ? vdd-1.4313 : tnow<60 ? vdd-1.3511 : vdd<3.3 ? vdd-1.3412 : vdd-1.2562}
 .nodeset v(xcfia.vs)={tnow<-10 ? 1.1084 : tnow<60 ? 1.0319 : vdd<3.3 ? 1.0220 : 0.9454}
-.nodeset v(xcmfb.na)={tnow<-10 ? vdd-0.8661 : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7130 : vdd-0.6303}
-.nodeset v(xcmfb.tail)={tnow<-10 ? 0.6131 : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0185}
+.nodeset v(xcmfb.na)={tnow<-10 ? vdd-0.8661 : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7129 : vdd-0.6303}
+.nodeset v(xcmfb.tail)={tnow<-10 ? 0.6131 : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0184}
 .nodeset v(xcmfb.vcm)={tnow<-10 ? vdd-1.4978 : tnow<60 ? vdd-1.6467 : vdd<3.3 ? vdd-1.4952 : vdd-1.7936}
 .nodeset v(xcmfb.vref)={tnow<-10 ? 1.4995 : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
-.nodeset v(xcore.l1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l10)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l11)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l12)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l13)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l14)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l15)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l16)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l17)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l18)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l19)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l3)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l4)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l5)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l6)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l7)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l13)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l14)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l15)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l16)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l17)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l18)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l19)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l3)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l4)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l5)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l6)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l7)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l8)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l9)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.mid)={tnow<-10 ? 0.9074 : tnow<60 ? 1.0026 : vdd<3.3 ? 1.0913 : 1.1190}
-.nodeset v(xcore.s1)={tnow<-10 ? 1.1128 : tnow<60 ? 1.2530 : vdd<3.3 ? 1.4106 : 1.4162}
-.nodeset v(xcore.s13)={tnow<-10 ? 0.9588 : tnow<60 ? 1.0652 : vdd<3.3 ? 1.1711 : 1.1933}
-.nodeset v(xcore.s14)={tnow<-10 ? 0.9844 : tnow<60 ? 1.0965 : vdd<3.3 ? 1.2110 : 1.2304}
-.nodeset v(xcore.s16)={tnow<-10 ? 1.0358 : tnow<60 ? 1.1591 : vdd<3.3 ? 1.2908 : 1.3047}
-.nodeset v(xcore.s17)={tnow<-10 ? 1.0615 : tnow<60 ? 1.1904 : vdd<3.3 ? 1.3307 : 1.3419}
-.nodeset v(xcore.s18)={tnow<-10 ? 1.0871 : tnow<60 ? 1.2217 : vdd<3.3 ? 1.3707 : 1.3790}
-.nodeset v(xcore.s19)={tnow<-10 ? 1.1128 : tnow<60 ? 1.2530 : vdd<3.3 ? 1.4106 : 1.4162}
-.nodeset v(xcore.s2)={tnow<-10 ? 1.0871 : tnow<60 ? 1.2217 : vdd<3.3 ? 1.3707 : 1.3790}
-.nodeset v(xcore.s3)={tnow<-10 ? 1.0615 : tnow<60 ? 1.1904 : vdd<3.3 ? 1.3307 : 1.3419}
-.nodeset v(xcore.s4)={tnow<-10 ? 1.0358 : tnow<60 ? 1.1591 : vdd<3.3 ? 1.2908 : 1.3047}
-.nodeset v(xcore.s6)={tnow<-10 ? 0.9844 : tnow<60 ? 1.0965 : vdd<3.3 ? 1.2110 : 1.2304}
-.nodeset v(xcore.s7)={tnow<-10 ? 0.9588 : tnow<60 ? 1.0652 : vdd<3.3 ? 1.1711 : 1.1933}
+.nodeset v(xcore.mid)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
+.nodeset v(xcore.s1)={tnow<-10 ? 1.1098 : tnow<60 ? 1.2500 : vdd<3.3 ? 1.4073 : 1.4131}
+.nodeset v(xcore.s13)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1678 : 1.1902}
+.nodeset v(xcore.s14)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2077 : 1.2274}
+.nodeset v(xcore.s16)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2875 : 1.3017}
+.nodeset v(xcore.s17)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1873 : vdd<3.3 ? 1.3274 : 1.3388}
+.nodeset v(xcore.s18)={tnow<-10 ? 1.0841 : tnow<60 ? 1.2187 : vdd<3.3 ? 1.3674 : 1.3760}
+.nodeset v(xcore.s19)={tnow<-10 ? 1.1098 : tnow<60 ? 1.2500 : vdd<3.3 ? 1.4073 : 1.4131}
+.nodeset v(xcore.s2)={tnow<-10 ? 1.0841 : tnow<60 ? 1.2187 : vdd<3.3 ? 1.3674 : 1.3760}
+.nodeset v(xcore.s3)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1873 : vdd<3.3 ? 1.3274 : 1.3388}
+.nodeset v(xcore.s4)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2875 : 1.3017}
+.nodeset v(xcore.s6)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2077 : 1.2274}
+.nodeset v(xcore.s7)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1678 : 1.1902}
 .nodeset v(xcore.sm1)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm2)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm3)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}

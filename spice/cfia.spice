@@ -44,11 +44,13 @@ XFB vb vbpw avdd avdd sg13_hv_pmos w=12u l=6u         ; a tenth of the wide unit
 XRB1 avdd nb vss rhigh w=0.5u l=68u                   ; 200 kOhm, nb near avdd/2
 XRB2 nb vss vss rhigh w=0.5u l=68u
 * The mirror runs in weak inversion at 2 to 20 nA a unit, so every unit is 140 um2 for
-* matching and each output is four separate units of gate. Long channels hold the outputs
-* within a few per cent of the diode without cascodes.
+* matching and each output is four separate units of gate. The cascodes take their gates
+* from nb, which leaves every mirror device at least 0.3 V of VSD.
 XMR0 dr dr avdd avdd sg13_hv_pmos w=10u l=14u
-XMR1 inp dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
-XMR2 inn dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMR1 mr1 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMRC1 inp nb mr1 avdd sg13_hv_pmos w=8u l=2u ng=2      ; keeps the inputs off the mirror's drains
+XMR2 mr2 dr avdd avdd sg13_hv_pmos w=40u l=14u ng=4
+XMRC2 inn nb mr2 avdd sg13_hv_pmos w=8u l=2u ng=2
 
 * FOLDING CASCODES
 * One gate for all four, so M1 and M3 see the same drain voltage
