@@ -34,5 +34,26 @@ let peak = vecmax(gain_db) - ref_db
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
 echo "peaking_db = $&peak"
+
+* DC LEVELS
+* An ac plot holds no DC voltages, so the levels of the analysis's own operating point are
+* read from PSP's op values. MRC1 and MRC2 drain into the inputs, and MF1 and MF2 have
+* their sources on the outputs.
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+
+* OPERATING POINT
+* Dead when a level is more than 0.1 V off or the gain more than 20 % from 10
+let gain_mag = mag(v(outp,outn)/v(inp,inn))
+meas ac gain_10k find gain_mag at=10k
+let dead_analyses = (abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1)
+let dead_analyses = dead_analyses or (abs(gain_10k/10 - 1) gt 0.2)
+echo "gain_10k = $&gain_10k"
+echo "dead_analyses = $&dead_analyses"
 .endc
 .end

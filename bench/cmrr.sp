@@ -26,16 +26,54 @@ ac lin 1 10k 10k
 let differential = mag(v(outp,outn)/v(inp,inn))
 set differential = $&differential
 echo "differential_gain = $&differential"
+
+* DIFFERENTIAL LEVELS
+* An ac plot holds no DC voltages, so the levels of the analysis's own operating point are
+* read from PSP's op values. MRC1 and MRC2 drain into the inputs, and MF1 and MF2 have
+* their sources on the outputs.
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+
+* Dead when a level is more than 0.1 V off or the gain more than 20 % from 10
+let dead_analyses = (abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1)
+let dead_analyses = dead_analyses or (abs($differential/10 - 1) gt 0.2)
+set dead = $&dead_analyses
+
 alter vsn acphase = 0
 ac lin 1 10k 10k
 let common = mag(v(outp,outn)/(0.5*(v(inp)+v(inn))))
 let cmrr_db = db($differential/common)
 echo "common_gain = $&common"
 echo "cmrr_db = $&cmrr_db"
+
+* COMMON-MODE LEVELS
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1))
+set dead = $&dead_analyses
+
 op
 let offset_mv = 1000*(v(outp)-v(outn))
 let input_offset_mv = 1000*(v(inp)-v(inn))
 echo "offset_mv = $&offset_mv"
 echo "input_offset_mv = $&input_offset_mv"
+
+* OPERATING POINT LEVELS
+let input_cm_v = (v(inp) + v(inn))/2
+let output_cm_v = (v(outp) + v(outn))/2
+let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - v(avdd)/2) gt 0.1))
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+echo "dead_analyses = $&dead_analyses"
 .endc
 .end

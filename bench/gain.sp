@@ -28,6 +28,7 @@ alterparam tnow=$temp
 reset
 set wr_singlescale
 set wr_vecnames
+echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
 foreach g 1 2 5 10
   alterparam gsel = $g
   reset
@@ -54,6 +55,19 @@ foreach g 1 2 5 10
   echo "tap_ratio = $&tap_ratio"
   echo "copy_error_pct = $&copy_error_pct"
   echo "gain_db = $&gain_db"
+
+  * DC LEVELS
+  * An ac plot holds no DC voltages, so the levels of the analysis's own operating point are
+  * read from PSP's op values. MRC1 and MRC2 drain into the inputs, and MF1 and MF2 have
+  * their sources on the outputs.
+  let avdd_v = @vdd[dc]
+  let input_p = avdd_v - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vds]
+  let input_n = avdd_v - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vds]
+  let input_cm_v = (input_p + input_n)/2
+  let output_cm_v = (@n.xdut.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+  echo "input_cm_v = $&input_cm_v"
+  echo "output_cm_v = $&output_cm_v"
+  echo "g{$g} $g $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 end
 setplot ac1
 wrdata gain_g1.dat gain

@@ -28,11 +28,37 @@ alterparam tnow=$temp
 reset
 set wr_singlescale
 set wr_vecnames
+echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
 ac dec 20 10k 2g
 let tv = -v(x1a)/v(x1b)
+
+* DC LEVELS
+* An ac plot holds no DC voltages, so the levels of the analysis's own operating point are
+* read from PSP's op values. MRC1 and MRC2 drain into the inputs, and MF1 and MF2 have
+* their sources on the outputs.
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+echo "tv - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+
 alterparam inject = 1
 reset
 ac dec 20 10k 2g
+
+* DC LEVELS
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+echo "ti - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+
 let ti = i(vinj)/(1-i(vinj))
 let tv = ac1.tv
 wrdata loop.dat tv ti

@@ -24,6 +24,21 @@ reset
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) vsp dec 10 50 20k 1
+
+* DC LEVELS
+* A noise plot holds no DC voltages, so the levels of the analysis's own operating point are
+* read from PSP's op values. MRC1 and MRC2 drain into the inputs, and MF1 and MF2 have
+* their sources on the outputs.
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
+echo "noise 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+
 setplot noise1
 wrdata noise.dat all
 .endc

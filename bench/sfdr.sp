@@ -27,6 +27,17 @@ reset
 set wr_singlescale
 set wr_vecnames
 tran 100n 500u 0 100n
+
+* DC LEVELS
+* The first point of the transient is its operating point
+let avdd_v = v(avdd)[0]
+let input_cm_v = (v(inp)[0] + v(inn)[0])/2
+let output_cm_v = (v(outp)[0] + v(outn)[0])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
+echo "tran - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+
 linearize v(outp) v(outn)
 wrdata sfdr.dat v(outp,outn)
 .endc

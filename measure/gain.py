@@ -11,7 +11,8 @@ folder (or FOLDER) with
 so its columns are frequency and the real and imaginary parts of the differential gain. A file
 holds one point at 10 kHz or a sweep across it, interpolated in dB against log frequency. The
 error is the gain in dB over its nominal ratio. A phase more than 90 degrees away from zero means
-swapped inputs or outputs, which is refused.
+swapped inputs or outputs, which is refused. The deck also writes levels.txt, from which
+dead_analyses counts the settings whose operating point is dead or false (measure.operating_point).
 
     python3 -m measure.gain [FOLDER]
 """
@@ -22,6 +23,7 @@ import os
 import numpy as np
 
 from measure.ngspice_data import MeasureError, interpolate_log, print_figures, read, run
+from measure.operating_point import level_figures
 
 SETTINGS = (1, 2, 5, 10)
 FREQUENCY = 10e3
@@ -64,7 +66,10 @@ def main(argv=None):
         raise MeasureError("no folder given and SIGNOFF_DIR is not set")
     gains = {setting: gain_at(read(os.path.join(folder, f"gain_g{setting}.dat"), pairs=True))
              for setting in SETTINGS}
-    print_figures(error_figures(gains))
+    # Count first, so that the dead settings are named even when one of them is refused below
+    dead = level_figures(folder, {f"g{setting}": abs(gains[setting]) for setting in SETTINGS})
+    figures = error_figures(gains)
+    print_figures({**figures, **dead})
 
 
 if __name__ == "__main__":

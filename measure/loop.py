@@ -23,7 +23,9 @@ and writes loop.dat in the run folder (or FILE) with
 
 so its columns are frequency, then the real and imaginary parts of tv and of ti. Note that
 ngspice's i(vinj) flows from its first node to its second, so with `vinj x y` and 1 A from
-`iinj 0 x`, i(y) is -i(vinj) and ti = i(vinj)/(1 - i(vinj)).
+`iinj 0 x`, i(y) is -i(vinj) and ti = i(vinj)/(1 - i(vinj)). dead_analyses counts the two
+runs whose operating point is dead or false, from levels.txt in the run folder
+(measure.operating_point).
 
     python3 -m measure.loop [FILE]
 """
@@ -33,6 +35,7 @@ import argparse
 import numpy as np
 
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
+from measure.operating_point import level_figures, run_folder
 
 MAX_PHASE_STEP = 45  # degrees between sweep points, beyond which unwrapping is a guess
 
@@ -86,7 +89,8 @@ def main(argv=None):
     tv, ti = table.vector("tv"), table.vector("ti")
     if not (np.iscomplexobj(tv) and np.iscomplexobj(ti)):
         raise MeasureError(f"{table.path}: tv and ti must be complex (two columns each)")
-    print_figures(margin_figures(table.scale, loop_gain(tv, ti)))
+    figures = margin_figures(table.scale, loop_gain(tv, ti))
+    print_figures({**figures, **level_figures(run_folder(table.path), {})})
 
 
 if __name__ == "__main__":

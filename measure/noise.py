@@ -22,6 +22,8 @@ The budget is taken at 1 kHz. The models inside one kit device are grouped under
 the root sum of squares of the groups must agree with inoise_spectrum. Densities are interpolated
 as power against log frequency, so the parts still add up between sweep points. The whole budget
 is written to noise_budget.csv in the run folder, or beside FILE when SIGNOFF_DIR is not set.
+The gain at 1 kHz, with the levels in levels.txt in the same folder, gives dead_analyses
+(measure.operating_point).
 
     python3 -m measure.noise [FILE]
 """
@@ -33,6 +35,7 @@ import os
 import numpy as np
 
 from measure.ngspice_data import MeasureError, data_path, interpolate_log, print_figures, read, run
+from measure.operating_point import level_figures
 
 BUDGET_FREQUENCY = 1e3
 BUDGET_TOLERANCE_PCT = 3
@@ -139,6 +142,8 @@ def main(argv=None):
     figures, budget, gain = noise_figures(read(path, starts=NAME_STARTS))
     folder = os.environ.get("SIGNOFF_DIR") or os.path.dirname(os.path.abspath(path))
     write_budget(os.path.join(folder, "noise_budget.csv"), budget, gain)
+    figures["gain_1k"] = gain
+    figures.update(level_figures(folder, {"noise": gain}))
     print_figures(figures)
     for rank, (value, name) in enumerate(budget[:3], start=1):
         print(f"# top{rank} {name} {value:.3g} nV/rtHz at {BUDGET_FREQUENCY:g} Hz")

@@ -11,7 +11,8 @@ so its columns are time, on a uniform step, and the differential output. The las
 periods of the fundamental are transformed with no window. That is exact only when those periods
 hold a whole number of time steps, so any other record is refused rather than measured. SFDR is
 the fundamental's bin over the largest other bin, DC excluded. HD2 and HD3 are given in dB below
-the fundamental.
+the fundamental. dead_analyses counts a dead or false operating point under the transient,
+from levels.txt in the run folder (measure.operating_point).
 
     python3 -m measure.sfdr --freq 10e3 --periods 4 [FILE]
 """
@@ -22,6 +23,7 @@ import numpy as np
 from scipy import fft
 
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
+from measure.operating_point import level_figures, run_folder
 
 STEP_TOLERANCE = 1e-6  # relative spread of the time step
 SAMPLE_TOLERANCE = 1e-3  # samples left over after the whole periods
@@ -76,7 +78,8 @@ def main(argv=None):
 
     table = read(data_path(args.file, "sfdr.dat"))
     signal = table.vector(args.vector) if args.vector else table.only_vector()[1]
-    print_figures(spectrum_figures(table.scale, signal, args.freq, args.periods))
+    figures = spectrum_figures(table.scale, signal, args.freq, args.periods)
+    print_figures({**figures, **level_figures(run_folder(table.path), {})})
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import gain  # noqa: E402
 from measure.ngspice_data import write  # noqa: E402
+from measure.operating_point import write_levels  # noqa: E402
 import printed  # noqa: E402
 
 SETTINGS = (1, 2, 5, 10)
@@ -31,6 +32,7 @@ def write_settings(folder, errors_db, frequency=(10e3,), pole=None, sign=1):
         if pole:
             value = value / (1 + 1j * frequency / pole) * abs(1 + 1j * 10e3 / pole)
         write(folder / f"gain_g{setting}.dat", "frequency", frequency, {"gain": value})
+    write_levels(folder / "levels.txt", [(f"g{setting}", setting, 1.73, 1.657, 3.3) for setting in SETTINGS])
     return folder
 
 
@@ -41,6 +43,7 @@ def test_known_errors(tmp_path, capsys):
     for setting, error in zip(SETTINGS, errors):
         assert result[f"err_db_g{setting}"] == pytest.approx(error, abs=1e-5)
     assert result["err_db"] == pytest.approx(0.05, abs=1e-5)
+    assert result["dead_analyses"] == 0
 
 
 def test_exact_ratios_give_zero(tmp_path, capsys):
@@ -73,7 +76,20 @@ def test_run_folder_from_environment(tmp_path):
     assert "err_db = 0.05" in result.stdout
 
 
+def test_dead_setting_is_counted(tmp_path, capsys):
+    write_settings(tmp_path, (0, 0, 0, 0))
+    write_levels(tmp_path / "levels.txt", [(f"g{setting}", setting, 1.73, 1.657, 3.3) for setting in (1, 2, 5)]
+                 + [("g10", 10, 0.46, 1.657, 3.3)])
+    assert figures(capsys, tmp_path)["dead_analyses"] == 1
+
+
 # REFUSED INPUTS
+def test_missing_levels_fail(tmp_path, capsys):
+    write_settings(tmp_path, (0, 0, 0, 0))
+    (tmp_path / "levels.txt").unlink()
+    assert "levels.txt" in fails(capsys, tmp_path)
+
+
 def test_missing_setting_fails(tmp_path, capsys):
     write_settings(tmp_path, (0, 0, 0, 0))
     (tmp_path / "gain_g5.dat").unlink()

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import loop  # noqa: E402
 from measure.ngspice_data import write  # noqa: E402
+from measure.operating_point import write_levels  # noqa: E402
 import printed  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 401)  # 50 points a decade
@@ -40,6 +41,7 @@ IMPEDANCE_RATIO = 0.3 * (1 + 1j * FREQUENCY / 3e6)  # output capacitance loads t
 
 def write_probe(path, tv, ti, frequency=FREQUENCY):
     write(path, "frequency", frequency, {"tv": tv, "ti": ti})
+    write_levels(path.parent / "levels.txt", [("tv", None, 1.73, 1.657, 3.3), ("ti", None, 1.73, 1.657, 3.3)])
     return path
 
 
@@ -51,6 +53,7 @@ def test_two_poles_at_60_degrees(tmp_path, capsys):
     assert result["ugf_mhz"] == pytest.approx(1, rel=0.01)
     assert result["dc_gain_db"] == pytest.approx(20 * np.log10(abs(two_poles(60)[0])), abs=0.01)
     assert result["crossings"] == 1
+    assert result["dead_analyses"] == 0
 
 
 def test_voltage_injection_alone_is_wrong_here():
@@ -87,6 +90,12 @@ def test_run_folder_from_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "pm_deg = 60" in result.stdout
+
+
+def test_dead_run_is_counted(tmp_path, capsys):
+    path = write_probe(tmp_path / "loop.dat", *probe(two_poles(60), IMPEDANCE_RATIO))
+    write_levels(tmp_path / "levels.txt", [("tv", None, 1.73, 1.657, 3.3), ("ti", None, 1.73, 0.2, 3.3)])
+    assert figures(capsys, path)["dead_analyses"] == 1
 
 
 # REFUSED INPUTS

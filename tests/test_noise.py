@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import noise  # noqa: E402
 from measure.ngspice_data import read, write  # noqa: E402
+from measure.operating_point import write_levels  # noqa: E402
 import printed  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -51,6 +52,7 @@ def noise_file(path, devices, gain=2.0, parts=None):
 @pytest.fixture(autouse=True)
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_levels(tmp_path / "levels.txt", [("noise", None, 1.73, 1.657, 3.3)])
 
 
 # REAL NGSPICE OUTPUT

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import sfdr  # noqa: E402
 from measure.ngspice_data import write  # noqa: E402
+from measure.operating_point import write_levels  # noqa: E402
 import printed  # noqa: E402
 
 FREQUENCY = 10e3
@@ -31,6 +32,7 @@ def record(path, harmonics, periods=6, frequency=FREQUENCY, step=STEP, offset=0.
     for order, level in harmonics.items():
         signal += 0.2 * 10 ** (level / 20) * np.sin(2 * np.pi * order * frequency * time + 0.3 * order)
     write(path, "time", time, {"v(outp,outn)": signal})
+    write_levels(path.parent / "levels.txt", [("tran", None, 1.73, 1.657, 3.3)])
     return path
 
 
