@@ -145,9 +145,10 @@ state.
 - Hints on only amp_open's own nets were not enough: slow_hot, the mismatch samples and the
   headroom cases failed. With the inner nets hinted too, Newton, gmin or source stepping
   reach every corner and the CMRR samples tried.
-- The transient fallback of ngspice is cut to 1 ns, so an operating point that Newton, gmin
-  and source stepping cannot reach fails the run instead of giving a figure from an unsettled
-  state.
+- The transient fallback of ngspice is cut to 1 ns. When Newton, gmin and source stepping fail,
+  ngspice still reports the short transient as a success and runs the analysis from its
+  unsettled state, so the benches count such analyses (see Dead and false operating points
+  below).
 - The headroom cases at full scale are reached by a DC sweep of the input bias from zero, so
   each one is a continuation of the zero-input solution.
 - ``rshunt`` (10 GOhm) is still needed for convergence. It draws about 0.3 nA from every node
@@ -165,6 +166,65 @@ the whole run. The power and system benches now start the sensor network at its 
 1.65 V with ``.ic``; power is then 1.31 mW and the system bench meets every gain at tt. The
 recovery of the inputs after a real power-up is a property of the sensor network, and belongs
 in the datasheet's start-up time.
+
+Dead and false operating points
+-------------------------------
+
+Every op-based bench (gain, bandwidth, CMRR, the three loops, noise, the operating point under
+SFDR and headroom) prints the input and output common modes of each analysis's own operating
+point and its gain, and counts the analyses on a dead or false point in ``dead_analyses``. A
+point is dead or false when the input common mode is more than 0.1 V from 1.65 V, the output
+common mode more than 0.1 V from avdd/2, or the gain more than 20 % from its setting. An ac or
+noise plot keeps no DC voltages, so the decks read the levels from PSP's op values of MRC1 and
+MRC2 (drains on the inputs) and MF1 and MF2 (sources on the outputs), which belong to the
+analysis's own solution.
+
+- With the core extracted at slow_hot, settings 2 and 10 of the gain bench found no DC
+  solution from the hints. ngspice reported "Transient op finished successfully" and the AC
+  analyses ran with the inputs at 1.23 V, the outputs at 1.10 V and gains of 0.28 and 0.58 of
+  their settings. In the same view the noise bench finds no operating point at all, and both
+  gain-10 cases of the headroom bench end on a false state (output common mode 1.91 V, gains
+  of 0.8 and 1.5). All three reach live points at slow_hot on the revision before the KC1 gate
+  generator and its three hints were removed, so the slow_hot hints need writing again from
+  the present bias block.
+- On the schematic at slow_hot the false state of the headroom bench is now the gain-10 case
+  at -20 mV, with the output common mode at 1.93 V and a gain of 0.19.
+- At fast_hot the inputs sit at 1.804 V in every bench, because 15.8 nA of base current is
+  left in each 10 MOhm bias resistor. The 0.1 V bound is the residual row's 10 nA across the
+  same resistor, so every operating-point row fails at fast_hot until the base-current
+  cancellation is mended.
+- Every analysis of the 30 mismatch samples of the gain and CMRR benches at tt is live in both
+  views. Sample 8 of the gain bench, which once found no operating point with the core
+  extracted, now meets the gain row.
+
+Headroom of sources, sinks and cascodes
+---------------------------------------
+
+The headroom bench prints VDS less the model's own VDsat (PSP's vdss) for every MOS current
+source, sink and cascode of cfia, core, outbuf and cmfb and for the sources of the bias block,
+at both ends of full scale at gains 1 and 10. The extracted core renumbers the fingers of M1
+to M4, so their VDsat is read from copies outside the amplifier held at the same terminal
+voltages by ideal sources. The bench also prints the zero-input current of M1 to M4 over the
+largest change of any of them at full scale, scaled to 0.4 V of differential output.
+
+- FH1, FH2 and FH5, the 5 uA sources of the collector bootstraps, are in triode at every
+  corner. At tt and zero input FH1 has 0.335 V across it against 0.381 V of VDsat (its source
+  at 3.012 V, g1 at 2.677 V) and FH5 0.264 V against 0.390 V (3.024 V, g5 at 2.760 V). The
+  least margins are -0.156 V at tt, -0.237 V at slow_cold, -0.343 V at slow_hot and -0.352 V
+  at fast_hot (FH5). SH1 needs 1.23 V of VSG at tt because its bulk is on avdd, and FH1 has
+  F1's 0.5 V of overdrive on top of 0.3 V of degeneration. We would feed FH1, FH2 and FH5 from
+  the wide pMOS reference (vbpw, 120/6 um without degeneration as XMPW, VDsat near 0.15 V),
+  which leaves roughly 0.45 V at tt. The earlier attempt also moved the followers' bulk and lost
+  slow_hot, so the two changes should be tried apart.
+- Without the bootstrap sources the least margin is F1's 0.111 V at tt and 0.071 V at
+  slow_hot, and F3A's 0.083 V at slow_cold. At fast_hot, at the end of full scale at gain 1,
+  F1 is 0.053 V short of saturation while M1 carries 23.6 uA (x1 at 2.915 V, its source at
+  3.311 V, VDsat 0.449 V), and M2 at 76 uA keeps 6 mV (0.234 V across it, d2 held at 3.214 V
+  by vcp at 2.302 V). Lowering vcp by about 0.1 V at 3.6 V would give M1 to M4 the room, and F1
+  and F2 need a lower overdrive on a reference unit of the same density.
+- M1 to M4 idle at 41.2 uA (slow_cold) to 49.8 uA (fast_hot) against a full-scale peak of 20.4
+  to 32.0 uA. The least ratio on a true point is 1.29 at slow_cold, where the peak is largest.
+  The row fails only through the false gain-10 cases at slow_hot.
 
 Master current
 --------------

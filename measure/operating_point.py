@@ -11,8 +11,8 @@ gain (a loop probe). The levels are the DC input and output common modes of the 
 operating point. The file is read from the run folder, or beside the data file when SIGNOFF_DIR
 is not set. An analysis is dead or false when its input common mode is more than 0.1 V
 from 1.65 V, its output common mode more than 0.1 V from avdd/2, or its gain more than 20 %
-from the setting. Live points stay within 6 % of their setting, while every dead point found
-so far gave under 5 % of it, so 20 % sits well clear of both.
+from the setting. Live points keep their gain within 2 % of the setting and the dead ones
+found so far gave at most 15 % of it, so 20 % parts them with room on both sides.
 """
 
 import os

@@ -84,7 +84,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout`) |
 | `rtl/` | `gainctl.sv`, the gain controller |
 | `bench/` | ngspice testbenches, one a row of the specification, and the sensor fixture |
-| `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain |
+| `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain, dead or false operating points |
 | `tests/` | pytest cases; inputs we wrote are in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
