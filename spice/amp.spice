@@ -39,14 +39,14 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(cr)={tnow<-10 ? 1.3055 : tnow<60 ? 1.4769 : vdd<3.3 ? 1.3636 : 1.6654}
 .nodeset v(ctla)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
 .nodeset v(ctlb)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
-.nodeset v(d1a)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
-.nodeset v(d1b)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
-.nodeset v(d2a)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
-.nodeset v(d2b)={tnow<-10 ? vdd-0.8159 : tnow<60 ? vdd-0.6183 : vdd<3.3 ? vdd-0.5803 : vdd-0.4255}
-.nodeset v(d3a)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
-.nodeset v(d3b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
-.nodeset v(d4a)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
-.nodeset v(d4b)={tnow<-10 ? vdd-0.8164 : tnow<60 ? vdd-0.6186 : vdd<3.3 ? vdd-0.5810 : vdd-0.4258}
+.nodeset v(d1a)={tnow<-10 ? vdd-0.6715 : tnow<60 ? vdd-0.6776 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
+.nodeset v(d1b)={tnow<-10 ? vdd-0.6715 : tnow<60 ? vdd-0.6776 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
+.nodeset v(d2a)={tnow<-10 ? vdd-0.6715 : tnow<60 ? vdd-0.6776 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
+.nodeset v(d2b)={tnow<-10 ? vdd-0.6715 : tnow<60 ? vdd-0.6776 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
+.nodeset v(d3a)={tnow<-10 ? vdd-0.6720 : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
+.nodeset v(d3b)={tnow<-10 ? vdd-0.6720 : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
+.nodeset v(d4a)={tnow<-10 ? vdd-0.6720 : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
+.nodeset v(d4b)={tnow<-10 ? vdd-0.6720 : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
 .nodeset v(e1)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
 .nodeset v(e2)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
 .nodeset v(er)={tnow<-10 ? 0.7873 : tnow<60 ? 1.0084 : vdd<3.3 ? 0.9187 : 1.2580}
@@ -64,15 +64,15 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(vbp)={tnow<-10 ? vdd-1.6724 : tnow<60 ? vdd-1.6324 : vdd<3.3 ? vdd-1.6604 : vdd-1.5884}
 .nodeset v(vbpw)={tnow<-10 ? vdd-0.8742 : tnow<60 ? vdd-0.7654 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
 .nodeset v(vcn3)={tnow<-10 ? vdd-0.6008 : tnow<60 ? vdd-0.6609 : vdd<3.3 ? vdd-0.6007 : vdd-0.7210}
-.nodeset v(vcp)={tnow<-10 ? 0.9448 : tnow<60 ? 1.6175 : vdd<3.3 ? 1.3834 : 2.3023}
-.nodeset v(x1a)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
-.nodeset v(x1b)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
-.nodeset v(x2a)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
-.nodeset v(x2b)={tnow<-10 ? vdd-1.0563 : tnow<60 ? vdd-0.9597 : vdd<3.3 ? vdd-0.9277 : vdd-0.8459}
+.nodeset v(vcp)={tnow<-10 ? 1.1441 : tnow<60 ? 1.5353 : vdd<3.3 ? 1.2397 : 1.9452}
+.nodeset v(x1a)={tnow<-10 ? vdd-1.0565 : tnow<60 ? vdd-0.9596 : vdd<3.3 ? vdd-0.9276 : vdd-0.8453}
+.nodeset v(x1b)={tnow<-10 ? vdd-1.0565 : tnow<60 ? vdd-0.9596 : vdd<3.3 ? vdd-0.9276 : vdd-0.8453}
+.nodeset v(x2a)={tnow<-10 ? vdd-1.0565 : tnow<60 ? vdd-0.9596 : vdd<3.3 ? vdd-0.9276 : vdd-0.8453}
+.nodeset v(x2b)={tnow<-10 ? vdd-1.0565 : tnow<60 ? vdd-0.9596 : vdd<3.3 ? vdd-0.9276 : vdd-0.8453}
 .nodeset v(xbias.e2)={tnow<-10 ? 0.7496 : tnow<60 ? 0.6423 : vdd<3.3 ? 0.5233 : 0.5123}
 .nodeset v(xbias.na)={tnow<-10 ? 0.7957 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5966 : 0.5856}
 .nodeset v(xbias.nb)={tnow<-10 ? 0.7952 : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5965 : 0.5860}
-.nodeset v(xbias.nc)={tnow<-10 ? vdd-0.8160 : tnow<60 ? vdd-0.6178 : vdd<3.3 ? vdd-0.5802 : vdd-0.4251}
+.nodeset v(xbias.nc)={tnow<-10 ? vdd-0.6713 : tnow<60 ? vdd-0.6772 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
 .nodeset v(xbias.ng)={tnow<-10 ? vdd-1.1346 : tnow<60 ? vdd-1.6308 : vdd<3.3 ? vdd-1.4629 : vdd-2.1624}
 .nodeset v(xbias.nsrc)={tnow<-10 ? 0.0492 : tnow<60 ? 0.0495 : vdd<3.3 ? 0.0498 : 0.0497}
 .nodeset v(xbias.nst)={tnow<-10 ? 0.0017 : tnow<60 ? 0.0020 : vdd<3.3 ? 0.0016 : 0.0023}

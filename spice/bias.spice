@@ -50,9 +50,9 @@ XR3B vcn3 vss vss rhigh w=0.5u l=272u                 ; 800 kOhm
 XC3 vcn3 vss cap_cmim w=25u l=25u
 
 * PMOS CASCODE GATE
-* 0.6 V below avdd plus a replica VSG, so M1 to M4 keep 0.5 V across them
+* 0.7 V below avdd plus a replica VSG, so M1 to M4 keep 0.6 V across them
 * beside their 0.1 V of degeneration
-XRC avdd nc vss rhigh w=1u l=83u                      ; 120 kOhm at 5 uA
+XRC avdd nc vss rppd w=0.5u l=265u                     ; 140 kOhm at 5 uA, rppd for its flat temperature coefficient
 XPC vcp vcp nc avdd sg13_hv_pmos w=10.7u l=1u         ; density of MC1 at 45 uA
 XMN4 vcp vbn vss vss sg13_hv_nmos w=40u l=16u
 
