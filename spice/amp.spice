@@ -34,9 +34,9 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(b1)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(b2)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(br)={tnow<-10 ? vdd-1.4186 : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
-.nodeset v(c1)={tnow<-10 ? 1.3885 : tnow<60 ? 1.4574 : vdd<3.3 ? 1.4904 : 1.5360}
-.nodeset v(c2)={tnow<-10 ? 1.3885 : tnow<60 ? 1.4574 : vdd<3.3 ? 1.4904 : 1.5360}
-.nodeset v(cr)={tnow<-10 ? 1.3055 : tnow<60 ? 1.4769 : vdd<3.3 ? 1.3636 : 1.6654}
+.nodeset v(c1)={tnow<-10 ? 1.3862 : tnow<60 ? 1.4593 : vdd<3.3 ? 1.4984 : 1.5445}
+.nodeset v(c2)={tnow<-10 ? 1.3862 : tnow<60 ? 1.4593 : vdd<3.3 ? 1.4984 : 1.5445}
+.nodeset v(cr)={tnow<-10 ? 1.2991 : tnow<60 ? 1.4755 : vdd<3.3 ? 1.3687 : 1.6712}
 .nodeset v(ctla)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
 .nodeset v(ctlb)={tnow<-10 ? vdd-0.8621 : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
 .nodeset v(d1a)={tnow<-10 ? vdd-0.6715 : tnow<60 ? vdd-0.6776 : vdd<3.3 ? vdd-0.6819 : vdd-0.6805}
@@ -50,16 +50,16 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(e1)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
 .nodeset v(e2)={tnow<-10 ? 0.9036 : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
 .nodeset v(er)={tnow<-10 ? 0.7873 : tnow<60 ? 1.0084 : vdd<3.3 ? 0.9187 : 1.2580}
-.nodeset v(inn)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8832}
-.nodeset v(inp)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8832}
+.nodeset v(inn)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
+.nodeset v(inp)={tnow<-10 ? vdd-1.3023 : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
 .nodeset v(outn)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
 .nodeset v(outp)={tnow<-10 ? vdd/2+0.0023 : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
-.nodeset v(tn10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
-.nodeset v(tn2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2476 : 1.2645}
-.nodeset v(tn5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1279 : 1.1531}
-.nodeset v(tp10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
-.nodeset v(tp2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2476 : 1.2645}
-.nodeset v(tp5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1279 : 1.1531}
+.nodeset v(tn10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0881 : 1.1159}
+.nodeset v(tn2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2477 : 1.2645}
+.nodeset v(tn5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1280 : 1.1531}
+.nodeset v(tp10)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0881 : 1.1159}
+.nodeset v(tp2)={tnow<-10 ? 1.0071 : tnow<60 ? 1.1247 : vdd<3.3 ? 1.2477 : 1.2645}
+.nodeset v(tp5)={tnow<-10 ? 0.9301 : tnow<60 ? 1.0308 : vdd<3.3 ? 1.1280 : 1.1531}
 .nodeset v(vbn)={tnow<-10 ? 0.8514 : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7530 : 0.6782}
 .nodeset v(vbp)={tnow<-10 ? vdd-1.6724 : tnow<60 ? vdd-1.6324 : vdd<3.3 ? vdd-1.6604 : vdd-1.5884}
 .nodeset v(vbpw)={tnow<-10 ? vdd-0.8742 : tnow<60 ? vdd-0.7654 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
@@ -82,12 +82,12 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcfia.c3)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
 .nodeset v(xcfia.c4)={tnow<-10 ? 1.2442 : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
 .nodeset v(xcfia.dr)={tnow<-10 ? vdd-0.7323 : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
-.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.4733 : tnow<60 ? vdd-0.7704 : vdd<3.3 ? vdd-0.4127 : vdd-1.0654}
-.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.4733 : tnow<60 ? vdd-0.7704 : vdd<3.3 ? vdd-0.4127 : vdd-1.0654}
-.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.5889 : tnow<60 ? vdd-0.7605 : vdd<3.3 ? vdd-0.5792 : vdd-0.9227}
-.nodeset v(xcfia.h1)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1426 : vdd-1.7986}
-.nodeset v(xcfia.h2)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1426 : vdd-1.7986}
-.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.3085 : tnow<60 ? vdd-1.4870 : vdd<3.3 ? vdd-1.3098 : vdd-1.6556}
+.nodeset v(xcfia.g1)={tnow<-10 ? vdd-0.5213 : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
+.nodeset v(xcfia.g2)={tnow<-10 ? vdd-0.5213 : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
+.nodeset v(xcfia.g5)={tnow<-10 ? vdd-0.6370 : tnow<60 ? vdd-0.8091 : vdd<3.3 ? vdd-0.6281 : vdd-0.9717}
+.nodeset v(xcfia.h1)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1424 : vdd-1.7986}
+.nodeset v(xcfia.h2)={tnow<-10 ? vdd-1.1923 : tnow<60 ? vdd-1.4969 : vdd<3.3 ? vdd-1.1424 : vdd-1.7986}
+.nodeset v(xcfia.h5)={tnow<-10 ? vdd-1.3084 : tnow<60 ? vdd-1.4870 : vdd<3.3 ? vdd-1.3098 : vdd-1.6555}
 .nodeset v(xcfia.mr1)={tnow<-10 ? vdd-0.4946 : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
 .nodeset v(xcfia.mr2)={tnow<-10 ? vdd-0.4946 : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
 .nodeset v(xcfia.nb)={tnow<-10 ? vdd-1.4268 : tnow<60 ? vdd-1.5946 : vdd<3.3 ? vdd-1.4480 : vdd-1.7617}
@@ -125,19 +125,19 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcore.l7)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l8)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l9)={tnow<-10 ? 0.7083 : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.mid)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
+.nodeset v(xcore.mid)={tnow<-10 ? 0.9044 : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0881 : 1.1159}
 .nodeset v(xcore.s1)={tnow<-10 ? 1.1098 : tnow<60 ? 1.2500 : vdd<3.3 ? 1.4073 : 1.4131}
-.nodeset v(xcore.s13)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1678 : 1.1902}
-.nodeset v(xcore.s14)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2077 : 1.2274}
-.nodeset v(xcore.s16)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2875 : 1.3017}
-.nodeset v(xcore.s17)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1873 : vdd<3.3 ? 1.3274 : 1.3388}
+.nodeset v(xcore.s13)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1679 : 1.1902}
+.nodeset v(xcore.s14)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2078 : 1.2274}
+.nodeset v(xcore.s16)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2876 : 1.3017}
+.nodeset v(xcore.s17)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1874 : vdd<3.3 ? 1.3275 : 1.3388}
 .nodeset v(xcore.s18)={tnow<-10 ? 1.0841 : tnow<60 ? 1.2187 : vdd<3.3 ? 1.3674 : 1.3760}
 .nodeset v(xcore.s19)={tnow<-10 ? 1.1098 : tnow<60 ? 1.2500 : vdd<3.3 ? 1.4073 : 1.4131}
 .nodeset v(xcore.s2)={tnow<-10 ? 1.0841 : tnow<60 ? 1.2187 : vdd<3.3 ? 1.3674 : 1.3760}
-.nodeset v(xcore.s3)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1873 : vdd<3.3 ? 1.3274 : 1.3388}
-.nodeset v(xcore.s4)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2875 : 1.3017}
-.nodeset v(xcore.s6)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2077 : 1.2274}
-.nodeset v(xcore.s7)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1678 : 1.1902}
+.nodeset v(xcore.s3)={tnow<-10 ? 1.0585 : tnow<60 ? 1.1874 : vdd<3.3 ? 1.3275 : 1.3388}
+.nodeset v(xcore.s4)={tnow<-10 ? 1.0328 : tnow<60 ? 1.1560 : vdd<3.3 ? 1.2876 : 1.3017}
+.nodeset v(xcore.s6)={tnow<-10 ? 0.9814 : tnow<60 ? 1.0934 : vdd<3.3 ? 1.2078 : 1.2274}
+.nodeset v(xcore.s7)={tnow<-10 ? 0.9558 : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1679 : 1.1902}
 .nodeset v(xcore.sm1)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm2)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm3)={tnow<-10 ? vdd-0.0971 : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}

@@ -13,17 +13,17 @@ XRF2 avdd sf2 vss rppd w=4u l=227u
 XNF vf vbn vss vss sg13_hv_nmos w=40u l=16u           ; nMOS bias unit, 5 uA
 XPF vf vf sfr avdd sg13_hv_pmos w=40u l=8u ng=4       ; F1's density
 XRPF avdd sfr vss rppd w=1u l=227u                    ; 60 kOhm, F1's 0.3 V at 5 uA
-XKC1 x1 g1 c1 vss sg13_hv_nmos w=20u l=1u ng=2       ; 20 uA, VGS matches the shift's VSG
-XKC2 x2 g2 c2 vss sg13_hv_nmos w=20u l=1u ng=2
+XKC1 x1 g1 c1 vss sg13_hv_nmos w=40u l=1u ng=4       ; 20 uA, wide for a low VGS under FH1
+XKC2 x2 g2 c2 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * COLLECTOR BOOTSTRAP
-* KC1's gate sits one follower VSG and 0.75 V above e1, so Q1 keeps about 0.5 V of VCE
+* KC1's gate sits one follower VSG and 0.7 V above e1, so Q1 keeps about 0.5 V of VCE
 * whatever the signal and the temperature do to e1. The follower's gate draws no current,
 * and its well sits on its source so that its VSG does not move with e1.
 XSH1 vss e1 h1 h1 sg13_hv_pmos w=10u l=1u             ; own well, no body effect
 XSH2 vss e2 h2 h2 sg13_hv_pmos w=10u l=1u
-XRH1 g1 h1 vss rppd w=0.5u l=283u                     ; 150 kOhm, 0.75 V at 5 uA
-XRH2 g2 h2 vss rppd w=0.5u l=283u
+XRH1 g1 h1 vss rppd w=0.5u l=264u                     ; 140 kOhm, 0.7 V at 5 uA
+XRH2 g2 h2 vss rppd w=0.5u l=264u
 XFH1 g1 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; wide unit, 5 uA with 0.2 V of room
 XFH2 g2 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 
@@ -31,9 +31,9 @@ XFH2 g2 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 * Q5 runs at Q1's density with the same bootstrap, so its base current is a quarter of
 * Q1's at the same VCE. The mirror returns four times it into each input.
 XS5 er vbn vss vss sg13_hv_nmos w=40u l=16u           ; one nMOS bias unit, 5 uA
-XKC5 avdd g5 cr vss sg13_hv_nmos w=5u l=1u            ; KC1's density at 5 uA
+XKC5 avdd g5 cr vss sg13_hv_nmos w=10u l=1u           ; KC1's density at 5 uA
 XSH5 vss er h5 h5 sg13_hv_pmos w=10u l=1u
-XRH5 g5 h5 vss rppd w=0.5u l=283u
+XRH5 g5 h5 vss rppd w=0.5u l=264u
 XFH5 g5 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 * Q5's base is XMB's source, one replica VGS below vb and so near avdd/2 and the input
 * common mode, which keeps Q5 at Q1's levels at every corner and supply. XMB passes Q5's
