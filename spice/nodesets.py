@@ -1,9 +1,10 @@
 """Writes the operating-point hints of amp_open from DC solutions at the four corners.
 
 Run from the project root as `python3 spice/nodesets.py [CORNER=FILE ...]`. Each corner is
-solved with the hints already in spice/amp.spice, plus the .nodeset lines of FILE for that
-corner where a change has moved it too far, and the new values replace the block between the
-two marker lines.
+solved with the hints already in spice/amp.spice, and the new values replace the block between
+the two marker lines. Where a change has moved a corner too far, FILE gives that corner's
+.nodeset lines instead (a supply-ramp state written by wrnodev serves), and the old hints are
+left out of its run, because ngspice keeps them beside the new ones.
 """
 import concurrent.futures
 import pathlib
@@ -34,7 +35,7 @@ JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
 TOP = {"inp", "inn", "outp", "outn"}
 
 
-def deck(corner, seed=None):
+def deck(corner, seed=None, amp=None):
     name, process, passive, vdd, dvdd, temp = corner
     res = "res_typ" if passive == "typ" else "res_" + passive
     lines = [
@@ -49,8 +50,9 @@ def deck(corner, seed=None):
         f".temp {temp}",
         f".param vdd={vdd} dvdd={dvdd}",
     ]
-    for block in ("core", "cfia", "outbuf", "cmfb", "bias", "lvlshift", "amp"):
+    for block in ("core", "cfia", "outbuf", "cmfb", "bias", "lvlshift"):
         lines.append(f".include {ROOT}/spice/{block}.spice")
+    lines.append(f".include {amp or ROOT / 'spice' / 'amp.spice'}")
     lines += [
         f".include {ROOT}/bench/fixture.spice",
         "Vdd avdd 0 {vdd}",
@@ -83,7 +85,13 @@ def solve(corner, seed=None):
         path = pathlib.Path(folder)
         (path / ".spiceinit").write_text(
             "".join(f"osdi '{OSDI}/{model}.osdi'\n" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-        (path / "run.sp").write_text(deck(corner, seed))
+        amp = None
+        if seed:
+            text = (ROOT / "spice" / "amp.spice").read_text()
+            start, stop = text.index(BEGIN), text.index(END)
+            amp = path / "amp.spice"
+            amp.write_text(text[:start] + text[stop:])
+        (path / "run.sp").write_text(deck(corner, seed, amp))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     if "Transient op" in log or "could not be simulated" in log:
