@@ -16,13 +16,14 @@ Where the netlist differs from the plan
   the CMFB output (4 uA), so the common-mode loop trims only the smaller current.
 - KC3 and KC4 take their gate from a divider at 0.8 avdd, not from a vss-referred voltage,
   because Q3's emitter follows the output common mode at avdd/2.
-- KC1 and KC2 take their gate from a pMOS follower on e1 (e2) and 90 kOhm of rppd at 5 uA, so
-  Q1 keeps 0.5 to 0.6 V of VCE whatever e1 does. The follower's VSG is within 40 mV of KC1's
-  VGS at every corner.
+- KC1 and KC2 take their gate from a pMOS follower on e1 (e2), in its own well, and 140 kOhm
+  of rppd at 5 uA from a wide pMOS unit, so Q1 keeps 0.34 to 0.5 V of VCE whatever e1 does.
 - The base-current replica Q5 is in the core; its sink, bootstrap and the 1:4:4 pMOS mirror with
-  cascodes are in cfia, which gains the ports inp, inn, br, cr and er. The mirror's input
-  diode stack puts Q5's base a few hundred mV from the inputs, so Q5's VCE is set by its own
-  copy of the bootstrap.
+  cascodes are in cfia, which gains the ports inp, inn, br, cr and er. Q5's base is the source
+  of an nMOS follower (XMB) held one replica VGS below a node at avdd/2, so Q5 sits at Q1's
+  levels and the follower passes Q5's base current to the mirror diode unchanged.
+- F1 and F2 take their gate from a quarter-size copy in cfia fed by one nMOS unit, and the
+  emitter sinks from a degenerated nMOS copy of their own, so vbp no longer enters cfia.
 - Every npn13G2 is the five-terminal model with its thermal node on vss, and the follower
   dummies are left out of the schematic (see below).
 
@@ -182,17 +183,17 @@ analysis's own solution.
 - With the core extracted at slow_hot, settings 2 and 10 of the gain bench found no DC
   solution from the hints. ngspice reported "Transient op finished successfully" and the AC
   analyses ran with the inputs at 1.23 V, the outputs at 1.10 V and gains of 0.28 and 0.58 of
-  their settings. In the same view the noise bench finds no operating point at all, and both
-  gain-10 cases of the headroom bench end on a false state (output common mode 1.91 V, gains
-  of 0.8 and 1.5). All three reach live points at slow_hot on the revision before the KC1 gate
-  generator and its three hints were removed, so the slow_hot hints need writing again from
-  the present bias block.
-- On the schematic at slow_hot the false state of the headroom bench is now the gain-10 case
+  their settings. In the same view the noise bench found no operating point at all, and both
+  gain-10 cases of the headroom bench ended on a false state (output common mode 1.91 V, gains
+  of 0.8 and 1.5). All three reached live points at slow_hot on the revision before the KC1
+  gate generator and its three hints were removed. With the hints written again from the
+  present circuit, all three are live at slow_hot with the core extracted.
+- On the schematic at slow_hot the false state of the headroom bench was then the gain-10 case
   at -20 mV, with the output common mode at 1.93 V and a gain of 0.19.
-- At fast_hot the inputs sit at 1.804 V in every bench, because 15.8 nA of base current is
+- At fast_hot the inputs sat at 1.804 V in every bench, because 15.8 nA of base current was
   left in each 10 MOhm bias resistor. The 0.1 V bound is the residual row's 10 nA across the
-  same resistor, so every operating-point row fails at fast_hot until the base-current
-  cancellation is mended.
+  same resistor, so every operating-point row failed at fast_hot until the base-current
+  cancellation was mended (see Replica VCE below). They now sit at 1.72 V.
 - Every analysis of the 30 mismatch samples of the gain and CMRR benches at tt is live in both
   views. Sample 8 of the gain bench, which once found no operating point with the core
   extracted, now meets the gain row.
@@ -207,24 +208,22 @@ to M4, so their VDsat is read from copies outside the amplifier held at the same
 voltages by ideal sources. The bench also prints the zero-input current of M1 to M4 over the
 largest change of any of them at full scale, scaled to 0.4 V of differential output.
 
-- FH1, FH2 and FH5, the 5 uA sources of the collector bootstraps, are in triode at every
-  corner. At tt and zero input FH1 has 0.335 V across it against 0.381 V of VDsat (its source
-  at 3.012 V, g1 at 2.677 V) and FH5 0.264 V against 0.390 V (3.024 V, g5 at 2.760 V). The
-  least margins are -0.156 V at tt, -0.237 V at slow_cold, -0.343 V at slow_hot and -0.352 V
-  at fast_hot (FH5). SH1 needs 1.23 V of VSG at tt because its bulk is on avdd, and FH1 has
-  F1's 0.5 V of overdrive on top of 0.3 V of degeneration. We would feed FH1, FH2 and FH5 from
-  the wide pMOS reference (vbpw, 120/6 um without degeneration as XMPW, VDsat near 0.15 V),
-  which leaves roughly 0.45 V at tt. The earlier attempt also moved the followers' bulk and lost
-  slow_hot, so the two changes should be tried apart.
-- Without the bootstrap sources the least margin is F1's 0.111 V at tt and 0.071 V at
-  slow_hot, and F3A's 0.083 V at slow_cold. At fast_hot, at the end of full scale at gain 1,
-  F1 is 0.053 V short of saturation while M1 carries 23.6 uA (x1 at 2.915 V, its source at
-  3.311 V, VDsat 0.449 V), and M2 at 76 uA keeps 6 mV (0.234 V across it, d2 held at 3.214 V
-  by vcp at 2.302 V). Lowering vcp by about 0.1 V at 3.6 V would give M1 to M4 the room, and F1
-  and F2 need a lower overdrive on a reference unit of the same density.
-- M1 to M4 idle at 41.2 uA (slow_cold) to 49.8 uA (fast_hot) against a full-scale peak of 20.4
-  to 32.0 uA. The least ratio on a true point is 1.29 at slow_cold, where the peak is largest.
-  The row fails only through the false gain-10 cases at slow_hot.
+- On the first revision FH1, FH2 and FH5, the 5 uA sources of the collector bootstraps, were
+  in triode at every corner (-0.156 V at tt, -0.352 V at fast_hot). SH1 needed 1.23 V of VSG at
+  tt because its bulk was on avdd, and FH1 had F1's 0.5 V of overdrive on top of 0.3 V of
+  degeneration. They now come from the wide pMOS reference, and the followers' wells sit on
+  their sources (see Replica VCE below).
+- F1 was 0.053 V short of saturation at fast_hot, at the end of full scale at gain 1 (x1 at
+  2.915 V, its source at 3.311 V, VDsat 0.449 V), and M2 at 76 uA kept 6 mV, with d2 held at
+  3.214 V by vcp at 2.302 V. The cascode gate's 0.6 V drop was on rhigh, which loses about a
+  quarter of its value at 105 C with bcs. F1 and F2 now run at half the overdrive (160/8 um on
+  their own reference, see SFDR at fast_hot below), and the drop is 0.7 V on rppd.
+- KC1 then left FH1 47 mV at slow_hot, gain 1, +0.2 V. KC1, KC2 and KC5 are twice as wide,
+  which lowers their VGS, and the shift is 0.7 V.
+- The least margin is now 0.266 V at tt (F1), 0.087 V at slow_cold (F3A), 0.095 V at slow_hot
+  (FH1) and 0.125 V at fast_hot (F1), all with the core extracted.
+- M1 to M4 idle at 40.6 uA (slow_cold) to 49.9 uA (fast_hot) against a full-scale peak of 20.4
+  to 31.9 uA. The least ratio is 1.28 at slow_cold, where the peak is largest.
 
 Master current
 --------------
@@ -277,6 +276,42 @@ almost no room and Q5's collector falls toward its emitter.
   current from the wide pMOS reference, which needs only about 0.2 V. At tt the replica then
   sits within 0.05 V of Q1, and at fast_hot within 0.16 V with 12.6 nA left, but at slow_hot
   the gain-1 cases of the headroom bench found no operating point. The change was not kept.
+- The cause was the level of Q5's base, not the bootstrap alone. Q5's base sat two weak-inversion
+  VSG below avdd, from 1.24 V at slow_cold to 2.58 V at fast_hot, so Q5's emitter was 0.47 V
+  under e1 at one end and 0.78 V over it at the other, and the body effect of SH5 and KC5 moved
+  its VCE by as much. Q1's own VCE also moved by 0.19 V over the gain-1 swing, 0.11 V of it from
+  SH1's body effect and the rest from FH1 in triode.
+- Q5's base now follows XMB, an nMOS follower one replica VGS below a divider at avdd/2, and
+  the mirror's output cascodes take their gates from the same divider. The followers sit in
+  their own wells, and FH1, FH2 and FH5 are wide units. With the core extracted the replica is
+  within 0.045 V of Q1 at tt, 0.072 V at slow_cold, 0.080 V at slow_hot and 0.049 V at
+  fast_hot, the residual base current is 4.8 to 6.8 nA, and the inputs sit at 1.70 to 1.72 V.
+- Without cascodes on the mirror's outputs, the start-up bench's operating point at zero avdd
+  no longer converged at slow_cold.
+
+SFDR at fast_hot
+----------------
+
+The sfdr bench gave 65.7 dB at fast_hot, with HD3 largest, against 94 dB at tt. The
+differential emitter voltage e1 - e2 already carried HD3 at -69 dBc while the inputs were
+clean, so Q1's current moved with the signal: F1 was in triode (x1 sits high at 3.6 V and
+105 C, where M1's VSG is small), which took the impedance and the loop gain from x1. Lowering
+vcp by 0.15 V changed nothing.
+
+- F1 from the wide pMOS reference without degeneration gave 93.9 dB, but its flicker noise
+  raised the noise at slow_hot to 21.5 nV/rtHz at 1 kHz, over the limit.
+- F1 and F2 are now 160/8 um with the 15 kOhm degeneration, fed from a quarter-size copy of
+  the same density on one nMOS unit. They need about 0.6 V and the bench gives 94.0 dB at
+  fast_hot.
+
+Noise margin at slow_hot
+------------------------
+
+The noise at slow_hot was 19.5 nV/rtHz at 1 kHz against 18 for a 10 % margin. The emitter
+sinks S1 to S4 led the budget at 5.0 nV/rtHz each. They now carry 0.2 V of rppd degeneration,
+about a third of their noise, from a degenerated copy of their own on the wide pMOS reference.
+e1 keeps 0.5 V at its lowest (slow_cold, gain 1). The noise bench gives 17.1 nV/rtHz at 1 kHz
+and 45.6 nV/rtHz at 100 Hz at slow_hot, and 12.5 and 33.5 nV/rtHz at tt.
 
 Start-up VCE of Q3 and Q4
 -------------------------
