@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout extracted gains test clean
+.PHONY: all rtl layout extracted gains crossings test clean
 
 all: rtl
 
@@ -40,6 +40,22 @@ $(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
 # The whole amplifier with its logic, from a supply ramp through the four gains at typical
 gains: rtl
 	$(SIGNOFF) sim signoff/coolina.toml system --corner tt
+
+# CROSSINGS
+# Each block's shortest benches at the crossings of the ranges, outside CI. A run that misses a
+# row exits non-zero, which must not stop the target, because the page lists failures too.
+CROSSINGS := slow_cold_3v6 fast_hot_3v0 slow_hot_fast_rc fast_cold_slow_rc
+CROSSING_BENCHES := lvlshift headroom gain loop_inner loop_cm loop_diff bw noise startup
+CROSSINGS_OUT ?= $(BUILD)/crossings
+
+crossings: rtl layout extracted
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	/usr/bin/time -f "%U %S" -o $(CROSSINGS_OUT)/cpu.txt sh -c 'for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/coolina.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	        --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+	    done; true'
+	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
 
 # TESTS
 test: rtl layout extracted
