@@ -8,6 +8,7 @@ that signoff wrote, so nothing is judged here.
 """
 
 import argparse
+import csv
 import pathlib
 import re
 import subprocess
@@ -66,6 +67,33 @@ def read_table(path, specs):
     if not rows:
         raise CrossingError(f"{path} has no rows")
     return rows
+
+
+def read_values(path):
+    """Every value of one run's spec/values.csv, by row, at the precision that the bench printed."""
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing, so that run did not finish")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "value"} <= set(reader.fieldnames):
+            raise CrossingError(f"{path} has no row and value columns")
+        values = {}
+        for entry in reader:
+            try:
+                values.setdefault(entry["row"], []).append(float(entry["value"]))
+            except ValueError:
+                raise CrossingError(f"{path} has a value that is not a number: {entry['value']}")
+    return values
+
+
+def precise(fields, values):
+    """The table's worst, least and greatest, each replaced by the value that it was rounded from."""
+    fields = dict(fields)
+    for key in ("Worst", "Least", "Greatest"):
+        if fields[key] and values:
+            shown = float(fields[key])
+            fields[key] = f"{min(values, key=lambda value: abs(value - shown)):g}"
+    return fields
 
 
 def read_log(path):
@@ -132,6 +160,11 @@ def cell_text(fields, spec):
     return f"{text} {marked(status_word(fields, spec))}"
 
 
+def literal_spaces(text):
+    """Joins the words of each ``literal`` so that wrapping never splits one."""
+    return re.sub(r"``[^`]+``", lambda match: match.group(0).replace(" ", "\0"), text)
+
+
 def list_table(header, body, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header] + body:
@@ -149,7 +182,9 @@ def document(config, runs, crossings, cpu):
 
     tables, logs = {}, {}
     for name in crossings:
-        tables[name] = read_table(runs / name / "spec" / "table.md", specs)
+        values = read_values(runs / name / "spec" / "values.csv")
+        tables[name] = [(spec, precise(fields, values.get(spec["name"], [])))
+                        for spec, fields in read_table(runs / name / "spec" / "table.md", specs)]
         logs[name] = read_log(runs / f"{name}.log")
     benches = sorted({spec["figure"].split(".")[0] for rows in tables.values() for spec, _ in rows})
     rowed = {spec["figure"] for spec in specs}
@@ -169,7 +204,7 @@ def document(config, runs, crossings, cpu):
         title,
         "=" * len(title),
         "",
-        *textwrap.wrap(intro, 100),
+        *[line.replace("\0", " ") for line in textwrap.wrap(literal_spaces(intro), 100, break_on_hyphens=False)],
         "",
     ]
     if cpu:
@@ -180,7 +215,7 @@ def document(config, runs, crossings, cpu):
         passives = corner.get("res", "typical")
         if corner.get("cap", passives) != passives:
             passives += f", cap {corner['cap']}"
-        body.append([f"``{name}``", corner.get("process", "tt"), f"{corner['vdd']:g}",
+        body.append([f"``{name}``", corner.get("process", "tt"), f"{corner['vdd']:.1f}",
                      f"{corner['temp']:g}", passives, corner.get("hbt", "typical"),
                      f"{corner.get('params', {}).get('dvdd', 1.2):g}"])
     lines += list_table(["crossing", "MOS", "avdd (V)", "temperature (C)", "res and cap", "hbt", "dvdd (V)"],
