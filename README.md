@@ -54,18 +54,26 @@ built.
 Over 30 mismatch samples at tt, 29 meet the gain row and one finds no operating point. The
 base-current cancellation leaves at most 15.8 nA in a bias resistor (limit 10), the replica's
 VCE is up to 0.49 V from Q1's (limit 0.1), and the output common mode is up to 16 mV from
-avdd/2 (limit 10), each at fast_hot. Only the level shifter has been run at the crossings of
-the ranges so far (every row met). Two planted faults are caught in CI: a gain tap wired to the
-wrong resistor unit in the layout (LVS) and M3's cascode drawn at a quarter of its width (the
-M3 to M1 copy row).
+avdd/2 (limit 10), each at fast_hot. Two planted faults are caught in CI: a gain tap wired to
+the wrong resistor unit in the layout (LVS) and M3's cascode drawn at a quarter of its width
+(the M3 to M1 copy row).
+
+### Corner crossings
+
+`make crossings CROSSINGS_OUT=/tmp/cross/make2` at d28922b ran nine benches at the four
+crossings of the ranges outside CI, with the core extracted, and `doc/crossings.rst` tables
+every figure. The replica's VCE (0.27 V), the output common mode (14.5 mV), the residual base
+current (10.0004 nA, limit 10) and the start-up VCE (1.94 V) miss there, and at the two cold
+3.6 V crossings the operating-point hints fail, so the gain and headroom rows are not measured.
 
 ## Use
 
-Two commands on a fresh machine, from the project root:
+Three commands on a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
 | `make gains` | builds the logic and runs the whole amplifier with gainctl from a supply ramp through gains 1, 2, 5 and 10 at typical, printing the error of each gain |
+| `make crossings` | runs each block's shortest benches at the four crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need and runs `make test`.
@@ -87,4 +95,6 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain |
 | `tests/` | pytest cases; inputs we wrote are in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the crossings page |
+| `crossings/` | the configuration that adds the crossings to the locked corners |
+| `tools/` | `crossings.py`, which writes the crossings page from the runs |
