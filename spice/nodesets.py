@@ -1,4 +1,4 @@
-"""Writes the operating-point hints of amp_open from DC solutions at the four corners.
+"""Writes the operating-point hints of amp_open from DC solutions at the four corners and at -40 C, 3.6 V.
 
 Run from the project root as `python3 spice/nodesets.py [CORNER=FILE ...]`. Each corner is
 solved with the hints already in spice/amp.spice, and the new values replace the block between
@@ -19,9 +19,11 @@ OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
 BEGIN = "* BEGIN GENERATED HINTS"
 END = "* END GENERATED HINTS"
 
-# name, process, res/cap/hbt, vdd, dvdd, temp
+# name, process, res/cap/hbt, vdd, dvdd, temp; the cold 3.6 V case serves the crossings,
+# where the slow_cold hints stop Newton
 CORNERS = [
     ("slow_cold", "ss", "wcs", 3.0, 1.08, -40),
+    ("cold_3v6", "ss", "wcs", 3.6, 1.2, -40),
     ("tt", "tt", "typ", 3.3, 1.2, 27),
     ("slow_hot", "ss", "wcs", 3.0, 1.08, 105),
     ("fast_hot", "ff", "bcs", 3.6, 1.32, 105),
@@ -127,13 +129,14 @@ def expression(node, solutions):
     for name, _, _, vdd, _, _ in CORNERS:
         value = solutions[name][node] - share * vdd
         parts.append(f"{reference}{value:+.4f}" if reference else f"{value:.4f}")
-    cold, typ, slow_hot, fast_hot = parts
-    return f"{{tnow<-10 ? {cold} : tnow<60 ? {typ} : vdd<3.3 ? {slow_hot} : {fast_hot}}}"
+    cold, cold_high, typ, slow_hot, fast_hot = parts
+    return (f"{{tnow<-10 ? (vdd<3.3 ? {cold} : {cold_high}) : tnow<60 ? {typ} : "
+            f"vdd<3.3 ? {slow_hot} : {fast_hot}}}")
 
 
 def main():
     seeds = dict(argument.split("=", 1) for argument in sys.argv[1:])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         results = pool.map(lambda corner: solve(corner, seeds.get(corner[0])), CORNERS)
         solutions = dict(zip((c[0] for c in CORNERS), results))
     missing = [name for name, values in solutions.items() if values is None]
@@ -143,7 +146,7 @@ def main():
     # the level shifters' outputs follow the gain setting
     nodes = sorted(set.intersection(*(set(s) for s in solutions.values())))
     nodes = [n for n in nodes if not n.startswith("hsel") and n not in ("avdd", "dvdd")]
-    block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners; do not edit."]
+    block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit."]
     block += [f".nodeset v({node})={expression(node, solutions)}" for node in nodes]
     block.append(END)
     path = ROOT / "spice" / "amp.spice"
