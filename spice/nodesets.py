@@ -1,4 +1,5 @@
-"""Writes the operating-point hints of amp_open from DC solutions at the four corners and at -40 C, 3.6 V.
+"""Writes the operating-point hints of amp_open from DC solutions at the four corners and at
+-40 C, 3.6 V.
 
 Run from the project root as `python3 spice/nodesets.py [CORNER=FILE ...]`. Each corner is
 solved with the hints already in spice/amp.spice, and the new values replace the block between
