@@ -47,12 +47,13 @@ gains: rtl
 CROSSINGS := slow_cold_3v6 fast_hot_3v0 slow_hot_fast_rc fast_cold_slow_rc
 CROSSING_BENCHES := lvlshift headroom gain loop_inner loop_cm loop_diff bw noise startup
 CROSSINGS_OUT ?= $(BUILD)/crossings
+CROSSINGS_JOBS ?= 2
 
 crossings: rtl layout extracted
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	/usr/bin/time -f "%U %S" -o $(CROSSINGS_OUT)/cpu.txt sh -c 'for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim crossings/coolina.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    $(SIGNOFF) sim crossings/coolina.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSINGS_JOBS) \
 	        --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
 	    done; true'
 	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
