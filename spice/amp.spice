@@ -31,8 +31,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit.
 .nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
 .nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
-.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(br)={tnow<-10 ? (vdd<3.3 ? vdd-1.4186 : vdd-1.7163) : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
 .nodeset v(c1)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4094) : tnow<60 ? 1.4593 : vdd<3.3 ? 1.4984 : 1.5445}
 .nodeset v(c2)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4094) : tnow<60 ? 1.4593 : vdd<3.3 ? 1.4984 : 1.5445}
@@ -79,8 +79,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xbias.sp1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2903 : vdd-0.2916) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
 .nodeset v(xbias.sp2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2901 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2931}
 .nodeset v(xbias.sp5)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2932}
-.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.2442 : 1.6472) : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
-.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.2442 : 1.6472) : tnow<60 ? 1.5000 : vdd<3.3 ? 1.2803 : 1.7629}
+.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.3258 : 1.7296) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8748}
+.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.3258 : 1.7296) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8748}
 .nodeset v(xcfia.dr)={tnow<-10 ? (vdd<3.3 ? vdd-0.7323 : vdd-0.7339) : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
 .nodeset v(xcfia.g1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5213 : vdd-1.0998) : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
 .nodeset v(xcfia.g2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5213 : vdd-1.0998) : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
@@ -106,21 +106,21 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6131 : 0.8611) : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0184}
 .nodeset v(xcmfb.vcm)={tnow<-10 ? (vdd<3.3 ? vdd-1.4978 : vdd-1.7980) : tnow<60 ? vdd-1.6467 : vdd<3.3 ? vdd-1.4952 : vdd-1.7936}
 .nodeset v(xcmfb.vref)={tnow<-10 ? (vdd<3.3 ? 1.4995 : 1.7994) : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
-.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
 .nodeset v(xcore.l8)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
@@ -142,9 +142,9 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcore.sm2)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm3)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm4)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
-.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
 * END GENERATED HINTS
 .ends amp_open

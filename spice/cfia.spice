@@ -89,8 +89,8 @@ XSW10N tn10 sel3 e2 vss sg13_hv_nmos w=90u l=0.45u ng=9
 * OUTPUT FOLLOWERS
 XQ3 c3 outp b1 vss vss npn13G2_5t Nx=4 selft=0         ; same device as Q1, 20 uA
 XQ4 c4 outn b2 vss vss npn13G2_5t Nx=4 selft=0
-XKC3 y1 vcn3 c3 vss sg13_hv_nmos w=10u l=1u ng=2      ; holds Q3's collector near avdd/2
-XKC4 y2 vcn3 c4 vss sg13_hv_nmos w=10u l=1u ng=2
+XKC3 y1 vcn3 c3 vss sg13_hv_nmos w=40u l=1u ng=4      ; holds Q3's collector near avdd/2, wide for a low VGS
+XKC4 y2 vcn3 c4 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * Y-NODE SOURCES
 * Low Vov because y1 sits one follower VGS above the output peak. The common-mode
