@@ -10,6 +10,15 @@ Rp inp biasp 10meg
 Rn inn biasn 10meg
 .ends sensor
 
+* SENSOR WITH A SUPPLIED BIAS
+* As sensor, with the bias from a node, for benches that start from every supply at 0 V
+.subckt sensor_fed sp sn inp inn bias
+Cp sp inp 1n
+Cn sn inn 1n
+Rp inp bias 10meg
+Rn inn bias 10meg
+.ends sensor_fed
+
 * NOISE SOURCE
 * 100 Ohm per input. The 1 mF keeps the bias point of the sensor model and is
 * a short from 10 Hz up.

@@ -114,16 +114,12 @@ from a second bias block on a steady supply within the same transient.
 Q3 and Q4 above 1.3 V during start-up
 -------------------------------------
 
-The start-up bench records 1.42 V across Q3 and Q4 at tt, about 1.5 us after the end of the
-avdd ramp, and above 1.3 V for about 4 us. KC3's gate follows avdd through its divider at once,
-while the y nodes and the outputs take about 10 us to come up, because M3 is still off and S3
-holds b1 near 0 V. Once the loops settle, VCE is 0.55 V.
-
-- We tried taking KC3's gate from the sensed output common mode through a pMOS follower. It
-  kept VCE at 0.72 V, but the amplifier then settled in a dead state with the inputs pulled to
-  0.46 V, so the change was not kept.
-- The row ``startup_vce`` stays open. A fix needs a start-up path for the y nodes or a clamp on
-  KC3's gate while the outputs are low.
+The start-up bench of the first circuit recorded 1.42 V across Q3 and Q4 at tt, about 1.5 us
+after the end of the avdd ramp. KC3's gate follows avdd through its divider at once, while the
+y nodes and the outputs take about 10 us to come up, because M3 is still off and S3 holds b1
+near 0 V. Taking KC3's gate from the sensed output common mode through a pMOS follower kept
+VCE at 0.72 V, and the dead state with the inputs at 0.46 V seen in that run was blamed on the
+change. It came from the bench instead (see the stall protection below).
 
 Operating point of the revised amplifier
 ----------------------------------------
@@ -218,9 +214,63 @@ almost no room and Q5's collector falls toward its emitter.
   sits within 0.05 V of Q1, and at fast_hot within 0.16 V with 12.6 nA left, but at slow_hot
   the gain-1 cases of the headroom bench found no operating point. The change was not kept.
 
-Start-up VCE of Q3 and Q4
--------------------------
+Stall protection
+----------------
 
-The start-up bench records 1.56 to 1.79 V across Q3 and Q4 on the revised circuit, against
-1.42 to 1.47 V on the first one, while the y nodes come up. It is still open; a start-up path
-for the y nodes or a clamp on KC3's gate is needed.
+On the revised circuit the start-up bench read 1.56 to 1.79 V, which had been put down to Q3
+and Q4. The waveforms showed Q1 and Q2 instead, and an amplifier that never started. With avdd
+at 0 V the unpowered amplifier pulls the inputs from 1.65 V to 0.33 to 0.51 V, so the bench's
+operating point began there, and the sensor's 10 ms network keeps them below the input range
+for milliseconds. A cold power-up, with the network at 0 V, does the same.
+
+- Q1 and Q2 are off, F1 lifts x1 and x2 to avdd, and M1 to M4 stop. S1 pulls e1 to 0 V, the
+  bootstrap holds g1 near 1.9 V, and c1, with no current to pull it down, floats to KC1's
+  threshold below g1. Q1 saw 1.16 to 1.33 V for as long as the inputs stayed low, and 1.56 to
+  1.79 V just after the ramp, when the sinks pull e1 down faster than c1 can follow.
+- With M3 off, S3 pulls b1 to vss through Q3, while KC3's gate sits at 0.8 avdd and c3 follows
+  y1. Q3 saw 1.19 to 1.40 V.
+
+The fix is a stall detector in cfia. Two pMOS on x1 and x2, in parallel, pull ``running`` up
+against a long nMOS once M1 and M2 pass about half their working current. Until then
+``stalled`` is high, a long nMOS sinks a few uA from c1 and c2 so that KC1 and KC2 keep
+conducting, and a pMOS pulls each y node to avdd. The outputs, and with them b1 and b2, then
+start high and fall onto c3 and c4 as the loops take over.
+
+- Pulling vcn3 to vss while stalled did not work. Released at the moment M1 turned on, vcn3
+  recovered in 0.2 us through its divider while the y nodes still waited for the bias, and Q3
+  reached 1.38 V at tt.
+- The sense devices were first in series. At gain 10 and full scale, M2 runs near a quarter
+  of its current, the pair let ``running`` fall, and the headroom bench's DC sweep landed on a
+  stalled state with the outputs at 2.15 V. In parallel, the strong side holds ``running`` up.
+- With a weaker sink on ``running`` (about a third of the working current) the detector let
+  go while the bias was still coming up, and Q3 reached 1.40 V at tt in the first case of the
+  start-up bench.
+- Shorting the 0.45 V bootstrap shift while stalled was tried, but the cold recovery then
+  stopped with "timestep too small" in Q1 at the release, so it was not kept. The same stop
+  came with 4/2 um sense devices against a 54 um sink, so the release is near what the solver
+  takes, and the recovery bench must be watched after any change here.
+- The operating point of the start-up bench with avdd at 0 V and the sensor biased did not
+  converge once the detector was added, and with every supply at 0 V the HBT model gives NaN at
+  slow_cold. The bench now starts avdd at 0.2 V, steps the sensor's bias and level up together
+  in the first microsecond, and gives Newton 1000 iterations.
+- The bench runs three cases in one transient (10 us ramp with dvdd late, dvdd first, 1 ms
+  ramp), because the logic model cannot be run again in a second analysis. The unpowered
+  amplifier pulls the inputs to 0.2 to 0.4 V between cases, so cases 2 and 3 start stalled.
+- A tap counts as open while its switch's VGS is under the switch's own threshold from its
+  operating point, so the count carries the corner and the body effect of e1.
+
+Recovery from a cold power-up
+-----------------------------
+
+The recovery bench starts every supply and the sensor network at 0 V, with a 1 kHz tone of
+2 mV differential at gain 10, and runs 100 ms at a 25 us maximum step (35 s at tt). At tt the
+inputs are within 10 mV of their settled 1.733 V after 51.3 ms, and the gain is within 0.1 dB
+of its final 19.97 dB from 7 ms on.
+
+The stall protection does not cover this case yet, and the row ``recovery_vce`` is open.
+
+- Q1 reaches 1.43 V at tt just after the ramp. Here e1 rises to 0.9 V during the ramp and the
+  sinks then pull it down faster than g1, and so c1, can follow.
+- Near 5.3 ms, with the inputs at 0.8 V, M1 and M2 conduct again while S1 and S2 are still out
+  of saturation. The stall is released, but the outputs follow the inputs at about 0.83 V and
+  Q3 sees 1.35 V until the inputs pass about 0.9 V.

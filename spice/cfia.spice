@@ -85,6 +85,26 @@ XF4B y2 ctl avdd avdd sg13_hv_pmos w=32u l=2u ng=2
 XCY1 y1 vss cap_cmim w=50u l=50u                      ; sets the outer loop's crossing near 4 MHz
 XCY2 y2 vss cap_cmim w=50u l=50u
 
+* STALL PROTECTION
+* While the inputs sit below their range (for milliseconds after a cold power-up, through
+* the sensor's 10 ms network), Q1 and Q2 are off, x1 and x2 rise to avdd and M1 to M4
+* stop. c1 then floats up to KC1's threshold below g1, and S3 pulls b1 to vss under c3,
+* so Q1 to Q4 would see 1.2 to 1.8 V. The sense devices pull running up once M1 and M2
+* pass about half their working current. Until then a small sink keeps KC1 and KC2
+* conducting, and the y nodes are pulled to avdd, so the outputs and b1, b2 start high and
+* fall onto c3, c4 as the loops take over. The sense devices are in parallel because at
+* full scale one of M1 and M2 runs near a quarter of its current, which a series pair
+* mistook for a stall.
+XSX1 running x1 avdd avdd sg13_hv_pmos w=2u l=2u      ; 1.2 to 1.5 uA at M1's gate voltage, 0.5 % on x1's gate area
+XSX2 running x2 avdd avdd sg13_hv_pmos w=2u l=2u
+XSRN running avdd vss vss sg13_hv_nmos w=0.5u l=108u ; 0.8 to 1.5 uA, half the sense pair's current, under the strong side's at full scale
+XSTN stalled running vss vss sg13_hv_nmos w=2u l=1u
+XSTP stalled vss avdd avdd sg13_hv_pmos w=0.5u l=160u ; about 0.5 uA, always on
+XSC1 c1 stalled vss vss sg13_hv_nmos w=0.5u l=20u     ; a few uA, so KC1 conducts and c1 cannot float up
+XSC2 c2 stalled vss vss sg13_hv_nmos w=0.5u l=20u
+XSY1 y1 running avdd avdd sg13_hv_pmos w=4u l=1u      ; outruns S3's 65 uA through Q3, a few fF on y1
+XSY2 y2 running avdd avdd sg13_hv_pmos w=4u l=1u
+
 * WIRE LOADS
 CW1 y1 vss 30f
 CW2 y2 vss 30f

@@ -48,8 +48,12 @@ built.
 | phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 71.9, 78.8, 83.0 deg | |
 | master current after a 10 us ramp | 0.98 to 1.02 | 1.0004 | fast_hot |
 | highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.75 V | tt |
-| highest npn13G2 VCE during start-up | at most 1.3 V | **1.79 V** | tt |
+| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 1.17 V | slow_cold |
+| highest npn13G2 VCE from a cold power-up | at most 1.3 V | **1.43 V** | tt |
 | whole circuit with its logic, worst gain error | at most 0.1 dB | 0.079 dB | fast_hot |
+
+The two start-up rows come from `signoff sim` runs of the start-up and recovery benches on
+this revision, with the core extracted.
 
 Over 30 mismatch samples at tt, 29 meet the gain row and one finds no operating point. The
 base-current cancellation leaves at most 15.8 nA in a bias resistor (limit 10), the replica's
