@@ -234,7 +234,38 @@ The fix is a stall detector in cfia. Two pMOS on x1 and x2, in parallel, pull ``
 against a long nMOS once M1 and M2 pass about half their working current. Until then
 ``stalled`` is high, a long nMOS sinks a few uA from c1 and c2 so that KC1 and KC2 keep
 conducting, and a pMOS pulls each y node to avdd. The outputs, and with them b1 and b2, then
-start high and fall onto c3 and c4 as the loops take over.
+start high and fall onto c3 and c4 as the loops take over. The detector adds 1.7 uA at tt
+(power bench, 1.294 to 1.299 mW). At tt the gain error moves by 0.014 mdB, the output
+common-mode error by 6 uV and the residual base current by 0.3 pA, the common-mode loop gains
+0.005 degrees, and the noise is unchanged.
+
+The start-up bench, core extracted, gives the highest VCE of each case below. No tap is open
+after any ramp, and the master current is within 0.04 % of the reference in every case. The
+schematic core at slow_cold gives 0.81, 1.17 and 0.95 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 us ramp, dvdd late
+     - dvdd first
+     - 1 ms ramp
+   * - tt
+     - 0.81 V
+     - 1.11 V
+     - 1.02 V
+   * - slow_cold
+     - 0.81 V
+     - 1.17 V
+     - 0.95 V
+   * - slow_hot
+     - 1.04 V
+     - 1.11 V
+     - 0.99 V
+   * - fast_hot
+     - 0.81 V
+     - 1.14 V
+     - 1.10 V
 
 - Pulling vcn3 to vss while stalled did not work. Released at the moment M1 turned on, vcn3
   recovered in 0.2 us through its divider while the y nodes still waited for the bias, and Q3
@@ -263,14 +294,45 @@ Recovery from a cold power-up
 -----------------------------
 
 The recovery bench starts every supply and the sensor network at 0 V, with a 1 kHz tone of
-2 mV differential at gain 10, and runs 100 ms at a 25 us maximum step (35 s at tt). At tt the
-inputs are within 10 mV of their settled 1.733 V after 51.3 ms, and the gain is within 0.1 dB
-of its final 19.97 dB from 7 ms on.
+2 mV differential at gain 10, and runs 100 ms at a 25 us maximum step (35 s at tt). The core
+is extracted in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inputs within 10 mV
+     - gain within 0.1 dB
+     - final gain
+     - highest VCE
+   * - tt
+     - 51.3 ms
+     - from 7 ms
+     - 19.97 dB
+     - 1.43 V (Q1)
+   * - slow_cold
+     - 50.9 ms
+     - from 8 ms
+     - 19.96 dB
+     - 1.20 V (Q1)
+   * - slow_hot
+     - 50.3 ms
+     - from 6 ms
+     - 19.96 dB
+     - 1.27 V (Q1)
+   * - fast_hot
+     - 51.9 ms
+     - from 6 ms
+     - 19.94 dB
+     - 1.33 V (Q1)
 
 The stall protection does not cover this case yet, and the row ``recovery_vce`` is open.
 
-- Q1 reaches 1.43 V at tt just after the ramp. Here e1 rises to 0.9 V during the ramp and the
-  sinks then pull it down faster than g1, and so c1, can follow.
+- Q1 reaches 1.43 V at tt just after the ramp. e1 rises to 0.9 V during the ramp and the
+  sinks then pull it to 0 V, while vbp, still settling, drives 9.7 uA instead of 5 uA through
+  FH1. g1 sits 0.9 V above h1, and c1 follows g1 down over about 3 us.
 - Near 5.3 ms, with the inputs at 0.8 V, M1 and M2 conduct again while S1 and S2 are still out
   of saturation. The stall is released, but the outputs follow the inputs at about 0.83 V and
   Q3 sees 1.35 V until the inputs pass about 0.9 V.
+- A sink on ``running`` of three quarters of the sense current, with 12 uA sinks on c1 and c2,
+  stopped the recovery run with "timestep too small" at the release, and was not kept.
