@@ -29,8 +29,8 @@ Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * BEGIN GENERATED HINTS
 * Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit.
-.nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
-.nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4472 : 1.4503}
+.nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4473 : 1.4503}
+.nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.1355 : 1.1507) : tnow<60 ? 1.2813 : vdd<3.3 ? 1.4473 : 1.4503}
 .nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(br)={tnow<-10 ? (vdd<3.3 ? vdd-1.4186 : vdd-1.7163) : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
@@ -47,8 +47,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(d3b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6720 : vdd-0.6775) : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
 .nodeset v(d4a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6720 : vdd-0.6775) : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
 .nodeset v(d4b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6720 : vdd-0.6775) : tnow<60 ? vdd-0.6779 : vdd<3.3 ? vdd-0.6825 : vdd-0.6808}
-.nodeset v(e1)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
-.nodeset v(e2)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0863 : 1.1147}
+.nodeset v(e1)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0864 : 1.1147}
+.nodeset v(e2)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0864 : 1.1147}
 .nodeset v(er)={tnow<-10 ? (vdd<3.3 ? 0.7873 : 1.0894) : tnow<60 ? 1.0084 : vdd<3.3 ? 0.9187 : 1.2580}
 .nodeset v(inn)={tnow<-10 ? (vdd<3.3 ? vdd-1.3023 : vdd-1.8894) : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
 .nodeset v(inp)={tnow<-10 ? (vdd<3.3 ? vdd-1.3023 : vdd-1.8894) : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
@@ -79,8 +79,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xbias.sp1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2903 : vdd-0.2916) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
 .nodeset v(xbias.sp2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2901 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2931}
 .nodeset v(xbias.sp5)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2932}
-.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.3258 : 1.7296) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8748}
-.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.3258 : 1.7296) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8748}
+.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.3259 : 1.7297) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8749}
+.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.3259 : 1.7297) : tnow<60 ? 1.5943 : vdd<3.3 ? 1.3872 : 1.8749}
 .nodeset v(xcfia.dr)={tnow<-10 ? (vdd<3.3 ? vdd-0.7323 : vdd-0.7339) : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
 .nodeset v(xcfia.g1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5213 : vdd-1.0998) : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
 .nodeset v(xcfia.g2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5213 : vdd-1.0998) : tnow<60 ? vdd-0.8190 : vdd<3.3 ? vdd-0.4613 : vdd-1.1145}
@@ -92,6 +92,7 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcfia.mr2)={tnow<-10 ? (vdd<3.3 ? vdd-0.4946 : vdd-0.7076) : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
 .nodeset v(xcfia.nb)={tnow<-10 ? (vdd<3.3 ? vdd-1.4268 : vdd-1.7260) : tnow<60 ? vdd-1.5946 : vdd<3.3 ? vdd-1.4480 : vdd-1.7617}
 .nodeset v(xcfia.nss)={tnow<-10 ? (vdd<3.3 ? 0.1963 : 0.1983) : tnow<60 ? 0.1982 : vdd<3.3 ? 0.1993 : 0.1999}
+.nodeset v(xcfia.running)={tnow<-10 ? (vdd<3.3 ? vdd-0.0507 : vdd-0.0851) : tnow<60 ? vdd-0.0655 : vdd<3.3 ? vdd-0.0448 : vdd-0.0788}
 .nodeset v(xcfia.sf1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2922 : vdd-0.2944) : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
 .nodeset v(xcfia.sf2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2922 : vdd-0.2944) : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
 .nodeset v(xcfia.sfr)={tnow<-10 ? (vdd<3.3 ? vdd-0.2916 : vdd-0.2939) : tnow<60 ? vdd-0.2940 : vdd<3.3 ? vdd-0.2961 : vdd-0.2954}
@@ -99,19 +100,20 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcfia.ss2)={tnow<-10 ? (vdd<3.3 ? 0.1972 : 0.1993) : tnow<60 ? 0.1993 : vdd<3.3 ? 0.2005 : 0.2012}
 .nodeset v(xcfia.ss3)={tnow<-10 ? (vdd<3.3 ? 0.1971 : 0.1993) : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
 .nodeset v(xcfia.ss4)={tnow<-10 ? (vdd<3.3 ? 0.1971 : 0.1993) : tnow<60 ? 0.1992 : vdd<3.3 ? 0.2004 : 0.2013}
+.nodeset v(xcfia.stalled)={tnow<-10 ? (vdd<3.3 ? 0.0004 : 0.0005) : tnow<60 ? 0.0005 : vdd<3.3 ? 0.0004 : 0.0006}
 .nodeset v(xcfia.vb)={tnow<-10 ? (vdd<3.3 ? vdd-0.4237 : vdd-0.6638) : tnow<60 ? vdd-0.6746 : vdd<3.3 ? vdd-0.5850 : vdd-0.9450}
 .nodeset v(xcfia.vf)={tnow<-10 ? (vdd<3.3 ? vdd-1.4313 : vdd-1.4355) : tnow<60 ? vdd-1.3511 : vdd<3.3 ? vdd-1.3412 : vdd-1.2562}
 .nodeset v(xcfia.vs)={tnow<-10 ? (vdd<3.3 ? 1.1084 : 1.1121) : tnow<60 ? 1.0319 : vdd<3.3 ? 1.0220 : 0.9454}
 .nodeset v(xcmfb.na)={tnow<-10 ? (vdd<3.3 ? vdd-0.8661 : vdd-0.8666) : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7129 : vdd-0.6303}
-.nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6131 : 0.8611) : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0184}
+.nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6131 : 0.8611) : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0185}
 .nodeset v(xcmfb.vcm)={tnow<-10 ? (vdd<3.3 ? vdd-1.4978 : vdd-1.7980) : tnow<60 ? vdd-1.6467 : vdd<3.3 ? vdd-1.4952 : vdd-1.7936}
 .nodeset v(xcmfb.vref)={tnow<-10 ? (vdd<3.3 ? 1.4995 : 1.7994) : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
 .nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
@@ -121,10 +123,10 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l8)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
-.nodeset v(xcore.l9)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8914 : 1.2043}
+.nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l8)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l9)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.mid)={tnow<-10 ? (vdd<3.3 ? 0.9044 : 0.9170) : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0881 : 1.1159}
 .nodeset v(xcore.s1)={tnow<-10 ? (vdd<3.3 ? 1.1098 : 1.1247) : tnow<60 ? 1.2500 : vdd<3.3 ? 1.4073 : 1.4131}
 .nodeset v(xcore.s13)={tnow<-10 ? (vdd<3.3 ? 0.9558 : 0.9689) : tnow<60 ? 1.0621 : vdd<3.3 ? 1.1679 : 1.1902}
@@ -142,9 +144,9 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcore.sm2)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm3)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
 .nodeset v(xcore.sm4)={tnow<-10 ? (vdd<3.3 ? vdd-0.0971 : vdd-0.0982) : tnow<60 ? vdd-0.0982 : vdd<3.3 ? vdd-0.0985 : vdd-0.0994}
-.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4415 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6896) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
 * END GENERATED HINTS
 .ends amp_open
