@@ -1,5 +1,5 @@
 .subckt cfia inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
-+ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbpw vcn3 vcp avdd vss
++ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbp vbpw vcn3 vcp avdd vss
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
@@ -62,7 +62,8 @@ XMC4 b2 vcp d4 avdd sg13_hv_pmos w=96u l=1u ng=8
 * EMITTER SINKS
 * On the emitter side of the tap switches, so a switch carries only M1's DC current.
 * 0.2 V of degeneration cuts their noise to a third, and their own reference keeps the
-* rest of the bias lines plain.
+* rest of the bias lines plain. The reference is fed from vbp, because from the wide unit
+* it came up 5 us late, and e1 floated up to 2.5 V after a fast ramp.
 XS1 e1 vs ss1 vss sg13_hv_nmos w=520u l=16u ng=13     ; 13 bias units, 65 uA, long for ro
 XS2 e2 vs ss2 vss sg13_hv_nmos w=520u l=16u ng=13
 XS3 b1 vs ss3 vss sg13_hv_nmos w=520u l=16u ng=13
@@ -71,7 +72,8 @@ XRS1 ss1 vss vss rppd w=4u l=47u                      ; 3.1 kOhm, 0.2 V at 65 uA
 XRS2 ss2 vss vss rppd w=4u l=47u
 XRS3 ss3 vss vss rppd w=4u l=47u
 XRS4 ss4 vss vss rppd w=4u l=47u
-XPS vs vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12  ; wide unit, 5 uA
+XPS vs vbp sps avdd sg13_hv_pmos w=10u l=8u          ; pMOS bias unit, 5 uA, up as early as vbn
+XRPS avdd sps vss rppd w=1u l=227u
 XNS vs vs nss vss sg13_hv_nmos w=40u l=16u            ; one sink unit
 XRNS nss vss vss rppd w=1u l=152u                     ; 40 kOhm, the sinks' 0.2 V at 5 uA
 
