@@ -29,7 +29,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
-ac dec 20 1k 1g
+ac dec 50 1k 1g
 let tv = -v(ctla)/v(ctlb)
 
 * DC LEVELS
@@ -47,7 +47,7 @@ echo "tv - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 
 alterparam inject = 1
 reset
-ac dec 20 1k 1g
+ac dec 50 1k 1g
 
 * DC LEVELS
 let avdd_v = @vdd[dc]

@@ -1,4 +1,4 @@
-.subckt bias vbn vbp vbpw vcn3 vcp avdd vss
+.subckt bias vbn vbp vbpw vcp avdd vss
 * MASTER CURRENT
 * Current-mode bandgap. XMN5 and XMN2 hold nb at na, so each branch carries VBE/R of
 * XRCA plus the PTAT current that XRD takes from the 8:1 pair, and the sum follows the
@@ -42,12 +42,6 @@ XMS3 vbp nst na vss sg13_hv_nmos w=2u l=1u            ; a few uA while nst is hi
 * WIDE PMOS REFERENCE
 XMN3 vbpw vbn vss vss sg13_hv_nmos w=40u l=16u
 XMPW vbpw vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; density of F3A, Vov near 0.13 V
-
-* KC3 AND KC4 GATE
-* Tracks avdd, so Q3's collector follows the output common mode at avdd/2
-XR3A avdd vcn3 vss rhigh w=0.5u l=68u                 ; 200 kOhm
-XR3B vcn3 vss vss rhigh w=0.5u l=272u                 ; 800 kOhm
-XC3 vcn3 vss cap_cmim w=25u l=25u
 
 * PMOS CASCODE GATE
 * 0.7 V below avdd plus a replica VSG, so M1 to M4 keep 0.6 V across them

@@ -1,5 +1,5 @@
 .subckt cfia inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
-+ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vbn vbp vbpw vcn3 vcp avdd vss
++ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vcm vbn vbp vbpw vcp avdd vss
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
@@ -91,8 +91,16 @@ XSW10N tn10 sel3 e2 vss sg13_hv_nmos w=90u l=0.45u ng=9
 * OUTPUT FOLLOWERS
 XQ3 c3 outp b1 vss vss npn13G2_5t Nx=4 selft=0         ; same device as Q1, 20 uA
 XQ4 c4 outn b2 vss vss npn13G2_5t Nx=4 selft=0
-XKC3 y1 vcn3 c3 vss sg13_hv_nmos w=40u l=1u ng=4      ; holds Q3's collector near avdd/2, wide for a low VGS
+XKC3 y1 vcn3 c3 vss sg13_hv_nmos w=40u l=1u ng=4      ; 20 uA, wide for a low VGS
 XKC4 y2 vcn3 c4 vss sg13_hv_nmos w=40u l=1u ng=4
+* KC3's gate sits one follower VSG above the sensed output common mode, so Q3's collector
+* follows the outputs down while the inputs recover from a cold power-up, instead of
+* staying near avdd/2 above an emitter near vss.
+* The RC keeps the follower out of the common-mode loop above 1 MHz.
+XSK vss vcm vk vk sg13_hv_pmos w=10u l=1u             ; own well, VSG near KC3's VGS
+XFK vk vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12   ; wide unit, 5 uA
+XRK vk vcn3 vss rhigh w=0.5u l=68u                    ; 200 kOhm, pole near 0.6 MHz
+XCK vcn3 vss cap_cmim w=25u l=25u
 
 * Y-NODE SOURCES
 * Low Vov because y1 sits one follower VGS above the output peak. The common-mode

@@ -1,4 +1,4 @@
-.subckt cmfb outp outn ctl vbn avdd vss
+.subckt cmfb outp outn ctl vcm vbn avdd vss
 * SENSE AND REFERENCE
 XRS1 outp vcm vss rhigh w=0.5u l=70u                  ; 200 kOhm, under 1 uA of load at full swing
 XRS2 outn vcm vss rhigh w=0.5u l=70u
