@@ -31,8 +31,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit.
 .nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.1324 : 1.1458) : tnow<60 ? 1.2763 : vdd<3.3 ? 1.4422 : 1.4418}
 .nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.1324 : 1.1458) : tnow<60 ? 1.2763 : vdd<3.3 ? 1.4422 : 1.4418}
-.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(br)={tnow<-10 ? (vdd<3.3 ? vdd-1.4186 : vdd-1.7163) : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
 .nodeset v(c1)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4095) : tnow<60 ? 1.4594 : vdd<3.3 ? 1.4985 : 1.5446}
 .nodeset v(c2)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4095) : tnow<60 ? 1.4594 : vdd<3.3 ? 1.4985 : 1.5446}
@@ -79,8 +79,8 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xbias.sp1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2903 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
 .nodeset v(xbias.sp2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2902 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2932}
 .nodeset v(xbias.sp5)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2933}
-.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.3310 : 1.5844) : tnow<60 ? 1.4420 : vdd<3.3 ? 1.2853 : 1.5499}
-.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.3310 : 1.5844) : tnow<60 ? 1.4420 : vdd<3.3 ? 1.2853 : 1.5499}
+.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.4532 : 1.7087) : tnow<60 ? 1.5659 : vdd<3.3 ? 1.4079 : 1.6753}
+.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.4532 : 1.7087) : tnow<60 ? 1.5659 : vdd<3.3 ? 1.4079 : 1.6753}
 .nodeset v(xcfia.dr)={tnow<-10 ? (vdd<3.3 ? vdd-0.7323 : vdd-0.7339) : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
 .nodeset v(xcfia.g1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5212 : vdd-1.0997) : tnow<60 ? vdd-0.8189 : vdd<3.3 ? vdd-0.4613 : vdd-1.1144}
 .nodeset v(xcfia.g2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5212 : vdd-1.0997) : tnow<60 ? vdd-0.8189 : vdd<3.3 ? vdd-0.4613 : vdd-1.1144}
@@ -103,27 +103,28 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcfia.ss4)={tnow<-10 ? (vdd<3.3 ? 0.1953 : 0.1964) : tnow<60 ? 0.1968 : vdd<3.3 ? 0.1985 : 0.1978}
 .nodeset v(xcfia.stalled)={tnow<-10 ? (vdd<3.3 ? 0.0004 : 0.0005) : tnow<60 ? 0.0005 : vdd<3.3 ? 0.0004 : 0.0006}
 .nodeset v(xcfia.vb)={tnow<-10 ? (vdd<3.3 ? vdd-0.4237 : vdd-0.6637) : tnow<60 ? vdd-0.6745 : vdd<3.3 ? vdd-0.5850 : vdd-0.9450}
-.nodeset v(xcfia.vcn3)={tnow<-10 ? (vdd<3.3 ? vdd-0.5946 : vdd-0.8941) : tnow<60 ? vdd-0.8429 : vdd<3.3 ? vdd-0.7245 : vdd-1.1077}
+.nodeset v(xcfia.vcn3)={tnow<-10 ? (vdd<3.3 ? vdd-0.4480 : vdd-0.7459) : tnow<60 ? vdd-0.6948 : vdd<3.3 ? vdd-0.5756 : vdd-0.9582}
 .nodeset v(xcfia.vf)={tnow<-10 ? (vdd<3.3 ? vdd-1.4314 : vdd-1.4355) : tnow<60 ? vdd-1.3512 : vdd<3.3 ? vdd-1.3412 : vdd-1.2562}
-.nodeset v(xcfia.vk)={tnow<-10 ? (vdd<3.3 ? vdd-0.5942 : vdd-0.8937) : tnow<60 ? vdd-0.8427 : vdd<3.3 ? vdd-0.7242 : vdd-1.1075}
+.nodeset v(xcfia.vk)={tnow<-10 ? (vdd<3.3 ? vdd-0.4476 : vdd-0.7455) : tnow<60 ? vdd-0.6945 : vdd<3.3 ? vdd-0.5753 : vdd-0.9580}
+.nodeset v(xcfia.vks)={tnow<-10 ? (vdd<3.3 ? vdd-0.5943 : vdd-0.8938) : tnow<60 ? vdd-0.8427 : vdd<3.3 ? vdd-0.7243 : vdd-1.1076}
 .nodeset v(xcfia.vs)={tnow<-10 ? (vdd<3.3 ? 1.1050 : 1.1068) : tnow<60 ? 1.0273 : vdd<3.3 ? 1.0181 : 0.9384}
-.nodeset v(xcmfb.na)={tnow<-10 ? (vdd<3.3 ? vdd-0.8661 : vdd-0.8666) : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7130 : vdd-0.6304}
+.nodeset v(xcmfb.na)={tnow<-10 ? (vdd<3.3 ? vdd-0.8661 : vdd-0.8666) : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7130 : vdd-0.6303}
 .nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6131 : 0.8611) : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0185}
 .nodeset v(xcmfb.vref)={tnow<-10 ? (vdd<3.3 ? 1.4995 : 1.7994) : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
-.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
+.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
 .nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
@@ -146,9 +147,9 @@ Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 .nodeset v(xcore.sm2)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
 .nodeset v(xcore.sm3)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
 .nodeset v(xcore.sm4)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
-.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8770}
-.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8770}
-.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8770}
-.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8770}
+.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
 * END GENERATED HINTS
 .ends amp_open

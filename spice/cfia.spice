@@ -97,7 +97,8 @@ XKC4 y2 vcn3 c4 vss sg13_hv_nmos w=40u l=1u ng=4
 * follows the outputs down while the inputs recover from a cold power-up, instead of
 * staying near avdd/2 above an emitter near vss.
 * The RC keeps the follower out of the common-mode loop above 1 MHz.
-XSK vss vcm vk vk sg13_hv_pmos w=10u l=1u             ; own well, VSG near KC3's VGS
+XSK vss vcm vks vks sg13_hv_pmos w=10u l=1u           ; own well, VSG near KC3's VGS
+XRKS vk vks vss rppd w=1u l=114u                      ; 30 kOhm, 0.15 V, centres Q3's VCE near 0.65 V
 XFK vk vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12   ; wide unit, 5 uA
 XRK vk vcn3 vss rhigh w=0.5u l=68u                    ; 200 kOhm, pole near 0.6 MHz
 XCK vcn3 vss cap_cmim w=25u l=25u
