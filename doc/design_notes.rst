@@ -14,8 +14,9 @@ Where the netlist differs from the plan
   x1, x2, d1 to d4, y1, y2 and ctl for the loop and gain benches.
 - F3 and F4 are each split into a fixed part on the wide pMOS reference (16 uA) and a part on
   the CMFB output (4 uA), so the common-mode loop trims only the smaller current.
-- KC3 and KC4 take their gate from a divider at 0.8 avdd, not from a vss-referred voltage,
-  because Q3's emitter follows the output common mode at avdd/2.
+- KC3 and KC4 take their gate from the sensed output common mode (cmfb's vcm) through a pMOS
+  follower, 0.15 V of rppd and an RC of 200 kOhm and 1.25 pF, not from a vss-referred voltage,
+  because Q3's emitter follows the outputs.
 - KC1 and KC2 take their gate from a pMOS follower on e1 (e2), in its own well, and 140 kOhm
   of rppd at 5 uA from a wide pMOS unit, so Q1 keeps 0.34 to 0.5 V of VCE whatever e1 does.
 - The base-current replica Q5 is in the core; its sink, bootstrap and the 1:4:4 pMOS mirror with
@@ -151,7 +152,7 @@ state.
 - ``rshunt`` (10 GOhm) is still needed for convergence. It draws about 0.3 nA from every node
   near 2.7 V, internal model nodes included, which is 1 to 2 nA on the nA-level nodes of the
   base-current mirror. The mirror then returns about 30 % too much in simulation, and the
-  inputs sit 80 mV above 1.65 V at tt. The mirror alone returns 4.00 times Q5's base current.
+  inputs sat 80 mV above 1.65 V at tt on the first revision (60 mV on this one). The mirror alone returns 4.00 times Q5's base current.
 
 Benches from a supply ramp read a dead amplifier
 ------------------------------------------------
@@ -213,7 +214,9 @@ largest change of any of them at full scale, scaled to 0.4 V of differential out
   2.915 V, its source at 3.311 V, VDsat 0.449 V), and M2 at 76 uA kept 6 mV, with d2 held at
   3.214 V by vcp at 2.302 V. The cascode gate's 0.6 V drop was on rhigh, which loses about a
   quarter of its value at 105 C with bcs. F1 and F2 now run at half the overdrive (160/8 um on
-  their own reference, see SFDR at fast_hot below), and the drop is 0.7 V on rppd.
+  their own reference, see SFDR at fast_hot below), and the drop is 0.7 V on rppd. vcp is set
+  by a copy of MC1 at one bias unit, and M1's idle current is nine of the same units (S1 less
+  F1), so vcp follows M1's current over the corners.
 - KC1 then left FH1 47 mV at slow_hot, gain 1, +0.2 V. KC1, KC2 and KC5 are twice as wide,
   which lowers their VGS, and the shift is 0.7 V.
 - The least margin is now 0.266 V at tt (F1), 0.087 V at slow_cold (F3A), 0.095 V at slow_hot
@@ -421,7 +424,9 @@ is extracted in these figures.
      - 19.94 dB
      - 1.33 V (Q1)
 
-The stall protection does not cover this case yet, and the row ``recovery_vce`` is open.
+These figures are from the circuit before the bootstrap sources moved to the wide pMOS
+reference, with KC3's gate still on its avdd divider. The stall protection did not cover
+this case.
 
 - Q1 reaches 1.43 V at tt just after the ramp. e1 rises to 0.9 V during the ramp and the
   sinks then pull it to 0 V, while vbp, still settling, drives 9.7 uA instead of 5 uA through
@@ -431,6 +436,23 @@ The stall protection does not cover this case yet, and the row ``recovery_vce`` 
   Q3 sees 1.35 V until the inputs pass about 0.9 V.
 - A sink on ``running`` of three quarters of the sense current, with 12 uA sinks on c1 and c2,
   stopped the recovery run with "timestep too small" at the release, and was not kept.
+
+KC3's gate now follows the sensed output common mode (a pMOS follower on cmfb's vcm, in its
+own well, 0.15 V of rppd and an RC of 200 kOhm and 1.25 pF), so c3 comes down with the
+outputs and Q3 keeps its working VCE while they recover. The bias block's 0.8 avdd divider is
+gone. The recovery bench, core extracted, then gives 1.03 V at tt, 0.86 V at slow_hot and 0.89 V
+at fast_hot, and the settled VCE of Q1 to Q5 lies between 0.27 and 0.94 V over full scale at
+the four corners.
+
+- Without the 0.15 V the follower put Q3's collector at the output common mode at fast_hot,
+  and Q3 kept 0.17 V of VCE at the end of full scale at gain 1.
+- The common-mode loop has a notch near 4 MHz, well above its crossing, which was there
+  before. With the follower in, its phase turned by more than 45 degrees between two points of
+  20 a decade, and the bench's measurement refused it, with the RC or without. The bench now
+  takes 50 points a decade.
+- At slow_cold the recovery transient stops with "timestep too small" in Q1 near 5.7 ms, where
+  the stall detector lets go, with a 10 us or 25 us maximum step and with looser charge and
+  current tolerances. The row is listed with the three figures above.
 
 Corner crossings
 ----------------
