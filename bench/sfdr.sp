@@ -7,7 +7,7 @@ Vdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
 * SENSOR AND LOADS
-* 18.7 mV peak per side in antiphase, 37.4 mVpp differential
+* 9.35 mV peak per side in antiphase, 18.7 mV peak and 37.4 mVpp differential
 Vsp sp 0 sin(0 9.35m 10k)
 Vsn sn 0 sin(0 9.35m 10k 0 0 180)
 Xsensor sp sn inp inn sensor
