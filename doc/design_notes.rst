@@ -498,57 +498,24 @@ on the generated Corner crossings page.
      - bcs
 
 dvdd is 1.2 V at each of them. Where only the passives are crossed, the npn13G2 stays with the
-MOS process, because it is an active device. The target took about 30 minutes of CPU time, two
-thirds of it in the headroom bench at slow_cold_3v6, slow_hot_fast_rc and fast_cold_slow_rc,
-where each sweep point needs gmin stepping or fails. Every row of lvlshift, loop_inner, loop_cm,
-loop_diff and noise is met at every crossing, apart from the 100 Hz noise stretch row at the hot
-ones (47.3 and 49.6 nV/rtHz).
+MOS process, because it is an active device.
 
-- **Hints at 3.6 V and -40 C.** At slow_cold_3v6 and fast_cold_slow_rc, Newton, gmin and source
-  stepping fail from the hints in the gain bench (gains 2, 5 and 10 at slow_cold_3v6, 5 and 10
-  at fast_cold_slow_rc), in bw at slow_cold_3v6 and in the headroom sweeps. The gain rows and
-  the headroom rows are then not measured, and bw reads 1.37 MHz from the state that the 1 ns
-  transient left. ``nodesets.py`` solves one cold corner, at 3.0 V, and keeps a net relative to
-  avdd only when its tt value lies above 1.65 V. At 3.6 V and -40 C this puts inp and inn 0.58 V
-  high (the sensor holds them near 1.73 V), b1 and b2 0.30 V low (they follow the outputs at
-  avdd/2), er 0.59 V low and c1 and c2 0.19 V low. In a copy of the project whose hints were the
-  settled state of the crossing (from a supply-ramp transient at slow_cold_3v6, and from an
-  operating point reached from those at fast_cold_slow_rc), every operating point converged. The
-  gain error was then 0.029 dB at both, the bandwidth 3.50 MHz at both, and headroom met every
-  row but replica_vce. The hints need solutions at both supplies at each temperature, the
-  crossings included, so that each net follows avdd by what the solutions show.
-- **Start-up bench at fast_cold_slow_rc.** There is no operating point at t = 0. The bench never
-  sets ``tnow``, so the unpowered amplifier is hinted with its working state at tt, while the
-  reference bias block on its steady supply is solved alongside. In the copy, hints of the t = 0
-  state (the amplifier's nets at 0 V, the inputs at 0.46 V, the reference block from its own
-  solution) let gmin stepping converge, and the bench gave an iref_ratio of 1.0004, no time with
-  every tap open and 1.92 V of VCE.
-- **Replica VCE** misses at every crossing: 0.27 V at fast_hot_3v0, 0.20 V at slow_hot_fast_rc,
-  and in the copy 0.10 V at slow_cold_3v6 and 0.21 V at fast_cold_slow_rc. At 3.0 V the
-  bootstrap's top source runs out of room. At fast_hot_3v0 the mirror's cascode diode puts Q5's
-  base at 2.00 V, 0.26 V above the inputs, so g5 sits at 2.64 V, FH5 keeps 0.16 V and RH5 drops
-  0.30 V instead of 0.45 V. Q5's VCE is 0.23 V against 0.26 to 0.50 V for Q1. At
-  slow_hot_fast_rc, gain 1 with the input up, FH1 keeps 0.16 V and Q1 falls to 0.23 V against
-  0.43 V for Q5. When cold, the followers' body effect (bulk on avdd) makes SH1's VSG follow e1
-  (1.35 to 1.45 V at slow_cold_3v6), so Q1's VCE moves from 0.58 to 0.74 V while Q5 holds
-  0.63 V. At fast_cold_slow_rc er lies 0.41 V above e1, and SH5's VSG is 0.10 V below SH1's even
-  at gain 10. Q5's base should sit at the inputs' level (0.26 to 0.41 V lower, through a longer
-  cascode diode or a level shift), SH1, SH2 and SH5 need their bulk on their own source, and
-  FH1, FH2 and FH5 a source that needs about 0.2 V, as in the attempt under Replica VCE and
-  residual base current at fast_hot.
-- **Residual base current at fast_hot_3v0** is 10.0004 nA at gain 1 (limit 10). Q5's collector
-  has fallen to 0.23 V above its emitter, as above, so its base-collector junction is forward
-  biased by about 0.37 V and its base current no longer copies Q1's. The fix is the same.
-- **Output common mode at fast_hot_3v0** is 13.9 to 14.5 mV from avdd/2 (9.4 mV at
-  slow_hot_fast_rc). The common-mode pair runs 14 mV apart, with 0.636 V on PA and 0.612 V on
-  PD, because F3A alone supplies more of KC3's current here and F3B must be throttled back. The
-  pair has diode loads and no gain of its own, so every shift of F3B's share appears at its
-  input. A mirror load or a second stage in the error amplifier would cut the error by the added
-  gain, and F3A's current taken from a reference that tracks KC3's would keep F3B near its 4 uA.
-- **Start-up VCE** reaches 1.94 V at slow_cold_3v6, 1.54 V at fast_hot_3v0, 1.61 V at
-  slow_hot_fast_rc and, in the copy, 1.92 V at fast_cold_slow_rc, each in Q1 and Q2. At
-  slow_cold_3v6, 1.05 us after the ramp, Q1 is off, with the inputs pulled to 0.51 V and e1 at
-  6 mV, while its bootstrap holds KC1's gate at 2.69 V (vbp is still at 0.99 V, so RH1 drops
-  0.98 V, and SH1's VSG is 1.70 V with e1 at ground). c1 is then at 1.95 V. A clamp from g1 to
-  e1 that conducts just above the working 1.5 to 1.8 V, or a bootstrap held off until the inputs
-  recover, would bound it.
+The first run of the target, on the circuit before the replica and bootstrap changes above,
+took about 30 minutes of CPU time and found these faults:
+
+- At slow_cold_3v6 and fast_cold_slow_rc, Newton, gmin and source stepping failed from the
+  hints in the gain, bw and headroom benches, and bw read 1.37 MHz from the state that the
+  1 ns transient left. The hints were solved at one cold corner, at 3.0 V, and at 3.6 V they put
+  inp and inn 0.58 V high, b1 and b2 0.30 V low and er 0.59 V low. ``nodesets.py`` now also
+  solves -40 C at 3.6 V, and the hints pick that solution when cold above 3.3 V.
+- The replica's VCE missed at every crossing (0.27 V at fast_hot_3v0), the residual base
+  current reached 10.0004 nA and the output common mode 14.5 mV at fast_hot_3v0, for the
+  reasons under Replica VCE above.
+- The start-up VCE reached 1.94 V at slow_cold_3v6, in Q1 and Q2 of a stalled amplifier (see
+  Stall protection).
+
+On this revision (generated page, from ``make crossings`` at 8122e4f, 883 s of CPU time) every
+row is met at every crossing. The only miss is the 100 Hz noise stretch row at
+slow_hot_fast_rc (41.7 nV/rtHz against 40). The replica is within 0.080 V of Q1, the residual
+base current is at most 6.4 nA, the output common mode within 5.6 mV, the least headroom
+margin 0.067 V (slow_hot_fast_rc) and the start-up VCE at most 0.87 V.
