@@ -27,48 +27,46 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 The core (Q1, Q5, Q2, M1 to M4, the gain string and RL) is drawn in KLayout from the kit's
 PCells (`layout/core.py`, 154 x 161 um). It passes the kit's DRC and matches its schematic in
 LVS, and its bandwidth row is met at every corner with the core extracted
-(`signoff run signoff/core.toml`: 3.34 tt, 3.46 slow_cold, 2.27 slow_hot, 3.25 fast_hot MHz).
+(`signoff run signoff/core.toml` at 8122e4f: 3.28 tt, 3.40 slow_cold, 2.23 slow_hot, 3.21
+fast_hot MHz).
 
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
-(`-D view=schematic -D core_layout= -D core_extracted=`). The figures below are the worst over
-the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from
-`signoff run signoff/coolina.toml` in the clean-clone CI run of 99e5bd3 (same circuit as this
-revision), with the core extracted; the other blocks are schematic. `signoff/pending` lists every row that is not yet met or not yet
-built.
+(`-D view=schematic -D core_layout= -D core_extracted=`); the other blocks are schematic in
+both. The figures below are the worst over the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V,
+105 C; ff, 3.6 V, 105 C) from those two `signoff run` commands at 8122e4f, whose circuit is
+this revision's. `signoff/pending` lists every row that is not yet met or not yet built.
 
-| row | limit | worst, core extracted | where |
-|---|---|---|---|
-| input noise at 1 kHz, gain 10 | at most 20 nV/rtHz | 19.49 nV/rtHz | slow_hot |
-| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 54.1 nV/rtHz | slow_hot |
-| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.063 dB | fast_hot |
-| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.27 MHz | slow_hot |
-| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | **65.7 dB** (94.0 at tt) | fast_hot |
-| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 89.9 dB | tt, sample 5 |
-| supply power | at most 1.5 mW | 1.31 mW | tt |
-| phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 71.9, 78.8, 83.0 deg | |
-| master current after a 10 us ramp | 0.98 to 1.02 | 1.0004 | fast_hot |
-| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.75 V | tt |
-| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 1.17 V | slow_cold |
-| highest npn13G2 VCE from a cold power-up | at most 1.3 V | **1.43 V** | tt |
-| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.079 dB | fast_hot |
+| row | limit | extracted | schematic | where |
+|---|---|---|---|---|
+| input noise at 1 kHz, gain 10 | at most 20 nV/rtHz | 17.05 nV/rtHz | 17.05 nV/rtHz | slow_hot |
+| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 45.4 nV/rtHz | 45.4 nV/rtHz | slow_hot |
+| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.019 dB | 0.019 dB | slow_cold |
+| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.23 MHz | 2.23 MHz | slow_hot |
+| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 93.7 dB | 93.6 dB | slow_cold |
+| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 91.5 dB | 93.2 dB | tt, sample 27 |
+| worst gain error, 30 mismatch samples | at most 0.1 dB | 0.057 dB | 0.060 dB | tt |
+| supply power | at most 1.5 mW | 1.355 mW | 1.355 mW | tt |
+| phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 72.1, 77.8, 82.9 deg | 72.3, 77.8, 82.9 deg | |
+| master current after a 10 us ramp | 0.98 to 1.02 | 1.0001 | 1.0001 | |
+| highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.94 V | 0.94 V | slow_cold |
+| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.88 V | 0.88 V | slow_cold |
+| highest npn13G2 VCE from a cold power-up | at most 1.3 V | 1.03 V; no figure at slow_cold | 1.03 V; no figure at slow_cold | tt |
+| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.023 dB | 0.022 dB | slow_hot |
 
-The two start-up rows come from `signoff sim` runs of the start-up and recovery benches on
-this revision, with the core extracted.
-
-Over 30 mismatch samples at tt, 29 meet the gain row and one finds no operating point. The
-base-current cancellation leaves at most 15.8 nA in a bias resistor (limit 10), the replica's
-VCE is up to 0.49 V from Q1's (limit 0.1), and the output common mode is up to 16 mV from
-avdd/2 (limit 10), each at fast_hot. Two planted faults are caught in CI: a gain tap wired to
-the wrong resistor unit in the layout (LVS) and M3's cascode drawn at a quarter of its width
-(the M3 to M1 copy row).
+Every op-based bench counts the analyses on a dead or false operating point, and none is
+found at any corner or sample in either view. The base-current cancellation leaves at most
+6.8 nA in a bias resistor (limit 10), the replica's VCE is within 0.076 V of Q1's (limit 0.1),
+the output common mode is within 6.8 mV of avdd/2 (limit 10), and every current source, sink
+and cascode keeps 0.087 V or more over its VDsat. At slow_cold the cold power-up transient
+stops with "timestep too small" where the stall detector lets go, so that row is listed. Two
+planted faults are caught in CI: a gain tap wired to the wrong resistor unit in the layout
+(LVS) and M3's cascode drawn at a quarter of its width (the M3 to M1 copy row).
 
 ### Corner crossings
 
-`make crossings CROSSINGS_OUT=/tmp/cross/make2` at d28922b ran nine benches at the four
-crossings of the ranges outside CI, with the core extracted, and `doc/crossings.rst` tables
-every figure. The replica's VCE (0.27 V), the output common mode (14.5 mV), the residual base
-current (10.0004 nA, limit 10) and the start-up VCE (1.94 V) miss there, and at the two cold
-3.6 V crossings the operating-point hints fail, so the gain and headroom rows are not measured.
+`make crossings` at 8122e4f ran nine benches at the four crossings of the ranges outside CI,
+with the core extracted, and `doc/crossings.rst` tables every figure. Every row is met at
+every crossing; only the 100 Hz noise stretch row misses at one (41.7 nV/rtHz against 40).
 
 ## Use
 
