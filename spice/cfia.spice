@@ -4,7 +4,7 @@
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
 * x1 its high impedance, so M1 supplies whatever keeps Q1 at 20 uA.
-XF1  x1 vf sf1 avdd sg13_hv_pmos w=160u l=8u ng=16   ; 20 uA, Vov near 0.25 V, 0.6 V of room at 3.6 V and 105 C
+XF1  x1 vf sf1 avdd sg13_hv_pmos w=160u l=8u ng=16   ; 20 uA, Vov near 0.25 V, needs 0.6 V, which x1 leaves at 3.6 V and 105 C
 XF2  x2 vf sf2 avdd sg13_hv_pmos w=160u l=8u ng=16
 XRF1 avdd sf1 vss rppd w=4u l=227u                    ; 15 kOhm, 0.3 V, cuts F1's noise
 XRF2 avdd sf2 vss rppd w=4u l=227u
@@ -17,7 +17,7 @@ XKC1 x1 g1 c1 vss sg13_hv_nmos w=40u l=1u ng=4       ; 20 uA, wide for a low VGS
 XKC2 x2 g2 c2 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * COLLECTOR BOOTSTRAP
-* KC1's gate sits one follower VSG and 0.7 V above e1, so Q1 keeps about 0.5 V of VCE
+* KC1's gate sits one follower VSG and 0.7 V above e1, so Q1 keeps 0.35 to 0.5 V of VCE
 * whatever the signal and the temperature do to e1. The follower's gate draws no current,
 * and its well sits on its source so that its VSG does not move with e1.
 XSH1 vss e1 h1 h1 sg13_hv_pmos w=10u l=1u             ; own well, no body effect
@@ -93,12 +93,12 @@ XQ3 c3 outp b1 vss vss npn13G2_5t Nx=4 selft=0         ; same device as Q1, 20 u
 XQ4 c4 outn b2 vss vss npn13G2_5t Nx=4 selft=0
 XKC3 y1 vcn3 c3 vss sg13_hv_nmos w=40u l=1u ng=4      ; 20 uA, wide for a low VGS
 XKC4 y2 vcn3 c4 vss sg13_hv_nmos w=40u l=1u ng=4
-* KC3's gate sits one follower VSG above the sensed output common mode, so Q3's collector
-* follows the outputs down while the inputs recover from a cold power-up, instead of
-* staying near avdd/2 above an emitter near vss.
-* The RC keeps the follower out of the common-mode loop above 1 MHz.
+* KC3's gate sits one follower VSG and 0.15 V above the sensed output common mode, so
+* Q3's collector follows the outputs down while the inputs recover from a cold power-up,
+* instead of staying near avdd/2 above an emitter near vss. The RC keeps the follower out
+* of the common-mode loop above 1 MHz.
 XSK vss vcm vks vks sg13_hv_pmos w=10u l=1u           ; own well, VSG near KC3's VGS
-XRKS vk vks vss rppd w=1u l=114u                      ; 30 kOhm, 0.15 V, centres Q3's VCE near 0.65 V
+XRKS vk vks vss rppd w=1u l=114u                      ; 30 kOhm, 0.15 V, lifts Q3 off 0.17 V of VCE at full scale
 XFK vk vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12   ; wide unit, 5 uA
 XRK vk vcn3 vss rhigh w=0.5u l=68u                    ; 200 kOhm, pole near 0.6 MHz
 XCK vcn3 vss cap_cmim w=25u l=25u

@@ -4,7 +4,7 @@ coolina is a programmable-gain instrumentation amplifier IP on IHP SG13G2 for a 
 vibration or acoustic-emission sensor, 100 Hz to 1 MHz. It is a current-feedback amplifier built
 on npn13G2 super emitter-followers. Each bipolar runs at a fixed emitter and collector current,
 hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/RD, selectable as
-1, 2, 5 or 10 by two pins. It runs from 3.0 to 3.6 V over -40 to 105 C and draws about 1.3 mW.
+1, 2, 5 or 10 by two pins. It runs from 3.0 to 3.6 V over -40 to 105 C and draws about 1.36 mW.
 
 ```
              +------------------- core -------------------+
@@ -17,9 +17,9 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
                    Q3--KC3--y1                 y2--KC4--Q4
                     |        |                   |        |
                  outbuf: source followers ---> outp      outn
-                             cmfb: (outp+outn)/2 against avdd/2 -> F3B, F4B
+                             cmfb: (outp+outn)/2 against avdd/2 -> F3B, F4B; vcm -> KC3, KC4
  gain[1:0] -> gainctl -> sel[3:0] -> lvlshift x4 -> tap switches
- bias: rppd-set bandgap current with start-up -> vbn vbp vbpw vcn3 vcp
+ bias: rppd-set bandgap current with start-up -> vbn vbp vbpw vcp
 ```
 
 ## Results
