@@ -38,6 +38,12 @@ JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
 TOP = {"inp", "inn", "outp", "outn"}
 
 
+def with_hints(text, lines):
+    """amp.spice's text with the lines between the two marker lines replaced."""
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    return text[:start] + "\n".join([BEGIN, *lines, END]) + text[stop:]
+
+
 def deck(corner, seed=None, amp=None):
     name, process, passive, vdd, dvdd, temp = corner
     res = "res_typ" if passive == "typ" else "res_" + passive
@@ -90,10 +96,8 @@ def solve(corner, seed=None):
             "".join(f"osdi '{OSDI}/{model}.osdi'\n" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
         amp = None
         if seed:
-            text = (ROOT / "spice" / "amp.spice").read_text()
-            start, stop = text.index(BEGIN), text.index(END)
             amp = path / "amp.spice"
-            amp.write_text(text[:start] + text[stop:])
+            amp.write_text(with_hints((ROOT / "spice" / "amp.spice").read_text(), []))
         (path / "run.sp").write_text(deck(corner, seed, amp))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -147,13 +151,10 @@ def main():
     # the level shifters' outputs follow the gain setting
     nodes = sorted(set.intersection(*(set(s) for s in solutions.values())))
     nodes = [n for n in nodes if not n.startswith("hsel") and n not in ("avdd", "dvdd")]
-    block = [BEGIN, "* Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit."]
+    block = ["* Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit."]
     block += [f".nodeset v({node})={expression(node, solutions)}" for node in nodes]
-    block.append(END)
     path = ROOT / "spice" / "amp.spice"
-    text = path.read_text()
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
-    path.write_text(text[:start] + "\n".join(block) + text[stop:])
+    path.write_text(with_hints(path.read_text(), block))
     print(f"{len(nodes)} hints written")
 
 
