@@ -3,7 +3,7 @@ coolina common-mode rejection at 10 kHz, gain 10
 .include fixture.spice
 
 * SUPPLIES
-Vdd avdd 0 {vdd}
+Vdd avdd 0 dc {vdd} ac 0
 Vdvdd dvdd 0 {dvdd}
 
 * SENSOR AND LOADS
@@ -52,6 +52,26 @@ echo "common_gain = $&common"
 echo "cmrr_db = $&cmrr_db"
 
 * COMMON-MODE LEVELS
+let avdd_v = @vdd[dc]
+let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+let input_cm_v = (input_p + input_n)/2
+let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+echo "input_cm_v = $&input_cm_v"
+echo "output_cm_v = $&output_cm_v"
+let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1))
+set dead = $&dead_analyses
+
+* SUPPLY REJECTION
+* avdd carries the AC source alone, for the differential output's share of it
+alter vsp acmag = 0
+alter vsn acmag = 0
+alter vdd acmag = 1
+ac lin 1 10k 10k
+let supply = mag(v(outp,outn)/v(avdd))
+let psrr_db = db($differential/supply)
+echo "supply_gain = $&supply"
+echo "psrr_db = $&psrr_db"
 let avdd_v = @vdd[dc]
 let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
 let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]

@@ -1,0 +1,75 @@
+coolina gain changes on a 50 MHz clock under a 100 kHz tone
+.include ../spice/amp.spice
+.include ../spice/coolina.spice
+.include fixture.spice
+
+* SUPPLIES
+Vdd avdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
+
+* LOGIC INPUTS
+* 50 MHz host clock with 1 ns edges, reset released at 22 us, and the gain pins stepped from
+* code 0 to 3 (gain 1 to 10) at 30 us and back at 55 us, 13 ns into a clock period. The clock
+* runs only in bursts of 5 us around the release and each change, which hold the whole ready
+* count, because every edge costs the transient many short steps while the logic's outputs
+* stay still between changes. The gate switches while the clock is low. Each pin is driven
+* through 1 kOhm.
+Vclkraw clkraw 0 pulse(0 {dvdd} 20u 1n 1n 9n 20n)
+Vgate gate 0 pwl(0 0 21.515u 0 21.516u 1 26.515u 1 26.516u 0
++ 29.915u 0 29.916u 1 34.915u 1 34.916u 0 54.915u 0 54.916u 1 59.915u 1 59.916u 0)
+Bclk clkd 0 v = v(clkraw)*v(gate)
+Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 22u 0 22.001u {dvdd})
+Vg0 gain0d 0 pwl(0 0 30.013u 0 30.014u {dvdd} 55.013u {dvdd} 55.014u 0)
+Vg1 gain1d 0 pwl(0 0 30.013u 0 30.014u {dvdd} 55.013u {dvdd} 55.014u 0)
+Rclk clkd clk 1k
+Rrst rstd rst_n 1k
+Rg0 gain0d gain0 1k
+Rg1 gain1d gain1 1k
+
+* SENSOR AND LOADS
+* 37.4 mVpp differential at 100 kHz
+Vsp sp 0 sin(0 9.35m 100k)
+Vsn sn 0 sin(0 9.35m 100k 0 0 180)
+Xsensor sp sn inp inn sensor
+* The sensor network starts at its settled 1.65 V, as in the system bench
+.ic v(inp)=1.65 v(inn)=1.65
+CLp outp 0 5p
+CLn outn 0 5p
+Cready ready 0 10f
+
+Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn) v(ready) v(gain0) v(gain1)
+save v(xdut.xamp.xopen.e1) v(xdut.xamp.xopen.e2)
+save v(xdut.xamp.xopen.hsel0) v(xdut.xamp.xopen.hsel1) v(xdut.xamp.xopen.hsel2) v(xdut.xamp.xopen.hsel3)
+save @n.xdut.xamp.xopen.xcfia.xsw1p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw2p.nsg13_hv_nmos[vth]
+save @n.xdut.xamp.xopen.xcfia.xsw5p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10p.nsg13_hv_nmos[vth]
+save @n.xdut.xamp.xopen.xcfia.xsw1n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw2n.nsg13_hv_nmos[vth]
+save @n.xdut.xamp.xopen.xcfia.xsw5n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10n.nsg13_hv_nmos[vth]
+tran 10n 80u 0 10n
+
+* OPEN TAPS
+* A switch is open while its VGS, hsel against e1 or e2, is under its own threshold
+let vgs_1p = v(xdut.xamp.xopen.hsel0) - v(xdut.xamp.xopen.e1)
+let vgs_2p = v(xdut.xamp.xopen.hsel1) - v(xdut.xamp.xopen.e1)
+let vgs_5p = v(xdut.xamp.xopen.hsel2) - v(xdut.xamp.xopen.e1)
+let vgs_10p = v(xdut.xamp.xopen.hsel3) - v(xdut.xamp.xopen.e1)
+let vgs_1n = v(xdut.xamp.xopen.hsel0) - v(xdut.xamp.xopen.e2)
+let vgs_2n = v(xdut.xamp.xopen.hsel1) - v(xdut.xamp.xopen.e2)
+let vgs_5n = v(xdut.xamp.xopen.hsel2) - v(xdut.xamp.xopen.e2)
+let vgs_10n = v(xdut.xamp.xopen.hsel3) - v(xdut.xamp.xopen.e2)
+let open_p = (vgs_1p lt @n.xdut.xamp.xopen.xcfia.xsw1p.nsg13_hv_nmos[vth]) & (vgs_2p lt @n.xdut.xamp.xopen.xcfia.xsw2p.nsg13_hv_nmos[vth]) & (vgs_5p lt @n.xdut.xamp.xopen.xcfia.xsw5p.nsg13_hv_nmos[vth]) & (vgs_10p lt @n.xdut.xamp.xopen.xcfia.xsw10p.nsg13_hv_nmos[vth])
+let open_n = (vgs_1n lt @n.xdut.xamp.xopen.xcfia.xsw1n.nsg13_hv_nmos[vth]) & (vgs_2n lt @n.xdut.xamp.xopen.xcfia.xsw2n.nsg13_hv_nmos[vth]) & (vgs_5n lt @n.xdut.xamp.xopen.xcfia.xsw5n.nsg13_hv_nmos[vth]) & (vgs_10n lt @n.xdut.xamp.xopen.xcfia.xsw10n.nsg13_hv_nmos[vth])
+let all_open = open_p | open_n
+meas tran open_time integ all_open from=25u to=80u
+let all_taps_open_ns = 1e9*open_time
+echo "all_taps_open_ns = $&all_taps_open_ns"
+
+linearize v(inp) v(inn) v(outp) v(outn) v(ready) v(gain0) v(gain1)
+wrdata gainstep.dat v(inp,inn) v(outp,outn) v(ready) v(gain0) v(gain1)
+.endc
+.end
