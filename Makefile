@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout extracted gains crossings test clean
+.PHONY: all rtl layout extracted flow gains crossings test clean
 
 all: rtl
 
@@ -35,6 +35,12 @@ $(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
 	sed -e '/^X[0-9]* vss vss vss vss npn13g2 /d' \
 	    -e 's/^\(XQ[0-9]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
 	    $(BUILD)/extracted/core.spice > $@
+
+# FLOW
+# The stock OpenROAD flow takes gainctl to a routed, filled layout in build/flow, on two
+# cores unless NUM_CORES says otherwise
+flow:
+	$(PYTHON) flow/run.py
 
 # MAIN JOB
 # The whole amplifier with its logic, from a supply ramp through the four gains at typical
