@@ -519,3 +519,27 @@ row is met at every crossing. The only miss is the 100 Hz noise stretch row at
 slow_hot_fast_rc (41.7 nV/rtHz against 40). The replica is within 0.080 V of Q1, the residual
 base current is at most 6.4 nA, the output common mode within 5.6 mV, the least headroom
 margin 0.067 V (slow_hot_fast_rc) and the start-up VCE at most 0.87 V.
+
+Layout of the gain controller
+-----------------------------
+
+``flow/run.py`` takes ``rtl/gainctl.sv`` through the stock OpenROAD flow on ihp-sg13g2 and then
+reads the final layout in OpenROAD. The routing check and the antenna check are counted
+together as ``violations``, and the worst setup and hold slack at the slow and at the fast
+Liberty corner, one corner to a session, with derates of 0.95 early and 1.05 late, give
+``slack_ns``. Parasitics are the flow's own extraction.
+
+- The core is 100.8 x 102.1 um inside a 20.2 um margin, because the power ring needs a core of
+  100 um or more. The block itself is tens of cells, so placement density is set to 0.5.
+- Tracks on Metal1 to Metal5 are laid at 0.48 um in x and 0.42 um in y, on the cells' pin grid,
+  with a global routing adjustment of 0.3.
+- Clock tree leaves take at most 8 sinks, because Liberty's fanout limit of 8 also binds the
+  tree.
+- Only fill cells are placed in the gaps. The kit's decap cells break rule M1.b.
+- gain and rst_n are bounded to 10 ns of wire delay and left out of the hold check, because
+  both are taken by two-stage synchronisers. sel and ready have a 4 ns output budget.
+
+The run at 8c1ef71 gave no violations and a least slack of 0.090 ns, the hold slack at the
+fast corner (the flow repairs hold to 0.1 ns without derate). On two cores it took 1 min 45 s
+of wall time and 126 s of CPU time. A copy with an 8-bit settling counter added (95 cells
+against 56) also met both rows, in 2 min 2 s.

@@ -70,11 +70,12 @@ every crossing; only the 100 Hz noise stretch row misses at one (41.7 nV/rtHz ag
 
 ## Use
 
-Three commands on a fresh machine, from the project root:
+Four commands on a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
 | `make gains` | builds the logic and runs the whole amplifier with gainctl from a supply ramp through gains 1, 2, 5 and 10 at typical, printing the error of each gain |
+| `make flow` | takes `rtl/gainctl.sv` through the stock OpenROAD flow on ihp-sg13g2 to a routed, filled layout in `build/flow`, and prints its routing and antenna violations and its worst slack over the slow and fast corners with a 5 % derate (the bench `flow`) |
 | `make crossings` | runs each block's shortest benches at the four crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
 
@@ -93,6 +94,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift; `amp.spice` and `coolina.spice` join them; `nodesets.py` writes the operating-point hints in `amp.spice` |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout`) |
 | `rtl/` | `gainctl.sv`, the gain controller |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and report script for gainctl (`make flow`) |
 | `bench/` | ngspice testbenches, one a row of the specification, and the sensor fixture |
 | `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain, dead or false operating points |
 | `tests/` | pytest cases; inputs we wrote are in `tests/cases/` |
