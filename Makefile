@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout extracted gains crossings test clean
+.PHONY: all rtl logic layout extracted gains crossings test clean
 
 all: rtl
 
@@ -16,6 +16,26 @@ $(BUILD)/gainctl.vvp: rtl/gainctl.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s gainctl -o $@ $<
 
 $(BUILD):
+	mkdir -p $@
+
+# LOGIC BENCH
+# The short count carries the long random run, and the default count runs every directed case.
+LOGIC_BENCH := $(BUILD)/logic/gainctl_tb_short.vvp $(BUILD)/logic/gainctl_tb.vvp $(BUILD)/logic/gainctl_reset_tb.vvp
+
+logic: $(LOGIC_BENCH)
+	$(PYTHON) tools/logic.py $(LOGIC_BENCH)
+
+$(BUILD)/logic/gainctl_tb_short.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.SETTLE_CYCLES=5 \
+	    -P gainctl_tb.RANDOM_CYCLES=40000 -P gainctl_tb.SEED=1 -o $@ $^
+
+$(BUILD)/logic/gainctl_tb.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.RANDOM_CYCLES=10000 -P gainctl_tb.SEED=2 -o $@ $^
+
+$(BUILD)/logic/gainctl_reset_tb.vvp: rtl/gainctl.sv tb/gainctl_reset_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_reset_tb -o $@ $^
+
+$(BUILD)/logic:
 	mkdir -p $@
 
 # LAYOUT

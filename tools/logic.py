@@ -1,0 +1,47 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^(cycles|checks|failures|unknowns) = (\d+)$")
+
+
+def run(compiled):
+    log = Path(compiled).with_suffix(".log")
+    result = subprocess.run(["vvp", "-n", compiled], stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"{compiled}: vvp exited with {result.returncode}, see {log}")
+    if "$finish called" not in result.stdout:
+        sys.exit(f"{compiled}: the bench did not reach its end, see {log}")
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            if match.group(1) in figures:
+                sys.exit(f"{compiled}: {match.group(1)} printed twice")
+            figures[match.group(1)] = int(match.group(2))
+        elif line.startswith(("FAIL", "UNKNOWN")):
+            print(f"{Path(compiled).stem}: {line}")
+    if "failures" not in figures:
+        sys.exit(f"{compiled}: no failures figure, see {log}")
+    return figures
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: logic.py COMPILED.vvp ...")
+    totals = {}
+    for compiled in sys.argv[1:]:
+        for name, value in run(compiled).items():
+            totals[name] = totals.get(name, 0) + value
+    if "unknowns" not in totals:
+        sys.exit("no run printed unknowns")
+    for name in ("cycles", "checks", "failures", "unknowns"):
+        print(f"{name} = {totals.get(name, 0)}")
+
+
+if __name__ == "__main__":
+    main()
