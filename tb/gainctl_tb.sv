@@ -153,6 +153,8 @@ module gainctl_tb #(
                     fail("ready although the synchroniser differed from the active tap");
                 if ($countones(sel) == 2 && ($countones(last_sel) != 1 || (sel & last_sel) != last_sel))
                     fail("second tap closed other than from one tap");
+                if ($countones(last_sel) == 1 && $countones(sel) == 1 && sel != last_sel)
+                    fail("tap changed without an overlap");
                 if ($countones(last_sel) == 2 && sel != expect_sel)
                     fail("overlap not ended on the new tap after one clock");
                 if (ready && since_open < SETTLE_CYCLES) fail("ready before the count after a change");
