@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "gainctl_cosim.cir"
+RTL = ROOT / "rtl" / "gainctl.sv"
 PERIOD = 20e-9
 LEVEL = 0.6
 SIGNALS = ["clk", "rst_n", "sel0", "sel1", "sel2", "sel3", "ready"]
@@ -30,6 +31,9 @@ def crossings(time, wave, direction):
 def test_gainctl_cosim(tmp_path):
     for tool in ("make", "iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
+    settle = int(re.search(r"parameter int SETTLE_CYCLES = (\d+)", RTL.read_text()).group(1))
+    gap = int(re.search(r"gap=(\d+)", CASE.read_text()).group(1))
+    assert gap > settle + 10, f"the case's gap of {gap} clocks does not cover a count of {settle}"
     subprocess.run(["make", "rtl"], cwd=ROOT, check=True)
 
     # ngspice lowers the case of a path in sim_args, so the compiled design is linked into
@@ -65,17 +69,25 @@ def test_gainctl_cosim(tmp_path):
     closings = sorted((t, tap) for tap in taps for t in rise[tap] if start < t < reset_time)
     openings = sorted((t, tap) for tap in taps for t in fall[tap] if t < reset_time)
     assert [tap for _, tap in closings] == ["sel1", "sel2", "sel3", "sel2", "sel1", "sel0", "sel3"]
+    # ready falls one clock before the new tap closes, or two when the bits cross different
+    # edges, and rises the settling count after the old tap opens
     for t, tap in closings:
         opened, old = next((u, other) for u, other in openings if u > t)
         assert old != tap
         assert abs(opened - t - PERIOD) < 0.02 * PERIOD
-        assert any(abs(u - t) < 2e-9 for u in fall["ready"])
-        ready_again = next(u for u in rise["ready"] if u > t)
-        assert abs(ready_again - opened - PERIOD) < 0.02 * PERIOD
+        fell = max(u for u in fall["ready"] if u < t)
+        assert 0.98 * PERIOD < t - fell < 2.02 * PERIOD
+        ready_again = next(u for u in rise["ready"] if u > fell)
+        assert abs(ready_again - opened - settle * PERIOD) < 0.02 * PERIOD
+
+    # READY AFTER RESET
+    release = next(u for u in rise["clk"] if u > rise["rst_n"][0])
+    assert abs(rise["ready"][0] - release - (settle + 1) * PERIOD) < 0.1 * PERIOD
 
     # RESET WITH THE CLOCK STOPPED
     assert rise["clk"][-1] < reset_time - 5 * PERIOD
     assert next(u for u in rise["sel0"] if u > reset_time) - reset_time < 2e-9
     assert next(u for u in fall["sel3"] if u > reset_time) - reset_time < 2e-9
+    assert next(u for u in fall["ready"] if u > reset_time) - reset_time < 2e-9
     assert waves["sel0"][-1] > LEVEL
     assert all(waves[tap][-1] < 0.1 for tap in taps[1:])

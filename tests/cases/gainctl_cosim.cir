@@ -1,5 +1,5 @@
 gainctl co-simulation with a stub amp at 50 MHz
-.param dvdd=1.2 per=20n
+.param dvdd=1.2 per=20n gap=150
 
 * STUB AMP
 .subckt amp inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
@@ -24,29 +24,34 @@ Vinp inp 0 1.65
 Vinn inn 0 1.65
 
 * CLOCK
-* 80 cycles with rising edges at (k + 0.5) per, then stopped low
-Vclk clk_source 0 PULSE(0 {dvdd} {per/2} 1n 1n {per/2-1n} {per} 80)
+* Rising edges at (k + 0.5) per, stopped low after 8 gaps
+Vclk clk_source 0 PULSE(0 {dvdd} {per/2} 1n 1n {per/2-1n} {per} {8*gap})
 Rclk clk_source clk 50
 
 * RESET
-* Released at 2 per, asserted again at 85.25 per with the clock stopped
-Vrst rst_source 0 PWL(0 0 {2*per} 0 {2*per+1n} {dvdd} {85.25*per} {dvdd} {85.25*per+1n} 0)
+* Released at 2 per, asserted again 5.25 per after the clock stops
+Vrst rst_source 0 PWL(0 0 {2*per} 0 {2*per+1n} {dvdd} {(8*gap+5.25)*per} {dvdd} {(8*gap+5.25)*per+1n} 0)
 Rrst rst_source rst_n 50
 
 * GAIN CODES
-* 0 1 2 3 2 1 0, then 3 with gain1 leading gain0 across a clock edge
-Vgain0 gain0_source 0 PWL(0 0 {10.25*per} 0 {10.25*per+1n} {dvdd} {20.25*per} {dvdd} {20.25*per+1n} 0
-+ {30.25*per} 0 {30.25*per+1n} {dvdd} {40.25*per} {dvdd} {40.25*per+1n} 0
-+ {50.25*per} 0 {50.25*per+1n} {dvdd} {60.25*per} {dvdd} {60.25*per+1n} 0
-+ {70.95*per} 0 {70.95*per+1n} {dvdd})
+* 0 1 2 3 2 1 0 one gap apart, each gap longer than the settling count, then 3 with gain1
+* leading gain0 across a clock edge
+Vgain0 gain0_source 0 PWL(0 0 {(gap+0.25)*per} 0 {(gap+0.25)*per+1n} {dvdd}
++ {(2*gap+0.25)*per} {dvdd} {(2*gap+0.25)*per+1n} 0
++ {(3*gap+0.25)*per} 0 {(3*gap+0.25)*per+1n} {dvdd}
++ {(4*gap+0.25)*per} {dvdd} {(4*gap+0.25)*per+1n} 0
++ {(5*gap+0.25)*per} 0 {(5*gap+0.25)*per+1n} {dvdd}
++ {(6*gap+0.25)*per} {dvdd} {(6*gap+0.25)*per+1n} 0
++ {(7*gap+0.95)*per} 0 {(7*gap+0.95)*per+1n} {dvdd})
 Rgain0 gain0_source gain0 50
-Vgain1 gain1_source 0 PWL(0 0 {20.25*per} 0 {20.25*per+1n} {dvdd} {50.25*per} {dvdd} {50.25*per+1n} 0
-+ {70.25*per} 0 {70.25*per+1n} {dvdd})
+Vgain1 gain1_source 0 PWL(0 0 {(2*gap+0.25)*per} 0 {(2*gap+0.25)*per+1n} {dvdd}
++ {(5*gap+0.25)*per} {dvdd} {(5*gap+0.25)*per+1n} 0
++ {(7*gap+0.25)*per} 0 {(7*gap+0.25)*per+1n} {dvdd})
 Rgain1 gain1_source gain1 50
 
 Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
 
-.tran {per/100} {90*per}
+.tran {per/100} {(8*gap+10)*per}
 
 .control
 set num_threads=1
