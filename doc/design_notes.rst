@@ -113,6 +113,38 @@ so that the model sees the falling edge. The model also stops answering when an 
 is run before the transient in the same session, so the start-up bench takes its reference
 from a second bias block on a steady supply within the same transient.
 
+Ready and the settling count
+----------------------------
+
+The first gainctl set ready one clock after the old tap opened and did not look at the
+synchroniser, so with the pins at 3 through reset it gave ready on gain 1, and after a pin
+change it kept ready for three more edges on the old tap. ready is now a flop that is set only
+when the sequencer is idle, gain_sync and gain_last both hold the active code and a down-counter
+has run out. The counter is loaded with ``SETTLE_CYCLES`` - 1 by reset and on the edge that opens
+the old tap. gain_meta is left out of the condition because it may be metastable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event, from the edge before a pin change
+     - clock edge
+   * - first sample of the new code
+     - 1
+   * - ready falls
+     - 3
+   * - new tap closes
+     - 4
+   * - old tap opens, count loaded
+     - 5
+   * - ready rises
+     - 5 + ``SETTLE_CYCLES``
+
+When the two pins cross on different edges, ready falls one edge earlier. After reset, ready
+rises ``SETTLE_CYCLES`` + 2 edges after the first edge with rst_n high. ``SETTLE_CYCLES`` is 128,
+which is 2.56 us at 50 MHz against 1.2 us of settling to 0.1 % at tt. The slow corners are still
+open. The logic bench (``make logic``) runs every case with counts of 128 and 5, and most of its
+random cycles with 5.
+
 Q3 and Q4 above 1.3 V during start-up
 -------------------------------------
 
