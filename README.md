@@ -70,11 +70,12 @@ every crossing; only the 100 Hz noise stretch row misses at one (41.7 nV/rtHz ag
 
 ## Use
 
-Three commands on a fresh machine, from the project root:
+Four commands on a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
 | `make gains` | builds the logic and runs the whole amplifier with gainctl from a supply ramp through gains 1, 2, 5 and 10 at typical, printing the error of each gain |
+| `make logic` | runs the self-checking testbench and the reset test of gainctl in Icarus, printing the failed checks and the unknown outputs |
 | `make crossings` | runs each block's shortest benches at the four crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
 
