@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout extracted gains crossings test clean
+.PHONY: all rtl logic layout extracted flow gains crossings test clean
 
 all: rtl
 
@@ -16,6 +16,26 @@ $(BUILD)/gainctl.vvp: rtl/gainctl.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s gainctl -o $@ $<
 
 $(BUILD):
+	mkdir -p $@
+
+# LOGIC BENCH
+# The short count carries the long random run, and the default count runs every directed case.
+LOGIC_BENCH := $(BUILD)/logic/gainctl_tb_short.vvp $(BUILD)/logic/gainctl_tb.vvp $(BUILD)/logic/gainctl_reset_tb.vvp
+
+logic: $(LOGIC_BENCH)
+	$(PYTHON) tools/logic.py $(LOGIC_BENCH)
+
+$(BUILD)/logic/gainctl_tb_short.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.SETTLE_CYCLES=5 \
+	    -P gainctl_tb.RANDOM_CYCLES=40000 -P gainctl_tb.SEED=1 -o $@ $^
+
+$(BUILD)/logic/gainctl_tb.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.RANDOM_CYCLES=10000 -P gainctl_tb.SEED=2 -o $@ $^
+
+$(BUILD)/logic/gainctl_reset_tb.vvp: rtl/gainctl.sv tb/gainctl_reset_tb.sv | $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -s gainctl_reset_tb -o $@ $^
+
+$(BUILD)/logic:
 	mkdir -p $@
 
 # LAYOUT
@@ -35,6 +55,12 @@ $(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
 	sed -e '/^X[0-9]* vss vss vss vss npn13g2 /d' \
 	    -e 's/^\(XQ[0-9]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
 	    $(BUILD)/extracted/core.spice > $@
+
+# FLOW
+# The stock OpenROAD flow takes gainctl to a routed, filled layout in build/flow, on two
+# cores unless NUM_CORES says otherwise
+flow:
+	$(PYTHON) flow/run.py
 
 # MAIN JOB
 # The whole amplifier with its logic, from a supply ramp through the four gains at typical

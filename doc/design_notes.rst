@@ -113,6 +113,38 @@ so that the model sees the falling edge. The model also stops answering when an 
 is run before the transient in the same session, so the start-up bench takes its reference
 from a second bias block on a steady supply within the same transient.
 
+Ready and the settling count
+----------------------------
+
+The first gainctl set ready one clock after the old tap opened and did not look at the
+synchroniser, so with the pins at 3 through reset it gave ready on gain 1, and after a pin
+change it kept ready for three more edges on the old tap. ready is now a flop that is set only
+when the sequencer is idle, gain_sync and gain_last both hold the active code and a down-counter
+has run out. The counter is loaded with ``SETTLE_CYCLES`` - 1 by reset and on the edge that opens
+the old tap. gain_meta is left out of the condition because it may be metastable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event, from the edge before a pin change
+     - clock edge
+   * - first sample of the new code
+     - 1
+   * - ready falls
+     - 3
+   * - new tap closes
+     - 4
+   * - old tap opens, count loaded
+     - 5
+   * - ready rises
+     - 5 + ``SETTLE_CYCLES``
+
+When the two pins cross on different edges, ready falls one edge earlier. After reset, ready
+rises ``SETTLE_CYCLES`` + 2 edges after the first edge with rst_n high. ``SETTLE_CYCLES`` is 128,
+which is 2.56 us at 50 MHz against 1.2 us of settling to 0.1 % at tt. The slow corners are still
+open. The logic bench (``make logic``) runs every case with counts of 128 and 5, and most of its
+random cycles with 5.
+
 Q3 and Q4 above 1.3 V during start-up
 -------------------------------------
 
@@ -519,3 +551,27 @@ row is met at every crossing. The only miss is the 100 Hz noise stretch row at
 slow_hot_fast_rc (41.7 nV/rtHz against 40). The replica is within 0.080 V of Q1, the residual
 base current is at most 6.4 nA, the output common mode within 5.6 mV, the least headroom
 margin 0.067 V (slow_hot_fast_rc) and the start-up VCE at most 0.87 V.
+
+Layout of the gain controller
+-----------------------------
+
+``flow/run.py`` takes ``rtl/gainctl.sv`` through the stock OpenROAD flow on ihp-sg13g2 and then
+reads the final layout in OpenROAD. The routing check and the antenna check are counted
+together as ``violations``, and the worst setup and hold slack at the slow and at the fast
+Liberty corner, one corner to a session, with derates of 0.95 early and 1.05 late, give
+``slack_ns``. Parasitics are the flow's own extraction.
+
+- The core is 100.8 x 102.1 um inside a 20.2 um margin, because the power ring needs a core of
+  100 um or more. The block itself is tens of cells, so placement density is set to 0.5.
+- Tracks on Metal1 to Metal5 are laid at 0.48 um in x and 0.42 um in y, on the cells' pin grid,
+  with a global routing adjustment of 0.3.
+- Clock tree leaves take at most 8 sinks, because Liberty's fanout limit of 8 also binds the
+  tree.
+- Only fill cells are placed in the gaps. The kit's decap cells break rule M1.b.
+- gain and rst_n are bounded to 10 ns of wire delay and left out of the hold check, because
+  both are taken by two-stage synchronisers. sel and ready have a 4 ns output budget.
+
+The run at 8c1ef71 gave no violations and a least slack of 0.090 ns, the hold slack at the
+fast corner (the flow repairs hold to 0.1 ns without derate). On two cores it took 1 min 45 s
+of wall time and 126 s of CPU time. A copy with an 8-bit settling counter added (95 cells
+against 56) also met both rows, in 2 min 2 s.
