@@ -10,13 +10,13 @@ Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 * LOGIC INPUTS
 * 50 MHz host clock with 1 ns edges, reset released at 22 us, and the gain pins stepped from
 * code 0 to 3 (gain 1 to 10) at 30 us and back at 55 us, 13 ns into a clock period. The clock
-* runs only in bursts of 5 us around the release and each change, which hold the whole ready
-* count, because every edge costs the transient many short steps while the logic's outputs
-* stay still between changes. The gate switches while the clock is low. Each pin is driven
-* through 1 kOhm.
+* runs only in bursts, 1 us around the release and 3.4 us from each change, which holds the
+* whole ready count, because every edge costs the transient many short steps while the
+* logic's outputs stay still between changes. The gate switches while the clock is low. Each
+* pin is driven through 1 kOhm.
 Vclkraw clkraw 0 pulse(0 {dvdd} 20u 1n 1n 9n 20n)
-Vgate gate 0 pwl(0 0 21.515u 0 21.516u 1 26.515u 1 26.516u 0
-+ 29.915u 0 29.916u 1 34.915u 1 34.916u 0 54.915u 0 54.916u 1 59.915u 1 59.916u 0)
+Vgate gate 0 pwl(0 0 21.515u 0 21.516u 1 22.515u 1 22.516u 0
++ 29.915u 0 29.916u 1 33.315u 1 33.316u 0 54.915u 0 54.916u 1 58.315u 1 58.316u 0)
 Bclk clkd 0 v = v(clkraw)*v(gate)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 22u 0 22.001u {dvdd})
 Vg0 gain0d 0 pwl(0 0 30.013u 0 30.014u {dvdd} 55.013u {dvdd} 55.014u 0)

@@ -23,7 +23,7 @@ alterparam tnow=$temp
 reset
 set wr_singlescale
 set wr_vecnames
-noise v(outp,outn) vsp dec 10 50 20k 1
+noise v(outp,outn) vsp dec 10 50 2meg 1
 
 * DC LEVELS
 * A noise plot holds no DC voltages, so the levels of the analysis's own operating point are

@@ -1,0 +1,186 @@
+coolina datasheet
+=================
+
+coolina is a programmable-gain instrumentation amplifier for a differential piezo vibration or
+acoustic-emission sensor, 100 Hz to 1 MHz, on IHP SG13G2. It is a current-feedback amplifier
+built on npn13G2 super emitter-followers, whose emitter and collector currents are fixed, with
+hv pMOS folding and rsil resistors that set the gain as RL/RD. Two pins select a gain of 1, 2, 5
+or 10 through a small controller that switches the gain taps make-before-break and tells the
+host when the new gain has settled. The outputs sit at avdd/2 through a resistive-sense
+common-mode loop, and a resistor-set bias with start-up feeds every block.
+
+Every figure below is labelled with the netlist that made it: extracted (the drawn core
+extracted, the other blocks schematic), schematic, or model (the Verilog-A model fitted from
+the transistors at the same corner). Each names the ``signoff run`` or ``make`` target that
+made it. Corners are tt (typical, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss,
+3.0 V, 105 C) and fast_hot (ff, 3.6 V, 105 C), with the kit's worst or best resistors,
+capacitors and HBTs at the slow and fast corners.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - pin
+     - direction
+     - domain
+     - range and use
+   * - inp, inn
+     - input
+     - avdd
+     - sensor inputs, common mode 1.65 V set outside (10 MOhm to 1.65 V per side in the
+       benches); full scale is 0.8 V peak to peak differential divided by the gain
+   * - outp, outn
+     - output
+     - avdd
+     - differential output about avdd/2, full scale 0.8 V peak to peak differential, rated for
+       5 pF on each pin
+   * - gain[1:0]
+     - input
+     - dvdd
+     - gain code 0, 1, 2, 3 for a gain of 1, 2, 5, 10; asynchronous to clk
+   * - clk
+     - input
+     - dvdd
+     - host control clock, up to 50 MHz
+   * - rst_n
+     - input
+     - dvdd
+     - asynchronous reset to gain 1, released on clk
+   * - ready
+     - output
+     - dvdd
+     - high once the selected gain has settled; low after reset and during a gain change
+   * - avdd
+     - supply
+     -
+     - 3.0 to 3.6 V
+   * - dvdd
+     - supply
+     -
+     - 1.08 to 1.32 V; may come up before or after avdd
+   * - vss
+     - ground
+     -
+     - 0 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - avdd
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.2 V +- 10 %
+   * - temperature
+     - -40 to 105 C
+   * - source
+     - 1 nF per side, biased at 1.65 V through 10 MOhm per side; noise is quoted with 100 Ohm
+       per input
+   * - load
+     - 5 pF on each output
+   * - clk
+     - up to 50 MHz; the ready count is sized for 50 MHz, so a slower clock only lengthens it
+
+Gain settings
+-------------
+
+The gain pins pass a two-flop synchroniser and a code is taken after two equal samples. The
+controller then closes the new tap, holds both taps closed for exactly one clock so that Q1's
+emitter is never left open, and opens the old tap. ready falls two clocks after the new code is
+first sampled and rises ``SETTLE_CYCLES`` clocks (128, 2.56 us at 50 MHz) after the old tap
+opens. Reset selects gain 1, and the avdd domain holds the gain-1 tap closed and the others open
+while dvdd is absent, so the amplifier has an emitter path from the first microsecond of avdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain[1:0]
+     - gain
+     - full-scale input, differential
+   * - 0
+     - 1
+     - 800 mVpp
+   * - 1
+     - 2
+     - 400 mVpp
+   * - 2
+     - 5
+     - 160 mVpp
+   * - 3
+     - 10
+     - 80 mVpp
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four corners, and typ is tt. A row that runs over mismatch
+samples gives the least, the median and the greatest of its 30 fixed-seed samples at tt
+instead. The limit column is the specification's where the specification sets the row, and the
+project's own bound otherwise.
+
+.. include:: datasheet_tables.rst
+
+Offset and beta mismatch
+------------------------
+
+The output offset in the table comes from the kit's mismatch cards, which vary the npn13G2
+emitter area and the MOS devices but never beta. Beta mismatch sets a larger offset. The base
+current of Q1 and Q2 flows in the 10 MOhm bias resistors, and the base-current cancellation
+removes only the part that both followers share with the replica Q5. A beta mismatch of 5 %
+between Q1 and Q2 leaves
+
+    delta Ib = 0.05 x Ic / beta
+
+which is 1.4 nA at tt (beta 730 at 20 uA) and 3.9 nA at slow_hot (beta 270), or 14 and 39 mV
+across 10 MOhm at the input, and 0.14 and 0.39 V at the output at a gain of 10. This is the
+arithmetic of the design plan, not a simulation. The DC must therefore be removed after the
+amplifier (AC coupling or a digital high-pass ahead of the converter), which the sensor's band
+allows, and the full-scale output swing is rated for the signal alone.
+
+Gain change and ready
+---------------------
+
+The 50 MHz gain-change bench runs the whole amplifier with the controller from a supply ramp
+at slow_cold and slow_hot, steps the gain from 1 to 10 and back under a 100 kHz tone, and finds
+where the output settles to 0.1 % of the settled tone. The rows ``ready_count``,
+``gain_change_50mhz`` and ``gain_change_taps`` in the table give the time by which ready
+follows the settling, the gain error over the period after ready rises and the time with every
+tap open.
+
+Start-up
+--------
+
+The bias starts from a 10 us avdd ramp at every corner (row ``startup``). After a cold power-up
+the inputs must charge through the sensor network, whose time constant is 10 ms, so the gain is
+right within 0.1 dB only after several milliseconds (row ``startup_time``) and the inputs are
+within 10 mV of their final level after about five time constants. No npn13G2 sees more than
+1.3 V of VCE on the way (rows ``startup_vce`` and ``recovery_vce``). ready after reset rises
+``SETTLE_CYCLES`` + 2 clocks after the first clock edge with rst_n high; it does not wait for the
+sensor network, whose recovery the host must allow for after power-up.
+
+Plots
+-----
+
+.. figure:: datasheet_gain.png
+
+   Differential gain against frequency for the four settings.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at gain 10 over the four corners.
+
+.. figure:: datasheet_sfdr.png
+
+   SFDR across the band at gain 10 and 37.4 mVpp, from the Verilog-A model.
+
+.. figure:: core_layout.png
+
+   The drawn core: Q1, Q2 and the replica Q5, M1 to M4 in a common-centroid array, the gain
+   string and RL, with dummies and guard rings.
