@@ -4,10 +4,11 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+OPENVAF ?= openvaf
 
-.PHONY: all rtl layout extracted gains crossings test clean
+.PHONY: all rtl model layout extracted gains crossings sfdr-sweep test clean
 
-all: rtl
+all: rtl model
 
 # LOGIC
 rtl: $(BUILD)/gainctl.vvp
@@ -17,6 +18,12 @@ $(BUILD)/gainctl.vvp: rtl/gainctl.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# MODEL
+model: $(BUILD)/coolina.osdi
+
+$(BUILD)/coolina.osdi: model/coolina.va | $(BUILD)
+	$(OPENVAF) $< -o $@
 
 # LAYOUT
 # The script also renders doc/core_layout.png
@@ -59,7 +66,7 @@ crossings: rtl layout extracted
 	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
 
 # TESTS
-test: rtl layout extracted
+test: rtl model layout extracted
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/coolina.toml
 	$(SIGNOFF) run signoff/coolina.toml -D view=schematic -D core_layout= -D core_extracted=
