@@ -1,4 +1,6 @@
 BUILD := build
+comma := ,
+space := $(subst ,, )
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
@@ -64,6 +66,21 @@ crossings: rtl layout extracted
 	        --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
 	    done; true'
 	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
+
+# SFDR ACROSS THE BAND
+# The model bench fits a card at each corner, then the model alone runs the band. slow_cold
+# is the transistors' lowest SFDR in the sfdr bench. A missed row must not stop the target,
+# and every failed point is kept in the CSV as a row.
+SWEEP_CORNERS := tt slow_cold
+SWEEP_OUT ?= $(BUILD)/sfdr_sweep
+SWEEP_JOBS ?= 2
+
+sfdr-sweep: model
+	rm -rf $(SWEEP_OUT)
+	mkdir -p $(SWEEP_OUT)
+	-$(SIGNOFF) sim signoff/coolina.toml model --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT) > $(SWEEP_OUT)/model.log 2>&1
+	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT) $(SWEEP_CORNERS)
 
 # TESTS
 test: rtl model layout extracted

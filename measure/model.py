@@ -216,13 +216,14 @@ def project_deck(name, header, netlist):
     return text
 
 
-def tone_deck(includes, dut, peak, frequency, prepare=""):
+def tone_deck(includes, dut, peak, frequency, prepare="", settle=None):
     with open(os.path.join(ROOT, "bench", "model_tran.sp")) as handle:
         template = Deck(handle.read())
     step = 1 / (frequency * STEPS_PER_PERIOD)
-    return template.substitute(includes=includes, dut=dut, root=ROOT, peak=f"{peak:.6g}",
-                               frequency=f"{frequency:.6g}", step=f"{step:.6g}",
-                               stop=f"{(PERIODS + 1) / frequency:.6g}", prepare=prepare)
+    return template.substitute(includes=includes, dut=dut, root=ROOT, peak=f"{peak:.12g}",
+                               frequency=f"{frequency:.12g}", step=f"{step:.12g}",
+                               stop=f"{(settle or 1 / frequency) + PERIODS / frequency:.12g}",
+                               prepare=prepare)
 
 
 def simulate(folder, name, text):
@@ -306,12 +307,16 @@ def transistor_fit(folder, header, netlist, temperature):
     return params, reference, dead
 
 
-def model_sfdr(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None):
-    """SFDR figures of the model at gain 10 under the sfdr bench's stimulus."""
+def model_run(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None, settle=None):
+    """The model at gain 10 under the sfdr bench's stimulus; returns the run folder."""
     includes = f".param vdd={vdd:g} dvdd=1.2"
     dut = card(params) + "\nNdut inp inn outp outn avdd 0 coolina_fit"
     prepare = f"pre_osdi {osdi}" if osdi else ""
-    path = simulate(folder, name, tone_deck(includes, dut, peak, frequency, prepare))
+    return simulate(folder, name, tone_deck(includes, dut, peak, frequency, prepare, settle))
+
+
+def model_sfdr(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None, settle=None):
+    path = model_run(folder, name, params, frequency, vdd, peak, osdi, settle)
     figures = spectrum_figures(*tone(path, frequency), frequency, PERIODS)
     return figures, levels_dead(path, {})
 
