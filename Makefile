@@ -79,8 +79,8 @@ sfdr-sweep: model
 	rm -rf $(SWEEP_OUT)
 	mkdir -p $(SWEEP_OUT)
 	-$(SIGNOFF) sim signoff/coolina.toml model --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
-	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT) > $(SWEEP_OUT)/model.log 2>&1
-	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT) $(SWEEP_CORNERS)
+	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/runs > $(SWEEP_OUT)/model.log 2>&1
+	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT)/runs $(SWEEP_CORNERS)
 
 # TESTS
 test: rtl model layout extracted

@@ -519,3 +519,76 @@ row is met at every crossing. The only miss is the 100 Hz noise stretch row at
 slow_hot_fast_rc (41.7 nV/rtHz against 40). The replica is within 0.080 V of Q1, the residual
 base current is at most 6.4 nA, the output common mode within 5.6 mV, the least headroom
 margin 0.067 V (slow_hot_fast_rc) and the start-up VCE at most 0.87 V.
+
+Behavioural model
+-----------------
+
+``model/coolina.va`` is the amplifier for records too long for the transistors. It is
+differential, with ports inp, inn, outp, outn, avdd and vss, and draws no input current. The
+input-referred noise is added to the input, the gain setting scales it, and one loop with a
+cubic in its forward path follows:
+
+- target = G(setting) (v(inp,inn) + en), with G one of gain_1 to gain_10
+- y = loop_gain / (1 + s/(2 pi loop_pole)) (target - f), where f = y + cubic y^3
+- v(outp,outn) = f / (1 + s/(2 pi output_pole)), about avdd/2
+- en^2 = noise_white^2 (1 + noise_corner/f)
+
+The loop corrects its own cubic by 1/(1 + T) at the third harmonic, so HD3 rises 20 dB a
+decade above the loop's pole. The transistors do the same: their third harmonic at 37.4 mVpp
+was 98.1 dB below the fundamental at 10 kHz, 78.8 dB at 100 kHz and 62.0 dB at 1 MHz (tt,
+schematic, bench/model_tran.sp run by hand), 19.3 and 16.8 dB a decade, where a static cubic
+on the output would stay flat. The outer loop's sensitivity falls by 19.9 and 18.4 dB over
+the same decades and the inner loop's by 19.7 and 19.7 dB, so the model uses the outer loop.
+
+The model bench (``python3 -m measure.model``) fits every parameter at the corner it runs:
+
+- loop_gain and loop_pole: one pole fitted in log amplitude and phase to the outer loop's T up
+  to 300 kHz, from bench/loop_diff.sp at gain 10.
+- output_pole: the closed-loop magnitude at gain 10 from 1 kHz to 10 MHz (bench/model_ac.sp),
+  less the model's own loop.
+- gain_1 to gain_10: the closed-loop gain at 1 kHz of each setting, less the model's loop error.
+- noise_white and noise_corner: a least-squares fit of white plus 1/f power to the noise
+  bench's input noise from 50 Hz to 20 kHz, after the 100 Ohm sources' own noise is removed.
+  The fit is within 15 % in power at every point.
+- cubic: the fundamental and third harmonic at 10 kHz and 1.5 and 2 times the SFDR level
+  (56.1 and 74.8 mVpp). Their ratio, less the loop's and the output pole's shaping, is fitted
+  as a cubic plus a fifth-order part, and the cubic is kept.
+
+The model then runs the sfdr bench's stimulus at 10 kHz and at 100 kHz, and the transistors
+run bench/sfdr.sp itself. Note that at 10 kHz the spur that sets SFDR is the first bin, the
+start-up drift of the sensor's 10 ms network, not HD3, for the model and the transistors
+alike. The project's row on the HD3 difference therefore checks the cubic, which the SFDR
+row alone would not catch (a cubic twice too large moves the model's SFDR by under 2 dB at
+tt). The bench takes 88 s of CPU time at tt and about 100 s at slow_hot and fast_hot.
+
+The fitted figures, schematic, from ``signoff sim signoff/coolina.toml model --schematic``:
+
+========================  ==========  ==========  ==========
+figure                    tt          slow_hot    fast_hot
+========================  ==========  ==========  ==========
+loop_gain (dB)            59.71       55.56       60.79
+loop_pole (kHz)           4.01        4.10        3.59
+output_pole (MHz)         6.90        5.42        6.18
+gain_10                   9.9925      10.000      9.9921
+noise_white (nV/rtHz)     8.24        11.39       9.86
+noise_corner (Hz)         1419        1379        1400
+cubic (1/V^2)             -0.169      -0.124      -0.151
+HD3, transistors (dB)     98.08       96.80       99.35
+HD3, model (dB)           98.68       97.48       99.78
+SFDR, transistors (dB)    94.03       93.91       93.99
+SFDR, model (dB)          94.13       94.13       94.13
+SFDR at 100 kHz, model    78.71       77.56       79.82
+========================  ==========  ==========  ==========
+
+The model leaves out the fifth-order part (the fit gives about -0.3 1/V^4, which adds about
+0.6 dB of HD3 at 37.4 mVpp), HD2 and every common-mode and supply path, the input current and
+impedance, slew and clipping, the second loop, and the noise of the gain string's setting,
+because en is fitted at gain 10 only.
+
+The planted fault ``tests/faults/f3b_short.patch`` draws F3B and F4B at 8/0.5 um, the same
+W/L at a sixteenth of the gate area. On the patched copy the noise bench gave 66.4 nV/rtHz at
+100 Hz at tt and 87.0 at slow_hot (limit 60), and 19.7 and 26.0 nV/rtHz at 1 kHz. The model
+bench at tt fitted a noise corner of 6675 Hz instead of 1419 Hz and a white part of 7.46
+instead of 8.24 nV/rtHz. The short devices' lower output resistance on the y nodes also took
+the outer loop from 59.7 to 49.7 dB with its pole from 4.0 to 12.7 kHz, and the cubic moved
+from -0.169 to -0.213 1/V^2.
