@@ -559,29 +559,30 @@ run bench/sfdr.sp itself. Note that at 10 kHz the spur that sets SFDR is the fir
 start-up drift of the sensor's 10 ms network, not HD3, for the model and the transistors
 alike. The project's row on the HD3 difference therefore checks the cubic, which the SFDR
 row alone would not catch (a cubic twice too large moves the model's SFDR by under 2 dB at
-tt). The bench takes 88 s of CPU time at tt and about 100 s at slow_hot and fast_hot.
+tt). The bench takes 88 s of CPU time at tt and about 100 s at slow_hot and fast_hot, on one core.
 
 The fitted figures, schematic, from ``signoff sim signoff/coolina.toml model --schematic``:
 
-========================  ==========  ==========  ==========
-figure                    tt          slow_hot    fast_hot
-========================  ==========  ==========  ==========
-loop_gain (dB)            59.71       55.56       60.79
-loop_pole (kHz)           4.01        4.10        3.59
-output_pole (MHz)         6.90        5.42        6.18
-gain_10                   9.9925      10.000      9.9921
-noise_white (nV/rtHz)     8.24        11.39       9.86
-noise_corner (Hz)         1419        1379        1400
-cubic (1/V^2)             -0.169      -0.124      -0.151
-HD3, transistors (dB)     98.08       96.80       99.35
-HD3, model (dB)           98.68       97.48       99.78
-SFDR, transistors (dB)    94.03       93.91       93.99
-SFDR, model (dB)          94.13       94.13       94.13
-SFDR at 100 kHz, model    78.71       77.56       79.82
-========================  ==========  ==========  ==========
+========================  ==========  ==========  ==========  ==========
+figure                    tt          slow_hot    fast_hot    slow_cold
+========================  ==========  ==========  ==========  ==========
+loop_gain (dB)            59.71       55.56       60.79       57.94
+loop_pole (kHz)           4.01        4.10        3.59        5.02
+output_pole (MHz)         6.90        5.42        6.18        7.50
+gain_10                   9.9925      10.000      9.9921      9.9911
+noise_white (nV/rtHz)     8.24        11.39       9.86        6.72
+noise_corner (Hz)         1419        1379        1400        1400
+cubic (1/V^2)             -0.169      -0.124      -0.151      -0.255
+HD3, transistors (dB)     98.08       96.80       99.35       93.61
+HD3, model (dB)           98.68       97.48       99.78       95.19
+SFDR, transistors (dB)    94.03       93.91       93.99       93.61
+SFDR, model (dB)          94.13       94.13       94.13       94.13
+SFDR at 100 kHz, model    78.71       77.56       79.82       75.25
+========================  ==========  ==========  ==========  ==========
 
-The model leaves out the fifth-order part (the fit gives about -0.3 1/V^4, which adds about
-0.6 dB of HD3 at 37.4 mVpp), HD2 and every common-mode and supply path, the input current and
+At slow_cold the fifth-order part is largest (-1.08 1/V^4), and the model's HD3 is 1.6 dB
+below the transistors'. The model leaves out that fifth-order part (about -0.3 1/V^4 at the
+other corners, 0.4 to 0.7 dB of HD3 at 37.4 mVpp), HD2 and every common-mode and supply path, the input current and
 impedance, slew and clipping, the second loop, and the noise of the gain string's setting,
 because en is fitted at gain 10 only.
 

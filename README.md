@@ -76,6 +76,7 @@ Three commands on a fresh machine, from the project root:
 |---|---|
 | `make gains` | builds the logic and runs the whole amplifier with gainctl from a supply ramp through gains 1, 2, 5 and 10 at typical, printing the error of each gain |
 | `make crossings` | runs each block's shortest benches at the four crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
+| `make sfdr-sweep` | fits the Verilog-A model at tt and slow_cold through the model bench, runs it from 100 Hz to 1 MHz at gain 10 and 37.4 mVpp, and writes `doc/sfdr_sweep.csv` and `doc/sfdr_sweep.png` |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need and runs `make test`.
