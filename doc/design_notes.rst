@@ -593,3 +593,9 @@ bench at tt fitted a noise corner of 6675 Hz instead of 1419 Hz and a white part
 instead of 8.24 nV/rtHz. The short devices' lower output resistance on the y nodes also took
 the outer loop from 59.7 to 49.7 dB with its pole from 4.0 to 12.7 kHz, and the cubic moved
 from -0.169 to -0.213 1/V^2.
+
+``make sfdr-sweep`` ran the fitted model from 100 Hz to 1 MHz at tt and slow_cold, the
+transistors' lowest SFDR in the sfdr bench, with the records settled for ten of the sensor's
+time constants below 20 kHz (``doc/sfdr_sweep.csv``). SFDR is HD3 at every point and falls
+below 72 dB at 221 kHz at tt and at 146 kHz at slow_cold, so the upper part of the band, up to
+1 MHz (62.0 and 58.3 dB), is below 72 dB in the model.

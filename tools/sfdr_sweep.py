@@ -22,7 +22,10 @@ sys.path.insert(0, ROOT)
 from measure import model  # noqa: E402
 from measure.ngspice_data import MeasureError  # noqa: E402
 
-FREQUENCIES = np.logspace(2, 6, 17)  # four a decade
+# 1, 2, 4 and 8 a decade, so that a thousand steps a period are short decimals and wrdata's
+# nine digits keep the record's time step uniform after the settling time
+FREQUENCIES = np.array([mantissa * 10.0 ** decade for decade in range(2, 6)
+                        for mantissa in (1, 2, 4, 8)] + [1e6])
 LIMIT_DB = 72
 SENSOR_TAU = 10e-3  # 1 nF and 10 MOhm
 SETTLE_TAUS = 10
