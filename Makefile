@@ -1,13 +1,16 @@
 BUILD := build
+comma := ,
+space := $(subst ,, )
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+OPENVAF ?= openvaf
 
-.PHONY: all rtl logic layout extracted flow gains crossings test clean
+.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep test clean
 
-all: rtl
+all: rtl model
 
 # LOGIC
 rtl: $(BUILD)/gainctl.vvp
@@ -37,6 +40,12 @@ $(BUILD)/logic/gainctl_reset_tb.vvp: rtl/gainctl.sv tb/gainctl_reset_tb.sv | $(B
 
 $(BUILD)/logic:
 	mkdir -p $@
+
+# MODEL
+model: $(BUILD)/coolina.osdi
+
+$(BUILD)/coolina.osdi: model/coolina.va | $(BUILD)
+	$(OPENVAF) $< -o $@
 
 # LAYOUT
 # The script also renders doc/core_layout.png
@@ -84,8 +93,23 @@ crossings: rtl layout extracted
 	    done; true'
 	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
 
+# SFDR ACROSS THE BAND
+# The model bench fits a card at each corner, then the model alone runs the band. slow_cold
+# is the transistors' lowest SFDR in the sfdr bench. A missed row must not stop the target,
+# and every failed point is kept in the CSV as a row.
+SWEEP_CORNERS := tt slow_cold
+SWEEP_OUT ?= $(BUILD)/sfdr_sweep
+SWEEP_JOBS ?= 2
+
+sfdr-sweep: model
+	rm -rf $(SWEEP_OUT)
+	mkdir -p $(SWEEP_OUT)
+	-$(SIGNOFF) sim signoff/coolina.toml model --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/runs > $(SWEEP_OUT)/model.log 2>&1
+	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT)/runs $(SWEEP_CORNERS)
+
 # TESTS
-test: rtl layout extracted
+test: rtl model layout extracted
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/coolina.toml
 	$(SIGNOFF) run signoff/coolina.toml -D view=schematic -D core_layout= -D core_extracted=
