@@ -141,9 +141,53 @@ the old tap. gain_meta is left out of the condition because it may be metastable
 
 When the two pins cross on different edges, ready falls one edge earlier. After reset, ready
 rises ``SETTLE_CYCLES`` + 2 edges after the first edge with rst_n high. ``SETTLE_CYCLES`` is 128,
-which is 2.56 us at 50 MHz against 1.2 us of settling to 0.1 % at tt. The slow corners are still
-open. The logic bench (``make logic``) runs every case with counts of 128 and 5, and most of its
+which is 2.56 us at 50 MHz. The logic bench (``make logic``) runs every case with counts of 128 and 5, and most of its
 random cycles with 5.
+
+Gain change on a 50 MHz clock
+-----------------------------
+
+The gain-change bench (``bench/gainstep.sp``) runs the amplifier with gainctl from a supply ramp
+on a 50 MHz clock, steps the pins from gain 1 to 10 at 30 us and back at 55 us under a 100 kHz
+tone of 37.4 mVpp, and fits the settled tone, with its second and third harmonics, over the
+last period before the next change. The output has settled once it stays within 0.1 % of the
+fundamental's amplitude of that fit. The settling count in the table below is from the pin
+change, on the schematic, with ``signoff sim ... gainstep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 to 10
+     - 10 to 1
+     - ready after the pins
+     - gain error after ready
+   * - tt
+     - 0.31 us
+     - 0.40 us
+     - (earlier gainctl)
+     -
+   * - slow_cold
+     - 0.31 us
+     - 0.44 us
+     - 2.65 us
+     - 0.024 dB
+   * - slow_hot
+     - 1.05 us
+     - 0.67 us
+     - 2.65 us
+     - 0.029 dB
+
+- A count of 128 clocks leaves 1.6 us between settling and ready at slow_hot, so it stays.
+- The first version kept the 50 MHz clock running for 80 us. It took 20 minutes at tt, because
+  every clock edge is a breakpoint of the transient and its steps grow again from a tenth of a
+  nanosecond each time. The clock now runs in bursts that hold the release of reset and each
+  whole count, and a run takes about 6 minutes.
+- With the reset burst cut to 1 us, ready is still counting from reset when the first change
+  comes, so it never falls at that change. The measurement asks only that ready rises again
+  after the change, which it cannot do without having been low.
+- The tone's own distortion, about 75 dB below it at 100 kHz, was first taken as unsettled
+  signal. The fit now holds the second and third harmonics.
 
 Q3 and Q4 above 1.3 V during start-up
 -------------------------------------

@@ -11,7 +11,7 @@ A gain change is a step of the gain pins. Its settled tone, with its second and 
 harmonics and an offset, is fitted over the last whole periods before the next change (or the
 end of the record), and the output is settled from the last time that it strays from that tone
 by more than 0.1 % of the fundamental's amplitude. ready must
-fall after the change and rise again; its gain is fitted over the period that follows the rise.
+rise again after the change, and its gain is fitted over the period that follows the rise.
 
     python3 -m measure.gainstep --freq 100e3 --periods 1 [FILE]
 """
@@ -70,7 +70,6 @@ def change_figures(time, inputs, outputs, ready, gain0, gain1, frequency, period
         raise MeasureError("the gain pins never change")
     length = periods / frequency
     rises = edges(time, ready, level, "rise")
-    falls = edges(time, ready, level, "fall")
 
     figures = {}
     settle, margin, errors = [], [], []
@@ -96,12 +95,12 @@ def change_figures(time, inputs, outputs, ready, gain0, gain1, frequency, period
                                f"{100 * SETTLE_TOLERANCE:g} % before its last period")
 
         # READY
-        fall = next((t for t in falls if start < t < stop), None)
-        if fall is None:
-            raise MeasureError(f"ready does not fall after change {number} at {start:g} s")
-        rise = next((t for t in rises if t > fall), None)
+        # A rise after the change means that ready was low after it, whether it fell with
+        # the change or was still counting from reset
+        rise = next((t for t in rises if t > start), None)
         if rise is None or rise + length > stop:
-            raise MeasureError(f"ready does not rise a period before the end of change {number}")
+            raise MeasureError(f"ready does not rise again a period before the end of change "
+                               f"{number} at {start:g} s")
         window = (time >= rise) & (time < rise + length)
         tone_in, _ = fit_tone(time[window], inputs[window], frequency)
         tone_out, _ = fit_tone(time[window], outputs[window], frequency)
