@@ -46,6 +46,7 @@ PERIODS = 4
 STEPS_PER_PERIOD = 1000
 GAINS = (1, 2, 5, 10)
 GAIN_FREQUENCY = 1e3
+NOISE_FIT_MAX = 20e3  # Hz
 LOOP_FIT_MAX = 300e3
 POLE_FIT_MAX = 10e6
 SOURCE_RESISTANCE = 200  # 100 Ohm per input
@@ -286,7 +287,10 @@ def transistor_fit(folder, header, netlist, temperature):
     path = simulate(folder, "noise", project_deck("noise.sp", header, netlist))
     table = read(os.path.join(path, "noise.dat"), starts=NAME_STARTS)
     inoise, onoise = table.vector("inoise_spectrum"), table.vector("onoise_spectrum")
-    fitted = fit_noise(table.scale, inoise, temperature)
+    # Above 20 kHz the loop's own roll-off shapes the input-referred density, which the
+    # model's poles already carry
+    band = table.scale <= NOISE_FIT_MAX
+    fitted = fit_noise(table.scale[band], inoise[band], temperature)
     params.update(fitted)
     noise_gain = np.interp(GAIN_FREQUENCY, table.scale, onoise / inoise)
     dead += levels_dead(path, {"noise": noise_gain})
