@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 
-.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep test clean
+.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep datasheet test clean
 
 all: rtl model
 
@@ -107,6 +107,13 @@ sfdr-sweep: model
 	-$(SIGNOFF) sim signoff/coolina.toml model --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
 	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/runs > $(SWEEP_OUT)/model.log 2>&1
 	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT)/runs $(SWEEP_CORNERS)
+
+# DATASHEET
+# Tables and plots from the runs that make test leaves in build/signoff, and the sweep
+DATASHEET_RUN ?= signoff run at $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(DATASHEET_RUN)"
 
 # TESTS
 test: rtl model layout extracted

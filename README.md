@@ -70,7 +70,7 @@ every crossing; only the 100 Hz noise stretch row misses at one (41.7 nV/rtHz ag
 
 ## Use
 
-Four commands on a fresh machine, from the project root:
+These commands run on a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
@@ -79,15 +79,18 @@ Four commands on a fresh machine, from the project root:
 | `make flow` | takes `rtl/gainctl.sv` through the stock OpenROAD flow on ihp-sg13g2 to a routed, filled layout in `build/flow`, and prints its routing and antenna violations and its worst slack over the slow and fast corners with a 5 % derate (the bench `flow`) |
 | `make crossings` | runs each block's shortest benches at the four crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
 | `make sfdr-sweep` | fits the Verilog-A model at tt and slow_cold through the model bench, runs it from 100 Hz to 1 MHz at gain 10 and 37.4 mVpp, and writes `doc/sfdr_sweep.csv` and `doc/sfdr_sweep.png` |
-| `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on `signoff/core.toml` |
+| `make datasheet` | writes the datasheet's tables and plots from the runs that `make test` leaves in `build/signoff` and from the sweep |
+| `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on the schematic, and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with numpy and scipy,
-and `signoff`, the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenVAF (the Verilog-A
+model), OpenROAD-flow-scripts with Yosys and OpenROAD (the flow of gainctl, from `$FLOW_HOME`),
+Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. `make sfdr-sweep` and
+`make datasheet` also need matplotlib. Only a run whose last line reads `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ## Layout of the sources
 
@@ -96,11 +99,13 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift; `amp.spice` and `coolina.spice` join them; `nodesets.py` writes the operating-point hints in `amp.spice` |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout`) |
 | `rtl/` | `gainctl.sv`, the gain controller |
+| `tb/` | the self-checking testbench and the reset test of gainctl |
+| `model/` | `coolina.va`, the Verilog-A model |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and report script for gainctl (`make flow`) |
 | `bench/` | ngspice testbenches, one a row of the specification, and the sensor fixture |
-| `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain, dead or false operating points |
+| `measure/` | Python measurements: SFDR, loop margin, gain errors, noise budget, system gain, gain-change settling, dead or false operating points, and the model bench that fits the Verilog-A model |
 | `tests/` | pytest cases; inputs we wrote are in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table and the crossings page |
+| `doc/` | the datasheet (`datasheet.rst`, whose tables and plots `datasheet.py` writes), design notes, the design review table, the crossings page and the SFDR sweep |
 | `crossings/` | the configuration that adds the crossings to the locked corners |
-| `tools/` | `crossings.py`, which writes the crossings page from the runs |
+| `tools/` | `crossings.py`, which writes the crossings page from the runs; `sfdr_sweep.py`, which runs the fitted model across the band; `logic.py`, which runs the logic's benches |
