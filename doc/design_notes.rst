@@ -392,8 +392,9 @@ Recovery from a cold power-up
 -----------------------------
 
 The recovery bench starts every supply and the sensor network at 0 V, with a 1 kHz tone of
-2 mV differential at gain 10, and runs 100 ms at a 25 us maximum step (35 s at tt). The core
-is extracted in these figures.
+2 mV differential at gain 10, and runs 100 ms at a 2 us maximum step. The core is extracted
+in these figures. Each comes from ``signoff sim signoff/coolina.toml recovery --corner X
+--samples 0`` after ``make layout extracted``, and a run takes 6.7 to 7.4 min of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -404,29 +405,29 @@ is extracted in these figures.
      - final gain
      - highest VCE
    * - tt
-     - 51.3 ms
-     - from 7 ms
-     - 19.97 dB
-     - 1.43 V (Q1)
-   * - slow_cold
      - 50.9 ms
-     - from 8 ms
-     - 19.96 dB
-     - 1.20 V (Q1)
+     - from 9 ms
+     - 19.984 dB
+     - 1.03 V (Q3)
+   * - slow_cold
+     - 50.8 ms
+     - from 10 ms
+     - 19.981 dB
+     - 1.05 V (Q4)
    * - slow_hot
      - 50.3 ms
-     - from 6 ms
-     - 19.96 dB
-     - 1.27 V (Q1)
+     - from 8 ms
+     - 19.985 dB
+     - 0.86 V (Q3)
    * - fast_hot
-     - 51.9 ms
-     - from 6 ms
-     - 19.94 dB
-     - 1.33 V (Q1)
+     - 51.3 ms
+     - from 8 ms
+     - 19.985 dB
+     - 0.89 V (Q3)
 
-These figures are from the circuit before the bootstrap sources moved to the wide pMOS
-reference, with KC3's gate still on its avdd divider. The stall protection did not cover
-this case.
+The first circuit, before the bootstrap sources moved to the wide pMOS reference and with
+KC3's gate still on its avdd divider, gave 1.43 V at tt, 1.20 V at slow_cold, 1.27 V at
+slow_hot and 1.33 V at fast_hot, each in Q1. The stall protection did not cover this case.
 
 - Q1 reaches 1.43 V at tt just after the ramp. e1 rises to 0.9 V during the ramp and the
   sinks then pull it to 0 V, while vbp, still settling, drives 9.7 uA instead of 5 uA through
@@ -440,8 +441,8 @@ this case.
 KC3's gate now follows the sensed output common mode (a pMOS follower on cmfb's vcm, in its
 own well, 0.15 V of rppd and an RC of 200 kOhm and 1.25 pF), so c3 comes down with the
 outputs and Q3 keeps its working VCE while they recover. The bias block's 0.8 avdd divider is
-gone. The recovery bench, core extracted, then gives 1.03 V at tt, 0.86 V at slow_hot and 0.89 V
-at fast_hot, and the settled VCE of Q1 to Q5 lies between 0.27 and 0.94 V over full scale at
+gone. The recovery bench, core extracted, then gave 1.03 V at tt, 0.86 V at slow_hot and 0.89 V
+at fast_hot at a 25 us maximum step, and the settled VCE of Q1 to Q5 lies between 0.27 and 0.94 V over full scale at
 the four corners.
 
 - Without the 0.15 V the follower put Q3's collector at the output common mode at fast_hot,
@@ -450,9 +451,48 @@ the four corners.
   before. With the follower in, its phase turned by more than 45 degrees between two points of
   20 a decade, and the bench's measurement refused it, with the RC or without. The bench now
   takes 50 points a decade.
-- At slow_cold the recovery transient stops with "timestep too small" in Q1 near 5.7 ms, where
-  the stall detector lets go, with a 10 us or 25 us maximum step and with looser charge and
-  current tolerances. The row is listed with the three figures above.
+
+Step collapse at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold the recovery transient stopped with "timestep too small" near 5.7 ms, in Q1 with
+the core extracted and in Q3 on the schematic. These did not help, each with the 25 us
+maximum step unless named:
+
+1. a 10 us maximum step
+2. itl4=100
+3. looser chgtol and abstol
+4. method=trap, KLU, or pivrel=1e-2 (stops at 5.72, 5.81 and 5.73 ms)
+
+The waveforms saved up to the stop show no event in the stall protection, because
+``running`` is still at 0 V and ``stalled`` at avdd. The stop falls where the inner loops
+close. With the inputs near 0.84 V, Q2 and then Q1 draw more than F2 and F1 supply, and x2
+(at 5.74 ms) and x1 (at 5.84 ms) drop about 0.2 V within a few us until M2 and M1 conduct,
+while S1 and S2 are still in triode. A 25 us step lands across the drop, and Newton
+then fails at every shorter step down to 3e-17 s, although the waveforms are smooth up to
+the stop. With 2 us steps the solver follows each drop at steps down to 9 ns. We take it as a
+failure of the solver, not of the circuit.
+
+- The bench now holds the step to 2 us. The figures at tt, slow_hot and fast_hot stay at
+  1.03, 0.86 and 0.89 V, and a run at tt takes 7.4 min of CPU instead of 35 s.
+- trtol=1 at 25 us steps also passed slow_cold (1.053 V on the schematic, 109 s), but stopped
+  at fast_hot near 5.86 ms, so it was not kept.
+
+The release of the y pull-ups is real and abrupt. At slow_cold near 7.40 ms, as ``running``
+rises through XSY1's threshold, y1 and the outputs fall, x1 falls 12 mV and ``running``
+snaps to avdd. For about 60 us after that, ``running`` toggles between 1.0 and 2.9 V every
+1.5 to 3 us, and the outputs swing between 1.0 and 1.77 V. On the schematic Q3 and Q4 see
+their highest VCE there (1.05 V), as in the slow_cold row of the table. We tried four changes
+to cfia, each on a 12 ms run at slow_cold (schematic, 2 us steps), and kept none:
+
+- A 1 pF cap_cmim on ``running`` removed the toggling, but after the ramp the stall engaged
+  a few us late and Q1 reached 1.53 V at 12.6 us.
+- A 0.5/160 um pMOS from avdd to ``running``, gated by ``stalled``, as hysteresis. The
+  toggling stayed and moved to 7.17 ms.
+- XSY1 and XSY2 driven from an inverter on ``stalled`` (a 0.5/20 um pair). The toggling moved
+  to XSTN's threshold near 0.7 V, and Q3 reached 1.19 V.
+- The inverter and the hysteresis together. The transient stopped at the release (6.90 ms)
+  even at 2 us steps.
 
 Corner crossings
 ----------------
