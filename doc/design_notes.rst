@@ -468,9 +468,9 @@ Recovery from a cold power-up
 -----------------------------
 
 The recovery bench starts every supply and the sensor network at 0 V, with a 1 kHz tone of
-2 mV differential at gain 10, and runs 100 ms at a 2 us maximum step. The core is extracted
+2 mV differential at gain 10, and runs 100 ms at a 5 us maximum step. The core is extracted
 in these figures. Each comes from ``signoff sim signoff/coolina.toml recovery --corner X
---samples 0`` after ``make layout extracted``, and a run takes 6.7 to 7.4 min of CPU.
+--samples 0`` after ``make layout extracted``, and a run takes about 4 min of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -546,11 +546,12 @@ close. With the inputs near 0.84 V, Q2 and then Q1 draw more than F2 and F1 supp
 (at 5.74 ms) and x1 (at 5.84 ms) drop about 0.2 V within a few us until M2 and M1 conduct,
 while S1 and S2 are still in triode. A 25 us step lands across the drop, and Newton
 then fails at every shorter step down to 3e-17 s, although the waveforms are smooth up to
-the stop. With 2 us steps the solver follows each drop at steps down to 9 ns. We take it as a
+the stop. With 2 us steps the solver follows each drop at steps down to 9 ns, and 5 us
+steps pass as well. We take it as a
 failure of the solver, not of the circuit.
 
-- The bench now holds the step to 2 us. The figures at tt, slow_hot and fast_hot stay at
-  1.03, 0.86 and 0.89 V, and a run at tt takes 7.4 min of CPU instead of 35 s.
+- The bench now holds the step to 5 us. At 2 us every figure of the table was the same and a
+  run took 7.4 min of CPU at tt, against about 4 min at 5 us and 35 s at 25 us.
 - trtol=1 at 25 us steps also passed slow_cold (1.053 V on the schematic, 109 s), but stopped
   at fast_hot near 5.86 ms, so it was not kept.
 

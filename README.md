@@ -58,7 +58,7 @@ found at any corner or sample in either view. The base-current cancellation leav
 6.8 nA in a bias resistor (limit 10), the replica's VCE is within 0.076 V of Q1's (limit 0.1),
 the output common mode is within 6.8 mV of avdd/2 (limit 10), and every current source, sink
 and cascode keeps 0.087 V or more over its VDsat. At 8122e4f the cold power-up transient
-stopped with "timestep too small" at slow_cold. The recovery bench now holds its step to 2 us,
+stopped with "timestep too small" at slow_cold. The recovery bench now holds its step to 5 us,
 and `signoff sim` gives 1.05 V there with the core extracted, so that row is no longer listed. Two
 planted faults are caught in CI: a gain tap wired to the wrong resistor unit in the layout
 (LVS) and M3's cascode drawn at a quarter of its width (the M3 to M1 copy row).
