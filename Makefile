@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 
-.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep datasheet test clean
+.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep datasheet test signoff-extracted signoff-schematic signoff-core logic-bench clean
 
 all: rtl model
 
@@ -24,6 +24,8 @@ $(BUILD):
 # LOGIC BENCH
 # The short count carries the long random run, and the default count runs every directed case.
 LOGIC_BENCH := $(BUILD)/logic/gainctl_tb_short.vvp $(BUILD)/logic/gainctl_tb.vvp $(BUILD)/logic/gainctl_reset_tb.vvp
+
+logic-bench: $(LOGIC_BENCH)
 
 logic: $(LOGIC_BENCH)
 	$(PYTHON) tools/logic.py $(LOGIC_BENCH)
@@ -116,10 +118,21 @@ datasheet:
 	$(PYTHON) doc/datasheet.py --run "$(DATASHEET_RUN)"
 
 # TESTS
-test: rtl model layout extracted
+# The three sign-off runs go together, so that the short benches of one fill the cores while
+# the long transients of another finish. Each prints its report when it ends.
+SIGNOFF_RUNS := signoff-extracted signoff-schematic signoff-core
+
+test: rtl model logic-bench layout extracted
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -j3 --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-extracted:
 	$(SIGNOFF) run signoff/coolina.toml
+
+signoff-schematic:
 	$(SIGNOFF) run signoff/coolina.toml -D view=schematic -D core_layout= -D core_extracted=
+
+signoff-core:
 	$(SIGNOFF) run signoff/core.toml
 
 clean:

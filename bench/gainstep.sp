@@ -50,7 +50,7 @@ save @n.xdut.xamp.xopen.xcfia.xsw1p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.
 save @n.xdut.xamp.xopen.xcfia.xsw5p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10p.nsg13_hv_nmos[vth]
 save @n.xdut.xamp.xopen.xcfia.xsw1n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw2n.nsg13_hv_nmos[vth]
 save @n.xdut.xamp.xopen.xcfia.xsw5n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10n.nsg13_hv_nmos[vth]
-tran 10n 80u 0 10n
+tran 10n 80u 0 20n
 
 * OPEN TAPS
 * A switch is open while its VGS, hsel against e1 or e2, is under its own threshold

@@ -8,11 +8,17 @@ Vdd avdd 0 pwl(0 0 10u {vdd})
 Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 
 * LOGIC INPUTS
-* 1 MHz host clock with 1 ns edges, reset released at 30 us, and the gain code
-* stepped 0, 1, 2, 3 so that the logic selects gains 1, 2, 5 and 10. Each pin is
-* driven through 1 kOhm. rst_n starts high for 1 ns, because the logic model misses a
-* reset level held from t = 0.
-Vclk clkd 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
+* 1 MHz host clock with 1 ns edges, reset released at 30 us, and the gain code stepped 0, 1,
+* 2, 3 so that the logic selects gains 1, 2, 5 and 10. The clock runs only in bursts of 10 us
+* around the release and each change, which take the code through the synchroniser and the
+* tap overlap, because every edge costs the transient many short steps. The gate switches
+* while the clock is low. Each pin is driven through 1 kOhm. rst_n starts high for 1 ns,
+* because the logic model misses a reset level held from t = 0.
+Vclkraw clkraw 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
+Vgate gate 0 pwl(0 0 29.75u 0 29.751u 1 39.75u 1 39.751u 0
++ 269.75u 0 269.751u 1 279.75u 1 279.751u 0 509.75u 0 509.751u 1 519.75u 1 519.751u 0
++ 749.75u 0 749.751u 1 759.75u 1 759.751u 0)
+Bclk clkd 0 v = v(clkraw)*v(gate)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 30u 0 30.001u {dvdd})
 Vg0 gain0d 0 pwl(0 0 270u 0 270.001u {dvdd} 510u {dvdd} 510.001u 0 750u 0 750.001u {dvdd})
 Vg1 gain1d 0 pwl(0 0 510u 0 510.001u {dvdd})
@@ -40,7 +46,7 @@ Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100n 980u 0 100n
+tran 100n 980u 0 200n
 meas tran sel_g1 find v(xdut.xamp.xopen.hsel0) at=160u
 meas tran sel_g2 find v(xdut.xamp.xopen.hsel1) at=400u
 meas tran sel_g5 find v(xdut.xamp.xopen.hsel2) at=640u

@@ -117,38 +117,51 @@ def cell(text):
     return str(text).replace("\n", " ")
 
 
+def table(rows, names, values, view, run):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 9 9 9 8 13 12", "",
+             "   * - parameter", "     - min", "     - typ", "     - max", "     - unit",
+             "     - limit", "     - source"]
+    missing = []
+    for name in names:
+        if name not in rows:
+            raise DatasheetError(f"no row {name} in the configuration")
+        row = rows[name]
+        found = spread(values.get(name, []))
+        if found is None:
+            missing.append(name)
+            least, typical, greatest, where = None, None, None, "no figure"
+        else:
+            least, typical, greatest, where = found
+        if name in NO_VIEW:
+            label = NO_VIEW[name]
+        elif name in MODEL_ROWS:
+            label = f"model and {view}"
+        else:
+            label = view
+        about = cell(row.get("about", name))
+        if where != "every corner":
+            about += f" ({where})"
+        lines += [f"   * - {about}", f"     - {number(least)}", f"     - {number(typical)}",
+                  f"     - {number(greatest)}", f"     - {row.get('unit', '')}",
+                  f"     - {limit_text(row)}", f"     - {label}, {run}"]
+    return lines + [""], missing
+
+
 def tables(rows, views, run):
+    """The extracted figures by group, then the schematic ones in one table."""
     lines = [f".. {GENERATED}", ""]
+    (main_view, main_values), (other_view, other_values) = views
     missing = []
     for title, names in GROUPS:
-        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1",
-                  "   :widths: 34 9 9 9 7 14 18", "",
-                  "   * - parameter", "     - min", "     - typ", "     - max", "     - unit",
-                  "     - limit", "     - source"]
-        for name in names:
-            if name not in rows:
-                raise DatasheetError(f"no row {name} in the configuration")
-            row = rows[name]
-            for view, values in views:
-                found = spread(values.get(name, []))
-                if found is None:
-                    missing.append(f"{name} ({view})")
-                    least, typical, greatest, where = None, None, None, "no figure"
-                else:
-                    least, typical, greatest, where = found
-                if name in NO_VIEW:
-                    label = NO_VIEW[name]
-                elif name in MODEL_ROWS:
-                    label = f"model, with the {view} core"
-                else:
-                    label = view
-                lines += [f"   * - {cell(row.get('about', name))} ({where})",
-                          f"     - {number(least)}", f"     - {number(typical)}",
-                          f"     - {number(greatest)}", f"     - {row.get('unit', '')}",
-                          f"     - {limit_text(row)}", f"     - {label}, {run}"]
-                if name in NO_VIEW:
-                    break
-        lines.append("")
+        body, lost = table(rows, names, main_values, main_view, run)
+        lines += [title, "-" * len(title), ""] + body
+        missing += [f"{name} ({main_view})" for name in lost]
+    names = [name for _, group in GROUPS for name in group if name not in NO_VIEW]
+    title = "Schematic figures"
+    body, lost = table(rows, names, other_values, other_view, run)
+    lines += [title, "-" * len(title), "",
+              "The same rows from the run with every block on its schematic.", ""] + body
+    missing += [f"{name} ({other_view})" for name in lost]
     return lines, missing
 
 
@@ -223,6 +236,7 @@ def plot_noise(folder, png, run):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from matplotlib.ticker import ScalarFormatter
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
@@ -231,6 +245,8 @@ def plot_noise(folder, png, run):
             raise DatasheetError(f"{path} is missing")
         names, data = read_columns_noise(path)
         axes.loglog(data[0], data[1] * 1e9, label=corner)
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(ScalarFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)

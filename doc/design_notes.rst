@@ -740,3 +740,23 @@ transistors' lowest SFDR in the sfdr bench, with the records settled for ten of 
 time constants below 20 kHz (``doc/sfdr_sweep.csv``). SFDR is HD3 at every point and falls
 below 72 dB at 221 kHz at tt and at 146 kHz at slow_cold, so the upper part of the band, up to
 1 MHz (62.0 and 58.3 dB), is below 72 dB in the model.
+
+Time of the CI run
+------------------
+
+A clean-clone run of ``.ci/run`` at 79faa1d, with other simulations sharing the machine, took
+2172 s of wall time and 176 min of CPU, against an aim of 30 min and about 150 CPU-min. The
+spec check of the extracted view alone took 1278 s. Its longest runs were the system bench
+(12 to 13 min a corner), the gain-change bench (10 to 11 min a corner) and the headroom bench at
+slow_hot (6 min), and the three sign-off runs went one after another.
+
+- The system bench kept its 1 MHz clock running for 980 us, and every edge costs the transient
+  a run of short steps. The clock now runs in 10 us bursts around the release of reset and each
+  change, which take the code through the synchroniser and the overlap, and the maximum step
+  is 200 ns. At tt a run fell from 6.1 to 3.4 min of CPU with the same gains.
+- The gain-change bench needs the whole count of 128 clocks at 50 MHz after each change, so
+  its bursts cannot be shorter. Its maximum step is now 20 ns, and its rows come first in the
+  project's list so that its runs start early.
+- The three sign-off runs now go together (``make test`` starts them as three jobs), so that
+  the short benches of one fill the cores while the long transients of another finish. The
+  flow and the logic bench therefore work in their own run folders.

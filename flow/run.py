@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
-WORK_DIR = ROOT / "build" / "flow"
+# Under signoff each run works in its own folder, so that the two views can run together
+WORK_DIR = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 RESULTS_DIR = WORK_DIR / "results" / "ihp-sg13g2" / "gainctl" / "base"
 REPORT_DIR = WORK_DIR / "figures"
 CORNERS = ("slow", "fast")

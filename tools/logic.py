@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -7,7 +8,8 @@ FIGURE = re.compile(r"^(cycles|checks|failures|unknowns) = (\d+)$")
 
 
 def run(compiled):
-    log = Path(compiled).with_suffix(".log")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(compiled).parent)
+    log = folder / Path(compiled).with_suffix(".log").name
     result = subprocess.run(["vvp", "-n", compiled], stdin=subprocess.DEVNULL,
                             capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
