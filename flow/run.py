@@ -64,6 +64,11 @@ def main():
 
     # Yosys's abc hangs with a long TMPDIR
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "2"))
+
+    # Under make -j the parent's job server reaches the flow's make through MAKEFLAGS, and
+    # the flow's own rules are not safe to run in parallel
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(name, None)
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
             f"WORK_HOME={WORK_DIR}"]
 
