@@ -408,14 +408,15 @@ The fix is a stall detector in cfia. Two pMOS on x1 and x2, in parallel, pull ``
 against a long nMOS once M1 and M2 pass about half their working current. Until then
 ``stalled`` is high, a long nMOS sinks a few uA from c1 and c2 so that KC1 and KC2 keep
 conducting, and a pMOS pulls each y node to avdd. The outputs, and with them b1 and b2, then
-start high and fall onto c3 and c4 as the loops take over. The detector adds 1.7 uA at tt
+start high and fall onto c3 and c4 as the loops take over. The y pull-ups let go through an RC
+(see Release of the y pull-ups below). The detector adds 1.7 uA at tt
 (power bench, 1.294 to 1.299 mW). At tt the gain error moves by 0.014 mdB, the output
 common-mode error by 6 uV and the residual base current by 0.3 pA, the common-mode loop gains
 0.005 degrees, and the noise is unchanged.
 
 The start-up bench, core extracted, gives the highest VCE of each case below. No tap is open
-after any ramp, and the master current is within 0.04 % of the reference in every case. The
-schematic core at slow_cold gives 0.81, 1.17 and 0.95 V.
+after any ramp, and the master current is within 0.01 % of the reference in every case. The
+schematic core at slow_cold gives the same to 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -425,21 +426,21 @@ schematic core at slow_cold gives 0.81, 1.17 and 0.95 V.
      - dvdd first
      - 1 ms ramp
    * - tt
-     - 0.81 V
-     - 1.11 V
-     - 1.02 V
+     - 0.71 V
+     - 0.71 V
+     - 0.71 V
    * - slow_cold
-     - 0.81 V
-     - 1.17 V
-     - 0.95 V
+     - 0.82 V
+     - 0.71 V
+     - 0.73 V
    * - slow_hot
-     - 1.04 V
-     - 1.11 V
-     - 0.99 V
+     - 0.56 V
+     - 0.72 V
+     - 0.70 V
    * - fast_hot
-     - 0.81 V
-     - 1.14 V
-     - 1.10 V
+     - 0.55 V
+     - 0.72 V
+     - 0.71 V
 
 - Pulling vcn3 to vss while stalled did not work. Released at the moment M1 turned on, vcn3
   recovered in 0.2 us through its divider while the y nodes still waited for the bias, and Q3
@@ -484,22 +485,22 @@ in these figures. Each comes from ``signoff sim signoff/coolina.toml recovery --
      - 50.9 ms
      - from 9 ms
      - 19.984 dB
-     - 1.03 V (Q3)
+     - 0.77 V (Q1)
    * - slow_cold
      - 50.8 ms
      - from 10 ms
      - 19.981 dB
-     - 1.05 V (Q4)
+     - 0.82 V (Q4)
    * - slow_hot
      - 50.3 ms
      - from 8 ms
      - 19.985 dB
-     - 0.86 V (Q3)
+     - 0.77 V (Q1)
    * - fast_hot
      - 51.3 ms
      - from 8 ms
      - 19.985 dB
-     - 0.89 V (Q3)
+     - 0.79 V (Q1)
 
 The first circuit, before the bootstrap sources moved to the wide pMOS reference and with
 KC3's gate still on its avdd divider, gave 1.43 V at tt, 1.20 V at slow_cold, 1.27 V at
@@ -554,12 +555,66 @@ failure of the solver, not of the circuit.
 - trtol=1 at 25 us steps also passed slow_cold (1.053 V on the schematic, 109 s), but stopped
   at fast_hot near 5.86 ms, so it was not kept.
 
-The release of the y pull-ups is real and abrupt. At slow_cold near 7.40 ms, as ``running``
-rises through XSY1's threshold, y1 and the outputs fall, x1 falls 12 mV and ``running``
-snaps to avdd. For about 60 us after that, ``running`` toggles between 1.0 and 2.9 V every
-1.5 to 3 us, and the outputs swing between 1.0 and 1.77 V. On the schematic Q3 and Q4 see
-their highest VCE there (1.05 V), as in the slow_cold row of the table. We tried four changes
-to cfia, each on a 12 ms run at slow_cold (schematic, 2 us steps), and kept none:
+Release of the y pull-ups
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first stall detector drove XSY1 and XSY2 from ``running`` directly, and the release was
+abrupt. At slow_cold near 7.40 ms, as ``running`` rose through XSY1's threshold, y1 and the
+outputs fell, x1 fell 12 mV and ``running`` snapped to avdd. For about 60 us after that,
+``running`` toggled between 1.0 and 2.9 V every 1.5 to 3 us, and the outputs swung between 1.0
+and 1.77 V. Q3 and Q4 saw their highest VCE of the run there (1.05 V on the schematic).
+
+The waveforms (12 ms at slow_cold, schematic, 2 us steps) show the loop. The outputs fell from
+1.4 to 1.0 V within 1.5 us, and b1 and b2 with them. vs, the gate line that S3 and S4 share
+with S1 and S2, dipped 34 mV at the same moment, so S1 and S2 sank less and M1 and M2 needed
+less current. x1 rose 90 mV, ``running`` fell back through XSY1's threshold, the y nodes were
+pulled up again and vs recovered. The release was as fast as the loops it disturbed.
+
+XSY1 and XSY2 now take their gate, ``lift``, from ``running`` through 2.5 MOhm of rhigh, with
+2 pF of cap_cmim to vss, so the pull-ups let go over about 5 us. A 1/1 um nMOS on ``stalled``
+clears ``lift``, so a stall still pulls the y nodes up at once, and the capacitor holds
+``lift`` low through the supply ramp. The sense devices, XSC1 and XSC2 and ``running`` itself
+are unchanged, so the stall engages after the ramp as fast as before. The RC carries no
+current in normal operation. While ``stalled`` is high it draws up to 0.3 uA from
+``running``, which adds a little hysteresis to XSTN's threshold.
+
+In 20 ms runs from a cold power-up (schematic, 2 us steps), ``running`` and ``lift`` cross
+1.5 V once after the supply ramp at every corner. The table gives the time at which ``lift``
+crosses 1.5 V, the 10 to 90 % fall of y1 and the largest dip of ``running`` on its way up. At
+slow_cold vs now moves by 8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - release
+     - y1 fall
+     - dip of ``running``
+   * - tt
+     - 6.50 ms
+     - 24 us
+     - 0.07 V
+   * - slow_cold
+     - 7.38 ms
+     - 32 us
+     - 0.10 V
+   * - slow_hot
+     - 4.63 ms
+     - 58 us
+     - 0.02 V
+   * - fast_hot
+     - 5.63 ms
+     - 24 us
+     - 0.04 V
+
+The recovery bench, core extracted, now gives 0.77, 0.82, 0.77 and 0.79 V at tt, slow_cold,
+slow_hot and fast_hot (table above), and the schematic gives the same to 1 mV. The start-up
+bench meets its rows with the highest VCE at 0.55 to 0.82 V (table in Stall protection).
+Headroom, noise, gain, bandwidth and SFDR still meet their rows at slow_hot and fast_hot on
+the schematic, and power is the same to 0.1 uW at tt and fast_hot.
+
+These changes to cfia were tried first, each on a 12 ms run at slow_cold (schematic, 2 us
+steps), and were not kept:
 
 - A 1 pF cap_cmim on ``running`` removed the toggling, but after the ramp the stall engaged
   a few us late and Q1 reached 1.53 V at 12.6 us.
