@@ -16,12 +16,12 @@ Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 * because the logic model misses a reset level held from t = 0.
 Vclkraw clkraw 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
 Vgate gate 0 pwl(0 0 29.75u 0 29.751u 1 39.75u 1 39.751u 0
-+ 269.75u 0 269.751u 1 279.75u 1 279.751u 0 509.75u 0 509.751u 1 519.75u 1 519.751u 0
-+ 749.75u 0 749.751u 1 759.75u 1 759.751u 0)
++ 169.75u 0 169.751u 1 179.75u 1 179.751u 0 309.75u 0 309.751u 1 319.75u 1 319.751u 0
++ 449.75u 0 449.751u 1 459.75u 1 459.751u 0)
 Bclk clkd 0 v = v(clkraw)*v(gate)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 30u 0 30.001u {dvdd})
-Vg0 gain0d 0 pwl(0 0 270u 0 270.001u {dvdd} 510u {dvdd} 510.001u 0 750u 0 750.001u {dvdd})
-Vg1 gain1d 0 pwl(0 0 510u 0 510.001u {dvdd})
+Vg0 gain0d 0 pwl(0 0 170u 0 170.001u {dvdd} 310u {dvdd} 310.001u 0 450u 0 450.001u {dvdd})
+Vg1 gain1d 0 pwl(0 0 310u 0 310.001u {dvdd})
 Rclk clkd clk 1k
 Rrst rstd rst_n 1k
 Rg0 gain0d gain0 1k
@@ -46,11 +46,11 @@ Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100n 980u 0 200n
-meas tran sel_g1 find v(xdut.xamp.xopen.hsel0) at=160u
-meas tran sel_g2 find v(xdut.xamp.xopen.hsel1) at=400u
-meas tran sel_g5 find v(xdut.xamp.xopen.hsel2) at=640u
-meas tran sel_g10 find v(xdut.xamp.xopen.hsel3) at=880u
+tran 100n 580u 0 200n
+meas tran sel_g1 find v(xdut.xamp.xopen.hsel0) at=110u
+meas tran sel_g2 find v(xdut.xamp.xopen.hsel1) at=250u
+meas tran sel_g5 find v(xdut.xamp.xopen.hsel2) at=390u
+meas tran sel_g10 find v(xdut.xamp.xopen.hsel3) at=530u
 linearize v(inp) v(inn) v(outp) v(outn)
 wrdata system.dat v(inp,inn) v(outp,outn)
 .endc

@@ -809,7 +809,9 @@ slow_hot (6 min), and the three sign-off runs went one after another.
   a run of short steps. The clock now runs in 10 us bursts around the release of reset and each
   change, which take the code through the synchroniser and the overlap. At tt the bursts took
   a run from 6.1 to 3.4 min of CPU with the same gains to 0.1 mdB. The maximum step is now
-  200 ns, which was run at slow_hot (worst gain error 0.022 dB).
+  200 ns, which was run at slow_hot (worst gain error 0.022 dB). Each gain is now fitted over
+  one period of the tone instead of two, so the run ends at 580 us instead of 980 us
+  (0.021 dB at slow_cold with the core extracted, 3.6 min of CPU).
 - The gain-change bench needs the whole count of 128 clocks at 50 MHz after each change, so
   its bursts cannot be shorter. Its maximum step is now 20 ns, and its rows come first in the
   project's list so that its runs start early.
