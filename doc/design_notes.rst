@@ -151,8 +151,9 @@ The gain-change bench (``bench/gainstep.sp``) runs the amplifier with gainctl fr
 on a 50 MHz clock, steps the pins from gain 1 to 10 at 30 us and back at 55 us under a 100 kHz
 tone of 37.4 mVpp, and fits the settled tone, with its second and third harmonics, over the
 last period before the next change. The output has settled once it stays within 0.1 % of the
-fundamental's amplitude of that fit. The settling count in the table below is from the pin
-change, on the schematic, with ``signoff sim ... gainstep``.
+fundamental's amplitude of that fit. The table gives the settling from the pin change and the
+gain error over the period after ready rises, with the core extracted, from the clean-clone CI
+run at ba4df00. ready rises 2.65 us after the pins at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -160,25 +161,23 @@ change, on the schematic, with ``signoff sim ... gainstep``.
    * - corner
      - 1 to 10
      - 10 to 1
-     - ready after the pins
      - gain error after ready
-   * - tt
-     - 0.31 us
-     - 0.40 us
-     - (earlier gainctl)
-     -
    * - slow_cold
-     - 0.31 us
+     - 1.86 us
      - 0.44 us
-     - 2.65 us
      - 0.024 dB
    * - slow_hot
-     - 1.05 us
-     - 0.67 us
-     - 2.65 us
-     - 0.029 dB
+     - 1.37 us
+     - 0.68 us
+     - 0.030 dB
 
-- A count of 128 clocks leaves 1.6 us between settling and ready at slow_hot, so it stays.
+- Before the stall protection released its y pull-ups through an RC, the change from 1 to 10
+  settled in 0.31 us at slow_cold and 1.05 us at slow_hot. The change at 30 us now comes while
+  ``lift`` is still charging (1.9 V at 30 us and 2.6 V at 39 us at slow_cold, on the
+  schematic), so the pull-ups still conduct a little and the output drifts with them. The
+  figure is therefore the settling of a gain change 20 us after power-up, which is the harder
+  case. In use the sensor network holds the inputs for milliseconds after power-up.
+- A count of 128 clocks leaves 0.8 us between settling and ready at slow_cold, so it stays.
 - The first version kept the 50 MHz clock running for 80 us. It took 20 minutes at tt, because
   every clock edge is a breakpoint of the transient and its steps grow again from a tenth of a
   nanosecond each time. The clock now runs in bursts that hold the release of reset and each

@@ -25,16 +25,16 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 ## Results
 
 The core (Q1, Q5, Q2, M1 to M4, the gain string and RL) is drawn in KLayout from the kit's
-PCells (`layout/core.py`, 154 x 161 um). It passes the kit's DRC and matches its schematic in
-LVS, and its bandwidth row is met at every corner with the core extracted
-(`signoff run signoff/core.toml` at 8122e4f: 3.28 tt, 3.40 slow_cold, 2.23 slow_hot, 3.21
-fast_hot MHz).
+PCells (`layout/core.py`, 154 x 161 um, 24856 um2). It passes the kit's DRC and matches its
+schematic in LVS, and its bandwidth row is met at every corner with the core extracted.
 
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
-(`-D view=schematic -D core_layout= -D core_extracted=`); the other blocks are schematic in
-both. The figures below are the worst over the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V,
-105 C; ff, 3.6 V, 105 C) from those two `signoff run` commands at 8122e4f, whose circuit is
-this revision's. `signoff/pending` lists every row that is not yet met or not yet built.
+(`-D view=schematic -D core_layout= -D core_extracted=`), and `signoff/core.toml`; the other
+blocks are schematic in both. All three gave `SIGNOFF PASS` in the clean-clone CI run at
+ba4df00, whose circuit, benches and logic are this revision's. The figures below are the worst
+over the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from those
+runs. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row from the same
+runs. `signoff/pending` is empty.
 
 | row | limit | extracted | schematic | where |
 |---|---|---|---|---|
@@ -43,31 +43,46 @@ this revision's. `signoff/pending` lists every row that is not yet met or not ye
 | worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.019 dB | 0.019 dB | slow_cold |
 | -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.23 MHz | 2.23 MHz | slow_hot |
 | SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 93.7 dB | 93.6 dB | slow_cold |
-| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 91.5 dB | 93.2 dB | tt, sample 27 |
-| worst gain error, 30 mismatch samples | at most 0.1 dB | 0.057 dB | 0.060 dB | tt |
+| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 91.2 dB | 93.1 dB | tt, sample 27 |
+| worst gain error, 30 mismatch samples | at most 0.1 dB | 0.057 dB | 0.061 dB | tt |
 | supply power | at most 1.5 mW | 1.355 mW | 1.355 mW | tt |
 | phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 72.1, 77.8, 82.9 deg | 72.3, 77.8, 82.9 deg | |
 | master current after a 10 us ramp | 0.98 to 1.02 | 1.0001 | 1.0001 | |
 | highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.94 V | 0.94 V | slow_cold |
-| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.88 V | 0.88 V | slow_cold |
-| highest npn13G2 VCE from a cold power-up | at most 1.3 V | 1.03 V; no figure at slow_cold | 1.03 V; no figure at slow_cold | tt |
+| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.82 V | 0.82 V | slow_cold |
+| highest npn13G2 VCE from a cold power-up | at most 1.3 V | 0.82 V | 0.82 V | slow_cold |
 | whole circuit with its logic, worst gain error | at most 0.1 dB | 0.023 dB | 0.022 dB | slow_hot |
+| Verilog-A model against the transistors, SFDR at 10 kHz | at most 3 dB apart | 0.47 dB | 0.52 dB | slow_cold |
+| Verilog-A model against the transistors, HD3 at 10 kHz | at most 3 dB apart | 1.59 dB | 1.59 dB | slow_cold |
+| SFDR at 100 kHz, model (stretch) | at least 75 dB | 75.3 dB | 75.2 dB | slow_cold |
+| logic bench against its reference model: failures; reset test: unknowns | none | 0; 0 | 0; 0 | |
+| gainctl after the stock flow: routing and antenna violations; worst slack, slow and fast, 5 % derate | none; at least 0 | 0; 0.091 ns | 0; 0.091 ns | fast hold |
+| 50 MHz gain change: ready after 0.1 % settling; gain error after ready | ready later; at most 0.1 dB | 0.80 us later; 0.030 dB | 0.81 us later; 0.029 dB | slow_cold; slow_hot |
+| PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 95.2 dB | 94.9 dB | tt |
+| output offset at gain 10, 30 mismatch samples | within 100 mV | -68.8 mV | 56.5 mV | tt |
 
 Every op-based bench counts the analyses on a dead or false operating point, and none is
 found at any corner or sample in either view. The base-current cancellation leaves at most
 6.8 nA in a bias resistor (limit 10), the replica's VCE is within 0.076 V of Q1's (limit 0.1),
 the output common mode is within 6.8 mV of avdd/2 (limit 10), and every current source, sink
-and cascode keeps 0.087 V or more over its VDsat. At 8122e4f the cold power-up transient
-stopped with "timestep too small" at slow_cold. The recovery bench now holds its step to 5 us,
-and `signoff sim` gives 1.05 V there with the core extracted, so that row is no longer listed. Two
-planted faults are caught in CI: a gain tap wired to the wrong resistor unit in the layout
-(LVS) and M3's cascode drawn at a quarter of its width (the M3 to M1 copy row).
+and cascode keeps 0.087 V or more over its VDsat. Four planted faults are caught in CI: a gain
+tap wired to the wrong resistor unit in the layout (LVS), M3's cascode drawn at a quarter of its
+width (the M3 to M1 copy row), F3B and F4B drawn at a sixteenth of their gate area (the 100 Hz
+noise row; the model bench at tt on a patched copy fitted a noise corner of 6.7 kHz instead of
+1.4 kHz) and the settling count
+loaded one clock early (the logic bench). That CI run took 1689 s of wall time and 168 min of
+CPU on 8 cores.
+
+The fitted model puts the SFDR below 72 dB above 221 kHz at tt and above 146 kHz at slow_cold
+(`make sfdr-sweep`, `doc/sfdr_sweep.csv`), so at 37.4 mVpp the top of the band is limited by
+HD3, which rises about 20 dB a decade as the outer loop's gain falls.
 
 ### Corner crossings
 
 `make crossings` at 8122e4f ran nine benches at the four crossings of the ranges outside CI,
-with the core extracted, and `doc/crossings.rst` tables every figure. Every row is met at
-every crossing; only the 100 Hz noise stretch row misses at one (41.7 nV/rtHz against 40).
+with the core extracted, and `doc/crossings.rst` tables every figure. Every row was met at
+every crossing; only the 100 Hz noise stretch row missed at one (41.7 nV/rtHz against 40).
+The circuit has changed since in the stall protection only, which acts at power-up.
 
 ## Use
 
