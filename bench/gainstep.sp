@@ -8,19 +8,21 @@ Vdd avdd 0 pwl(0 0 10u {vdd})
 Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 
 * LOGIC INPUTS
-* 50 MHz host clock with 1 ns edges, reset released at 22 us, and the gain pins stepped from
-* code 0 to 3 (gain 1 to 10) at 30 us and back at 55 us, 13 ns into a clock period. The clock
-* runs only in bursts, 1 us around the release and 3.4 us from each change, which holds the
-* whole ready count, because every edge costs the transient many short steps while the
-* logic's outputs stay still between changes. The gate switches while the clock is low. Each
-* pin is driven through 1 kOhm.
+* 50 MHz host clock with 1 ns edges and reset released at 22 us. With upward = 1 the gain pins
+* step from code 0 to 3 (gain 1 to 10) at 30 us, 13 ns into a clock period; with upward = 0
+* they hold code 3 through reset, so that the logic selects gain 10 at its release, and step
+* to code 0 at 30 us. The clock runs only in bursts, 1 us around the release and 3.4 us from
+* the change, which holds the whole ready count, because every edge costs the transient many
+* short steps while the logic's outputs stay still. The gate switches while the clock is low.
+* Each pin is driven through 1 kOhm.
+.param upward=1
 Vclkraw clkraw 0 pulse(0 {dvdd} 20u 1n 1n 9n 20n)
 Vgate gate 0 pwl(0 0 21.515u 0 21.516u 1 22.515u 1 22.516u 0
-+ 29.915u 0 29.916u 1 33.315u 1 33.316u 0 54.915u 0 54.916u 1 58.315u 1 58.316u 0)
++ 29.915u 0 29.916u 1 33.315u 1 33.316u 0)
 Bclk clkd 0 v = v(clkraw)*v(gate)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 22u 0 22.001u {dvdd})
-Vg0 gain0d 0 pwl(0 0 30.013u 0 30.014u {dvdd} 55.013u {dvdd} 55.014u 0)
-Vg1 gain1d 0 pwl(0 0 30.013u 0 30.014u {dvdd} 55.013u {dvdd} 55.014u 0)
+Vg0 gain0d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*dvdd})
+Vg1 gain1d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*dvdd})
 Rclk clkd clk 1k
 Rrst rstd rst_n 1k
 Rg0 gain0d gain0 1k
@@ -50,7 +52,7 @@ save @n.xdut.xamp.xopen.xcfia.xsw1p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.
 save @n.xdut.xamp.xopen.xcfia.xsw5p.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10p.nsg13_hv_nmos[vth]
 save @n.xdut.xamp.xopen.xcfia.xsw1n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw2n.nsg13_hv_nmos[vth]
 save @n.xdut.xamp.xopen.xcfia.xsw5n.nsg13_hv_nmos[vth] @n.xdut.xamp.xopen.xcfia.xsw10n.nsg13_hv_nmos[vth]
-tran 10n 80u 0 20n
+tran 10n 55u 0 20n
 
 * OPEN TAPS
 * A switch is open while its VGS, hsel against e1 or e2, is under its own threshold
@@ -65,7 +67,7 @@ let vgs_10n = v(xdut.xamp.xopen.hsel3) - v(xdut.xamp.xopen.e2)
 let open_p = (vgs_1p lt @n.xdut.xamp.xopen.xcfia.xsw1p.nsg13_hv_nmos[vth]) & (vgs_2p lt @n.xdut.xamp.xopen.xcfia.xsw2p.nsg13_hv_nmos[vth]) & (vgs_5p lt @n.xdut.xamp.xopen.xcfia.xsw5p.nsg13_hv_nmos[vth]) & (vgs_10p lt @n.xdut.xamp.xopen.xcfia.xsw10p.nsg13_hv_nmos[vth])
 let open_n = (vgs_1n lt @n.xdut.xamp.xopen.xcfia.xsw1n.nsg13_hv_nmos[vth]) & (vgs_2n lt @n.xdut.xamp.xopen.xcfia.xsw2n.nsg13_hv_nmos[vth]) & (vgs_5n lt @n.xdut.xamp.xopen.xcfia.xsw5n.nsg13_hv_nmos[vth]) & (vgs_10n lt @n.xdut.xamp.xopen.xcfia.xsw10n.nsg13_hv_nmos[vth])
 let all_open = open_p | open_n
-meas tran open_time integ all_open from=25u to=80u
+meas tran open_time integ all_open from=25u to=55u
 let all_taps_open_ns = 1e9*open_time
 echo "all_taps_open_ns = $&all_taps_open_ns"
 

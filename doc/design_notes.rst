@@ -148,12 +148,14 @@ Gain change on a 50 MHz clock
 -----------------------------
 
 The gain-change bench (``bench/gainstep.sp``) runs the amplifier with gainctl from a supply ramp
-on a 50 MHz clock, steps the pins from gain 1 to 10 at 30 us and back at 55 us under a 100 kHz
-tone of 37.4 mVpp, and fits the settled tone, with its second and third harmonics, over the
-last period before the next change. The output has settled once it stays within 0.1 % of the
+on a 50 MHz clock under a 100 kHz tone of 37.4 mVpp. One run steps the pins from gain 1 to 10
+at 30 us, and another holds gain 10 from the release of reset and steps to gain 1 at 30 us
+(``upward`` is 1 or 0). The settled tone, with its second and third harmonics, is fitted over
+the last period of the run, and the output has settled once it stays within 0.1 % of the
 fundamental's amplitude of that fit. The table gives the settling from the pin change and the
-gain error over the period after ready rises, with the core extracted, from the clean-clone CI
-run at ba4df00. ready rises 2.65 us after the pins at both corners.
+gain error over the period after ready rises, with the core extracted, from ``signoff sim
+signoff/coolina.toml gainstep --corner slow_cold,slow_hot`` on this revision. ready rises
+2.65 us after the pins in every run.
 
 .. list-table::
    :header-rows: 1
@@ -164,24 +166,26 @@ run at ba4df00. ready rises 2.65 us after the pins at both corners.
      - gain error after ready
    * - slow_cold
      - 1.86 us
-     - 0.44 us
+     - 1.92 us
      - 0.024 dB
    * - slow_hot
      - 1.37 us
-     - 0.68 us
+     - 0.73 us
      - 0.030 dB
 
 - Before the stall protection released its y pull-ups through an RC, the change from 1 to 10
-  settled in 0.31 us at slow_cold and 1.05 us at slow_hot. The change at 30 us now comes while
+  settled in 0.31 us at slow_cold and 1.05 us at slow_hot, and the change back, made at 55 us
+  in the same run, in 0.44 and 0.67 us. The change at 30 us now comes while
   ``lift`` is still charging (1.9 V at 30 us and 2.6 V at 39 us at slow_cold, on the
   schematic), so the pull-ups still conduct a little and the output drifts with them. The
   figure is therefore the settling of a gain change 20 us after power-up, which is the harder
   case. In use the sensor network holds the inputs for milliseconds after power-up.
-- A count of 128 clocks leaves 0.8 us between settling and ready at slow_cold, so it stays.
+- A count of 128 clocks leaves 0.74 us between settling and ready at slow_cold, so it stays.
 - The first version kept the 50 MHz clock running for 80 us. It took 20 minutes at tt, because
   every clock edge is a breakpoint of the transient and its steps grow again from a tenth of a
   nanosecond each time. The clock now runs in bursts that hold the release of reset and each
-  whole count, and a run takes about 6 minutes.
+  whole count. Both changes in one run took 14 min of CPU with the core extracted, which was
+  the end of the CI run, so each change is now a run of its own (8 min each).
 - With the reset burst cut to 1 us, ready is still counting from reset when the first change
   comes, so it never falls at that change. The measurement asks only that ready rises again
   after the change, which it cannot do without having been low.

@@ -4,7 +4,7 @@
 
 module gainctl #(
     // Clocks from the opening of the old tap, or from the release of reset, until ready. 128 is
-    // 2.56 us at 50 MHz against at most 1.86 us of settling to 0.1 % at the slow corners.
+    // 2.56 us at 50 MHz against at most 1.92 us of settling to 0.1 % at the slow corners.
     parameter int SETTLE_CYCLES = 128
 ) (
     input  logic       clk,
