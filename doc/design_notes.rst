@@ -153,8 +153,8 @@ at 30 us, and another holds gain 10 from the release of reset and steps to gain 
 (``upward`` is 1 or 0). The settled tone, with its second and third harmonics, is fitted over
 the last period of the run, and the output has settled once it stays within 0.1 % of the
 fundamental's amplitude of that fit. The table gives the settling from the pin change and the
-gain error over the period after ready rises, with the core extracted, from ``signoff sim
-signoff/coolina.toml gainstep --corner slow_cold,slow_hot`` on this revision. ready rises
+gain error over the period after ready rises, with the core extracted, from the clean-clone
+CI run at 44ff5c0. ready rises
 2.65 us after the pins in every run.
 
 .. list-table::
@@ -821,3 +821,11 @@ slow_hot (6 min), and the three sign-off runs went one after another.
 - The three sign-off runs now go together (``make test`` starts them as three jobs), so that
   the short benches of one fill the cores while the long transients of another finish. The
   flow and the logic bench therefore work in their own run folders.
+
+With these changes the clean-clone runs took 1689 s of wall time and 168 min of CPU at ba4df00,
+2066 s and 197 min at 05ff6fe, and 1986 s and 222 min at 44ff5c0, where each gain change of the
+bench became a run of its own. Other simulations shared the machine during parts of the first
+two. Running the views together puts 16 jobs on 8 cores, which raises the CPU time that each
+job reports. The end of every run is the extracted view's gain-change runs, which start last
+because signoff takes the rows in order and the locked rows come first. The whole run is still
+over the 30 min aimed at.

@@ -31,7 +31,7 @@ schematic in LVS, and its bandwidth row is met at every corner with the core ext
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
 (`-D view=schematic -D core_layout= -D core_extracted=`), and `signoff/core.toml`; the other
 blocks are schematic in both. All three gave `SIGNOFF PASS` in the clean-clone CI run at
-ba4df00, whose circuit, benches and logic are this revision's. The figures below are the worst
+44ff5c0, whose circuit, benches and logic are this revision's. The figures below are the worst
 over the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from those
 runs. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row from the same
 runs. `signoff/pending` is empty.
@@ -57,7 +57,7 @@ runs. `signoff/pending` is empty.
 | SFDR at 100 kHz, model (stretch) | at least 75 dB | 75.3 dB | 75.2 dB | slow_cold |
 | logic bench against its reference model: failures; reset test: unknowns | none | 0; 0 | 0; 0 | |
 | gainctl after the stock flow: routing and antenna violations; worst slack, slow and fast, 5 % derate | none; at least 0 | 0; 0.091 ns | 0; 0.091 ns | fast hold |
-| 50 MHz gain change: ready after 0.1 % settling; gain error after ready | ready later; at most 0.1 dB | 0.80 us later; 0.030 dB | 0.81 us later; 0.029 dB | slow_cold; slow_hot |
+| 50 MHz gain change: ready after 0.1 % settling; gain error after ready | ready later; at most 0.1 dB | 0.74 us later; 0.030 dB | 0.75 us later; 0.029 dB | slow_cold; slow_hot |
 | PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 95.2 dB | 94.9 dB | tt |
 | output offset at gain 10, 30 mismatch samples | within 100 mV | -68.8 mV | 56.5 mV | tt |
 
@@ -70,8 +70,8 @@ tap wired to the wrong resistor unit in the layout (LVS), M3's cascode drawn at 
 width (the M3 to M1 copy row), F3B and F4B drawn at a sixteenth of their gate area (the 100 Hz
 noise row; the model bench at tt on a patched copy fitted a noise corner of 6.7 kHz instead of
 1.4 kHz) and the settling count
-loaded one clock early (the logic bench). That CI run took 1689 s of wall time and 168 min of
-CPU on 8 cores.
+loaded one clock early (the logic bench). That CI run took 1986 s of wall time and 222 min of
+CPU on 8 cores, over the 30 min aimed at.
 
 The fitted model puts the SFDR below 72 dB above 221 kHz at tt and above 146 kHz at slow_cold
 (`make sfdr-sweep`, `doc/sfdr_sweep.csv`), so at 37.4 mVpp the top of the band is limited by
