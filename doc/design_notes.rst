@@ -177,7 +177,7 @@ CI run at 44ff5c0. ready rises
   settled in 0.31 us at slow_cold and 1.05 us at slow_hot, and the change back, made at 55 us
   in the same run, in 0.44 and 0.67 us. The change at 30 us now comes while
   ``lift`` is still charging (1.9 V at 30 us and 2.6 V at 39 us at slow_cold, on the
-  schematic), so the pull-ups still conduct a little and the output drifts with them. The
+  schematic, so the RC there is several times its 5 us at tt), so the pull-ups still conduct a little and the output drifts with them. The
   figure is therefore the settling of a gain change 20 us after power-up, which is the harder
   case. In use the sensor network holds the inputs for milliseconds after power-up.
 - A count of 128 clocks leaves 0.74 us between settling and ready at slow_cold, so it stays.

@@ -137,7 +137,7 @@ XSY2 y2 lift avdd avdd sg13_hv_pmos w=4u l=1u
 * The y pull-ups take their gate from running through an RC, so the outputs come down over
 * tens of us. Released at once, the outputs fell 0.4 V within 1.5 us, vs dipped 34 mV with
 * b1 and b2, S1 and S2 sank less, x1 rose and running toggled.
-XSYR running lift vss rhigh w=0.5u l=850u             ; 2.5 MOhm, 5 us with XSYC, slow against the loops
+XSYR running lift vss rhigh w=0.5u l=850u             ; 2.5 MOhm, 5 us with XSYC at tt, slow against the loops
 XSYC lift vss cap_cmim w=36u l=36u                    ; 2 pF, holds the pull-ups on through the supply ramp
 XSYN lift stalled vss vss sg13_hv_nmos w=1u l=1u      ; strong against XSYR, so a stall pulls the y nodes up at once
 
