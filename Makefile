@@ -75,13 +75,14 @@ flow:
 
 # MAIN JOB
 # The whole amplifier with its logic, from a supply ramp through the four gains at typical
-gains: rtl
+# on the extracted core. The configuration loads the compiled model, so it is built too.
+gains: rtl model extracted
 	$(SIGNOFF) sim signoff/coolina.toml system --corner tt
 
 # CROSSINGS
 # Each block's shortest benches at the crossings of the ranges, outside CI. A run that misses a
 # row exits non-zero, which must not stop the target, because the page lists failures too.
-CROSSINGS := slow_cold_3v6 fast_hot_3v0 slow_hot_fast_rc fast_cold_slow_rc
+CROSSINGS := slow_cold_3v6 fast_hot_3v0 slow_hot_fast_rc fast_cold_slow_rc fast_cold_3v0_fast_rc
 CROSSING_BENCHES := lvlshift headroom gain loop_inner loop_cm loop_diff bw noise startup
 CROSSINGS_OUT ?= $(BUILD)/crossings
 CROSSINGS_JOBS ?= 2

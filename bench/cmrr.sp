@@ -95,5 +95,10 @@ let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v
 echo "input_cm_v = $&input_cm_v"
 echo "output_cm_v = $&output_cm_v"
 echo "dead_analyses = $&dead_analyses"
+
+* OUTPUT COMMON MODE
+* Signed and judged by no row. The datasheet gives its spread over the mismatch samples.
+let output_cm_error_mv = 1000*(output_cm_v - v(avdd)/2)
+echo "output_cm_error_mv = $&output_cm_error_mv"
 .endc
 .end

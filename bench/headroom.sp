@@ -117,7 +117,7 @@ foreach g 10 1
     * PSP gives vds and vdss of a pMOS as source less drain, so one difference serves both
     let margin_min_v = 10
     set least = none
-    foreach dev f1 f2 fh1 fh2 fh5 fb ps mr1 mr2 mrc1 mrc2 mc1 mc2 mc3 mc4 f3a f4a f3b f4b
+    foreach dev f1 f2 fh1 fh2 fh5 fb pst psf mr1 mr2 mrc1 mrc2 mc1 mc2 mc3 mc4 f3a f4a f3b f4b
       let margin = @n.xdut.xcfia.x{$dev}.nsg13_hv_pmos[vds] - @n.xdut.xcfia.x{$dev}.nsg13_hv_pmos[vdss]
       echo "margin_{$dev}_v = $&margin"
       if margin lt margin_min_v
@@ -125,7 +125,7 @@ foreach g 10 1
         set least = $dev
       end
     end
-    foreach dev kc1 kc2 kc3 kc4 kc5 s1 s2 s3 s4 s5 nf
+    foreach dev kc1 kc2 kc3 kc4 kc5 s1t s2t s3t s4t s1f s2f s3f s4f s5 nf
       let margin = @n.xdut.xcfia.x{$dev}.nsg13_hv_nmos[vds] - @n.xdut.xcfia.x{$dev}.nsg13_hv_nmos[vdss]
       echo "margin_{$dev}_v = $&margin"
       if margin lt margin_min_v

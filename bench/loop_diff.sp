@@ -64,5 +64,19 @@ echo "ti - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 let ti = i(vinj1)/(1-i(vinj1))
 let tv = ac1.tv
 wrdata loop.dat tv ti
+
+* OUTPUT FOLLOWER POLE
+* The source followers' -3 dB point with their 5 pF loads, over the loop's crossing
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tloop_mag = mag(tloop)
+meas ac loop_crossing_hz when tloop_mag=1 fall=1
+setplot ac1
+let follower_mag = mag(v(outp,outn)/v(y1b,y2b))
+let follower_edge = follower_mag[0]/sqrt(2)
+meas ac follower_pole_hz when follower_mag=$&follower_edge fall=1
+let follower_pole_mhz = follower_pole_hz/1e6
+let follower_pole_ratio = follower_pole_hz/ac2.loop_crossing_hz
+echo "follower_pole_mhz = $&follower_pole_mhz"
+echo "follower_pole_ratio = $&follower_pole_ratio"
 .endc
 .end

@@ -41,5 +41,16 @@ echo "noise 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 
 setplot noise1
 wrdata noise.dat all
+
+* BENCH SENSOR
+* The same network with the 100 Ohm sources shorted and 1 nF in place of the 1 mF, so
+* the sensor's own bias resistors and its reactance feed the inputs
+alter r.xsource.rsp = 1m
+alter r.xsource.rsn = 1m
+alter c.xsource.cp = 1n
+alter c.xsource.cn = 1n
+noise v(outp,outn) vsp dec 10 50 2meg 1
+setplot noise3
+wrdata noise_sensor.dat all
 .endc
 .end

@@ -1,22 +1,3 @@
-"""Gain errors of the four settings at 10 kHz.
-
-Each setting is an AC run of its own, which writes gain_gN.dat (N is 1, 2, 5 or 10) in the run
-folder (or FOLDER) with
-
-    let gain = v(outp,outn)/v(inp,inn)
-    set wr_singlescale
-    set wr_vecnames
-    wrdata gain_gN.dat gain
-
-so its columns are frequency and the real and imaginary parts of the differential gain. A file
-holds one point at 10 kHz or a sweep across it, interpolated in dB against log frequency. The
-error is the gain in dB over its nominal ratio. A phase more than 90 degrees away from zero means
-swapped inputs or outputs, which is refused. The deck also writes levels.txt, from which
-dead_analyses counts the settings whose operating point is dead or false (measure.operating_point).
-
-    python3 -m measure.gain [FOLDER]
-"""
-
 import argparse
 import os
 
@@ -43,7 +24,6 @@ def gain_at(table, frequency=FREQUENCY):
 
 
 def error_db(gain, nominal):
-    """Error of a complex gain against its nominal ratio, in dB."""
     phase = np.angle(gain, deg=True)
     if abs(phase) > 90:
         raise MeasureError(f"gain {nominal:g} has a phase of {phase:.0f} degrees (inverted output)")
@@ -57,8 +37,23 @@ def error_figures(gains):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.gain")
-    parser.add_argument("folder", nargs="?")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.gain",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""\
+Gain error of each setting at 10 kHz in dB against its nominal ratio (err_db_gN), and the
+worst of the four (err_db). Each setting is an AC run of its own that writes gain_gN.dat
+(N is 1, 2, 5 or 10), with one point at 10 kHz or a sweep across it, which is interpolated in
+dB against log frequency. dead_analyses counts the settings on a dead or false operating point,
+from the deck's levels.txt.""",
+        epilog="""\
+The deck writes each file as
+
+    let gain = v(outp,outn)/v(inp,inn)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata gain_gN.dat gain""")
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")

@@ -1,21 +1,3 @@
-"""Settling and ready timing of gain changes from one transient of the whole amplifier.
-
-Reads gainstep.dat in the run folder (or FILE), written after the transient by
-
-    linearize v(inp) v(inn) v(outp) v(outn) v(ready) v(gain0) v(gain1)
-    set wr_singlescale
-    set wr_vecnames
-    wrdata gainstep.dat v(inp,inn) v(outp,outn) v(ready) v(gain0) v(gain1)
-
-A gain change is a step of the gain pins. Its settled tone, with its second and third
-harmonics and an offset, is fitted over the last whole periods before the next change (or the
-end of the record), and the output is settled from the last time that it strays from that tone
-by more than 0.1 % of the fundamental's amplitude. ready must
-rise again after the change, and its gain is fitted over the period that follows the rise.
-
-    python3 -m measure.gainstep --freq 100e3 --periods 1 [FILE]
-"""
-
 import argparse
 
 import numpy as np
@@ -117,10 +99,30 @@ def change_figures(time, inputs, outputs, ready, gain0, gain1, frequency, period
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.gainstep")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.gainstep",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""\
+Settling and ready timing of the gain changes in one transient of the whole amplifier. A change
+is a step of the gain pins. The settled tone of each change, with its second and third
+harmonics and an offset, is fitted over the last --periods periods before the next change or
+the end of the record. The output is settled after the last time it strays from that tone by
+more than 0.1 % of the fundamental's amplitude. ready must rise again after each change, and
+the gain error is fitted over the --periods periods that follow its rise.
+
+Figures: settle_us (slowest settling), ready_margin_us (least time from settling to ready),
+ready_gain_err_db (worst gain error after ready), and settle_us_N, ready_us_N and
+ready_gain_err_db_N of each change N, all times from the change.""",
+        epilog="""\
+The deck writes gainstep.dat after the transient with
+
+    linearize v(inp) v(inn) v(outp) v(outn) v(ready) v(gain0) v(gain1)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata gainstep.dat v(inp,inn) v(outp,outn) v(ready) v(gain0) v(gain1)""")
     parser.add_argument("--freq", type=float, required=True, help="tone in Hz")
     parser.add_argument("--periods", type=int, required=True, help="whole periods a window")
-    parser.add_argument("file", nargs="?")
+    parser.add_argument("file", nargs="?", help="the data file (default: $SIGNOFF_DIR/gainstep.dat)")
     args = parser.parse_args(argv)
 
     table = read(data_path(args.file, "gainstep.dat"))

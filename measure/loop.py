@@ -1,35 +1,3 @@
-"""Phase margin from a double-injection loop probe.
-
-The loop is broken at one point, with node y on the driving side and node x on the loaded side,
-and is measured twice (Middlebrook's double injection, 1975):
-
-    tv = -v(y)/v(x)   an AC voltage source in series, v(x) - v(y) across it
-    ti = -i(y)/i(x)   an AC current source into x, where i(y) flows from y into the break and
-                      i(x) from the break into x, both in the loop's forward direction
-
-Neither ratio alone is the loop gain when the driving side has finite output impedance or the
-loaded side finite input impedance. Their combination is exact for a loop of any impedances:
-
-    T = (tv*ti - 1)/(tv + ti + 2)
-
-T is positive at low frequency for negative feedback, and the margin is 180 degrees plus its
-phase, unwrapped from the lowest frequency, where |T| crosses 1. Where it crosses more than once,
-the worst margin is reported with its own crossing. The deck computes tv and ti in one AC plot
-and writes loop.dat in the run folder (or FILE) with
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata loop.dat tv ti
-
-so its columns are frequency, then the real and imaginary parts of tv and of ti. Note that
-ngspice's i(vinj) flows from its first node to its second, so with `vinj x y` and 1 A from
-`iinj 0 x`, i(y) is -i(vinj) and ti = i(vinj)/(1 - i(vinj)). dead_analyses counts the two
-runs whose operating point is dead or false, from levels.txt in the run folder
-(measure.operating_point).
-
-    python3 -m measure.loop [FILE]
-"""
-
 import argparse
 
 import numpy as np
@@ -41,7 +9,8 @@ MAX_PHASE_STEP = 45  # degrees between sweep points, beyond which unwrapping is 
 
 
 def loop_gain(tv, ti):
-    """Middlebrook's combination, written to stay exact when ti is infinite."""
+    """Middlebrook's T = (tv ti - 1)/(tv + ti + 2), which is exact for a break of any
+    impedances, rearranged to stay exact when ti is infinite."""
     inverse = 1 / np.asarray(ti, dtype=complex)
     return (tv - inverse) / (1 + (tv + 2) * inverse)
 
@@ -81,8 +50,33 @@ def margin_figures(frequency, gain):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.loop")
-    parser.add_argument("file", nargs="?")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.loop",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""\
+Phase margin of a loop broken at one point and probed by double injection (Middlebrook, 1975).
+Node y is on the driving side of the break and node x on the loaded side, and the loop is
+measured twice:
+
+    tv = -v(y)/v(x)   an AC voltage source in series, v(x) - v(y) across it
+    ti = -i(y)/i(x)   an AC current source into x, i(y) flowing from y into the break and
+                      i(x) from the break into x
+
+T is positive at low frequency for negative feedback. The margin is 180 degrees plus the phase
+of T, unwrapped from the lowest frequency, where |T| crosses 1. Where it crosses more than
+once, the worst margin is given with its own crossing (pm_deg, ugf_mhz), with dc_gain_db and
+the number of crossings. dead_analyses counts the two runs on a dead or false operating point,
+from the deck's levels.txt.""",
+        epilog="""\
+The deck computes tv and ti in one AC plot and writes
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop.dat tv ti
+
+ngspice's i(vinj) flows from its first node to its second, so with `vinj x y` and 1 A from
+`iinj 0 x`, i(y) is -i(vinj) and ti = i(vinj)/(1 - i(vinj)).""")
+    parser.add_argument("file", nargs="?", help="the data file (default: $SIGNOFF_DIR/loop.dat)")
     args = parser.parse_args(argv)
 
     table = read(data_path(args.file, "loop.dat"), pairs=True)

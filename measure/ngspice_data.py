@@ -1,14 +1,3 @@
-"""Reader for the text files written by ngspice's wrdata.
-
-Every deck writes them with `set wr_singlescale` and `set wr_vecnames`, so the first line names
-the columns and the first column is the plot's scale (time or frequency). ngspice 45 writes a
-complex vector as two columns under the same name, real part first. A name longer than 15
-characters is followed by one space only, and some noise vectors have spaces in their names, so
-the noise reader passes the prefixes that start a new name. A later column named like the scale
-(the `frequency` vector of `wrdata FILE all`, or the scale repeated before every vector when
-wr_singlescale is off) must equal the scale and is dropped.
-"""
-
 import os
 import re
 import sys
@@ -58,7 +47,9 @@ def _is_number(text):
 
 
 def read(path, pairs=False, starts=None):
-    """Return a Table. pairs joins repeated names into complex vectors (AC plots)."""
+    """A wrdata file written with wr_singlescale and wr_vecnames, whose first column is the
+    scale. pairs joins repeated names into complex vectors (AC plots), and starts gives the
+    prefixes that begin a name where names hold spaces (noise plots)."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -68,6 +59,8 @@ def read(path, pairs=False, starts=None):
         raise MeasureError(f"{path}: needs a header line and at least one data row")
 
     # HEADER
+    # wrdata pads a name to 15 characters but follows a longer one by a single space, and
+    # some noise vectors have spaces in their names, so those are joined by their prefixes
     tokens = lines[0].split()
     if _is_number(tokens[0]):
         raise MeasureError(f"{path}: no header line (write it with set wr_vecnames)")
@@ -100,6 +93,9 @@ def read(path, pairs=False, starts=None):
         raise MeasureError(f"{path}: {names[0]} does not increase from row to row")
 
     # COLUMNS
+    # ngspice 45 writes a complex vector as two columns of one name, real part first. A later
+    # column named like the scale (wrdata FILE all, or wr_singlescale off) must equal it and is
+    # dropped.
     columns = []
     index = 1
     while index < len(names):
@@ -138,7 +134,6 @@ def write(path, scale_name, scale, vectors):
 
 
 def data_path(argument, default_name):
-    """The file named on the command line, or default_name in the run folder."""
     if argument:
         return argument
     folder = os.environ.get("SIGNOFF_DIR")
@@ -148,7 +143,6 @@ def data_path(argument, default_name):
 
 
 def interpolate_log(frequency, values, target, what):
-    """Linear interpolation of values against log frequency, inside the sweep only."""
     if not frequency[0] <= target <= frequency[-1]:
         raise MeasureError(f"{what}: {target:g} Hz is outside the sweep "
                            f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
@@ -164,7 +158,6 @@ def print_figures(figures):
 
 
 def run(main):
-    """Call main() and turn a MeasureError into a message and exit status 1."""
     try:
         main()
     except MeasureError as error:

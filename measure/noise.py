@@ -1,33 +1,3 @@
-"""Input-referred noise and the noise budget by device.
-
-Reads noise.dat in the run folder (or FILE), the noise1 plot of a .noise run. ngspice keeps the
-per-device vectors only when the analysis is given a points-per-summary value (the last 1):
-
-    noise v(outp,outn) vin dec 10 10 10k 1
-    setplot noise1
-    set wr_singlescale
-    set wr_vecnames
-    wrdata noise.dat all
-
-ngspice refuses .noise under option KLU, so such a deck sets `.options sparse`. Every vector is a
-noise density in V/rtHz, an amplitude and not a power (a deck that sets sqrnoise fails the budget
-check). inoise_spectrum is the total referred to the input source and onoise_spectrum the total
-at the output. onoise_DEVICE is the output share of one device, and onoise_DEVICE_PART its parts
-(thermal, flicker and so on, some with spaces in the name). DEVICE is ngspice's flat name: r1 at
-the top level, n.xm1.nsg13_hv_nmos for the PSP model in the kit's MOS instance xm1, n.xr2.nr1 for
-the r3_cmc model in rsil or rppd, and q.xq1.qnpn13g2 beside r.xq1.rsub and r.xq1.rt in npn13G2.
-
-The budget is taken at 1 kHz. The models inside one kit device are grouped under its instance
-(xm1), each group is referred to the input through the gain onoise_spectrum/inoise_spectrum, and
-the root sum of squares of the groups must agree with inoise_spectrum. Densities are interpolated
-as power against log frequency, so the parts still add up between sweep points. The whole budget
-is written to noise_budget.csv in the run folder, or beside FILE when SIGNOFF_DIR is not set.
-The gain at 1 kHz, with the levels in levels.txt in the same folder, gives dead_analyses
-(measure.operating_point).
-
-    python3 -m measure.noise [FILE]
-"""
-
 import argparse
 import csv
 import os
@@ -134,8 +104,43 @@ def write_budget(path, budget, gain):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.noise")
-    parser.add_argument("file", nargs="?")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.noise",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""\
+Input-referred noise at 1 kHz and 100 Hz (en_1k_nv, en_100_nv) and the noise budget by device
+at 1 kHz, from the noise1 plot of a .noise run. Every vector is a density in V/rtHz, an
+amplitude and not a power, so a deck that sets sqrnoise fails the budget check.
+inoise_spectrum is the total referred to the input source, onoise_spectrum the total at the
+output, onoise_DEVICE the output share of one device and onoise_DEVICE_PART its parts (thermal,
+flicker and so on, some with spaces in the name). DEVICE is ngspice's flat name: r1 at the top
+level, n.xm1.nsg13_hv_nmos for the PSP model in the kit's MOS instance xm1, n.xr2.nr1 for the
+r3_cmc model in rsil or rppd, and q.xq1.qnpn13g2 beside r.xq1.rsub and r.xq1.rt in npn13G2.
+
+The models inside one kit device are grouped under its instance (xm1), and each group is
+referred to the input through the gain onoise_spectrum/inoise_spectrum. The root sum of squares
+of the groups (budget_sum_nv) must agree with inoise_spectrum within 3 % (budget_error_pct).
+Densities are interpolated as power against log frequency, so that the parts still add up
+between sweep points. The three largest groups are printed (top1_nv to top3_nv), and the whole
+budget is written to noise_budget.csv in the run folder, or beside FILE when SIGNOFF_DIR is not
+set. The gain at 1 kHz (gain_1k), with the levels in levels.txt in the same folder, gives
+dead_analyses.""",
+        epilog="""\
+ngspice keeps the per-device vectors only when the analysis is given a points-per-summary
+value (the last 1), and refuses .noise under option KLU, so the deck sets `.options sparse` and
+writes
+
+    noise v(outp,outn) vin dec 10 10 10k 1
+    setplot noise1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise.dat all""")
+    parser.add_argument("file", nargs="?", help="the data file (default: $SIGNOFF_DIR/noise.dat)")
+    parser.add_argument("--sensor", metavar="NAME",
+                        help="a second noise1 plot beside FILE, run with the bench sensor as the "
+                             "source; its totals at 1 and 10 kHz (sensor_1k_nv, sensor_10k_nv) and "
+                             "its largest group are printed, and its budget goes to "
+                             "noise_sensor_budget.csv")
     args = parser.parse_args(argv)
 
     path = data_path(args.file, "noise.dat")
@@ -144,9 +149,22 @@ def main(argv=None):
     write_budget(os.path.join(folder, "noise_budget.csv"), budget, gain)
     figures["gain_1k"] = gain
     figures.update(level_figures(folder, {"noise": gain}))
+    sensor_budget = []
+    if args.sensor:
+        table = read(os.path.join(os.path.dirname(os.path.abspath(path)), args.sensor),
+                     starts=NAME_STARTS)
+        sensor, sensor_budget, sensor_gain = noise_figures(table)
+        write_budget(os.path.join(folder, "noise_sensor_budget.csv"), sensor_budget, sensor_gain)
+        inoise = table.vector("inoise_spectrum")
+        for name, point in (("sensor_1k_nv", 1e3), ("sensor_10k_nv", 10e3)):
+            figures[name] = np.exp(interpolate_log(table.scale, np.log(inoise), point,
+                                                   "inoise_spectrum")) * 1e9
+        figures["sensor_top1_nv"] = sensor["top1_nv"]
     print_figures(figures)
     for rank, (value, name) in enumerate(budget[:3], start=1):
         print(f"# top{rank} {name} {value:.3g} nV/rtHz at {BUDGET_FREQUENCY:g} Hz")
+    for rank, (value, name) in enumerate(sensor_budget[:3], start=1):
+        print(f"# sensor top{rank} {name} {value:.3g} nV/rtHz at {BUDGET_FREQUENCY:g} Hz")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,3 @@
-"""Dead and false operating points.
-
-A deck appends one line to levels.txt in the run folder for every analysis it runs, after a
-header line:
-
-    echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
-    echo "g10 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
-
-setting is the nominal gain that the analysis measures, or - where the analysis measures no
-gain (a loop probe). The levels are the DC input and output common modes of the analysis's own
-operating point. The file is read from the run folder, or beside the data file when SIGNOFF_DIR
-is not set. An analysis is dead or false when its input common mode is more than 0.1 V
-from 1.65 V, its output common mode more than 0.1 V from avdd/2, or its gain more than 20 %
-from the setting. Live points keep their gain within 2 % of the setting and the dead ones
-found so far gave at most 15 % of it, so 20 % parts them with room on both sides.
-"""
-
 import os
 
 import numpy as np
@@ -23,8 +6,14 @@ from measure.ngspice_data import MeasureError
 
 INPUT_CM = 1.65
 INPUT_CM_LIMIT = 0.1
-OUTPUT_CM_LIMIT = 0.1
+OUTPUT_CM_LIMIT = 0.1  # from avdd/2
 GAIN_LIMIT = 0.2  # relative to the setting
+
+# A deck writes the header once, then a line for every analysis with the DC common modes of
+# that analysis's own operating point. The setting is the nominal gain, or - for an analysis
+# that measures no gain (a loop probe).
+#     echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
+#     echo "g10 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 HEADER = ["analysis", "setting", "input_cm_v", "output_cm_v", "avdd_v"]
 
 
@@ -71,8 +60,7 @@ def faults(setting, input_cm, output_cm, avdd, gain=None):
 
 
 def dead_analyses(levels, gains):
-    """Count the dead analyses. gains holds the measured gain magnitude of every analysis
-    that has a setting; a gain is not judged where the setting is -."""
+    """gains holds the measured gain magnitude of every analysis that has a setting."""
     missing = set(gains) - set(levels)
     if missing:
         raise MeasureError(f"levels.txt has no line for {', '.join(sorted(missing))}")
@@ -87,6 +75,7 @@ def dead_analyses(levels, gains):
 
 
 def run_folder(data_file):
+    # Outside signoff the levels are read beside the data file
     return os.environ.get("SIGNOFF_DIR") or os.path.dirname(os.path.abspath(data_file))
 
 
@@ -99,7 +88,7 @@ def level_figures(folder, gains):
 
 
 def write_levels(path, rows):
-    """Write levels.txt as the decks do, from (analysis, setting or None, input, output, avdd)."""
+    """rows of (analysis, setting or None, input, output, avdd)."""
     with open(path, "w") as handle:
         handle.write(" ".join(HEADER) + "\n")
         for name, setting, *values in rows:

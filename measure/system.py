@@ -1,21 +1,3 @@
-"""Gain of each setting from one transient of the whole amplifier.
-
-Reads system.dat in the run folder (or FILE), written after the transient by
-
-    linearize v(inp) v(inn) v(outp) v(outn)
-    set wr_singlescale
-    set wr_vecnames
-    wrdata system.dat v(inp,inn) v(outp,outn)
-
-so its columns are time, on a uniform step, and the differential input and output. Each window
-holds whole periods of the tone and is named by its start time and the gain that the logic has
-selected by then. A sine and cosine at the tone's frequency, with an offset, are fitted by least
-squares to the input and to the output over the window. The gain is the ratio of the fitted
-amplitudes, and its error is taken in dB against the nominal ratio, as for the gain bench.
-
-    python3 -m measure.system --freq 10e3 --periods 2 --window 60e-6:1 --window 300e-6:2 [FILE]
-"""
-
 import argparse
 
 import numpy as np
@@ -74,12 +56,30 @@ def parse_window(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.system")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.system",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""\
+Gain error of each setting from one transient of the whole amplifier (gain_err_db_gN), and the
+worst of them (gain_err_db). Each window holds whole periods of the tone and is named by its
+start time and the gain that the logic has selected by then. A sine and cosine at the tone's
+frequency, with an offset, are fitted by least squares to the input and to the output over the
+window, and the gain is the ratio of the fitted amplitudes. A window whose fit leaves more than
+5 % of the amplitude is refused.""",
+        epilog="""\
+The deck writes system.dat after the transient with
+
+    linearize v(inp) v(inn) v(outp) v(outn)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata system.dat v(inp,inn) v(outp,outn)
+
+Example: python3 -m measure.system --freq 10e3 --periods 1 --window 60e-6:1 --window 200e-6:2""")
     parser.add_argument("--freq", type=float, required=True, help="tone in Hz")
     parser.add_argument("--periods", type=int, required=True, help="whole periods a window")
     parser.add_argument("--window", type=parse_window, action="append", required=True,
                         help="START:GAIN, start time in s and the nominal gain")
-    parser.add_argument("file", nargs="?")
+    parser.add_argument("file", nargs="?", help="the data file (default: $SIGNOFF_DIR/system.dat)")
     args = parser.parse_args(argv)
 
     table = read(data_path(args.file, "system.dat"))

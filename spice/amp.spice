@@ -29,127 +29,135 @@ Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
 Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
 * BEGIN GENERATED HINTS
 * Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit.
-.nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.1324 : 1.1458) : tnow<60 ? 1.2763 : vdd<3.3 ? 1.4422 : 1.4418}
-.nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.1324 : 1.1458) : tnow<60 ? 1.2763 : vdd<3.3 ? 1.4422 : 1.4418}
-.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(br)={tnow<-10 ? (vdd<3.3 ? vdd-1.4186 : vdd-1.7163) : tnow<60 ? vdd-1.5834 : vdd<3.3 ? vdd-1.4678 : vdd-1.7398}
-.nodeset v(c1)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4095) : tnow<60 ? 1.4594 : vdd<3.3 ? 1.4985 : 1.5446}
-.nodeset v(c2)={tnow<-10 ? (vdd<3.3 ? 1.3862 : 1.4095) : tnow<60 ? 1.4594 : vdd<3.3 ? 1.4985 : 1.5446}
-.nodeset v(cr)={tnow<-10 ? (vdd<3.3 ? 1.2992 : 1.5624) : tnow<60 ? 1.4755 : vdd<3.3 ? 1.3687 : 1.6712}
-.nodeset v(ctla)={tnow<-10 ? (vdd<3.3 ? vdd-0.8621 : vdd-0.8626) : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
-.nodeset v(ctlb)={tnow<-10 ? (vdd<3.3 ? vdd-0.8621 : vdd-0.8626) : tnow<60 ? vdd-0.7525 : vdd<3.3 ? vdd-0.7048 : vdd-0.6196}
-.nodeset v(d1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6724 : vdd-0.6787) : tnow<60 ? vdd-0.6789 : vdd<3.3 ? vdd-0.6831 : vdd-0.6828}
-.nodeset v(d1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6724 : vdd-0.6787) : tnow<60 ? vdd-0.6789 : vdd<3.3 ? vdd-0.6831 : vdd-0.6828}
-.nodeset v(d2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6724 : vdd-0.6787) : tnow<60 ? vdd-0.6789 : vdd<3.3 ? vdd-0.6831 : vdd-0.6828}
-.nodeset v(d2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6724 : vdd-0.6787) : tnow<60 ? vdd-0.6789 : vdd<3.3 ? vdd-0.6831 : vdd-0.6828}
-.nodeset v(d3a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6729 : vdd-0.6789) : tnow<60 ? vdd-0.6793 : vdd<3.3 ? vdd-0.6837 : vdd-0.6831}
-.nodeset v(d3b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6729 : vdd-0.6789) : tnow<60 ? vdd-0.6793 : vdd<3.3 ? vdd-0.6837 : vdd-0.6831}
-.nodeset v(d4a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6729 : vdd-0.6789) : tnow<60 ? vdd-0.6793 : vdd<3.3 ? vdd-0.6837 : vdd-0.6831}
-.nodeset v(d4b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6729 : vdd-0.6789) : tnow<60 ? vdd-0.6793 : vdd<3.3 ? vdd-0.6837 : vdd-0.6831}
-.nodeset v(e1)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0864 : 1.1147}
-.nodeset v(e2)={tnow<-10 ? (vdd<3.3 ? 0.9036 : 0.9163) : tnow<60 ? 0.9985 : vdd<3.3 ? 1.0864 : 1.1147}
-.nodeset v(er)={tnow<-10 ? (vdd<3.3 ? 0.7873 : 1.0894) : tnow<60 ? 1.0084 : vdd<3.3 ? 0.9187 : 1.2580}
-.nodeset v(inn)={tnow<-10 ? (vdd<3.3 ? vdd-1.3023 : vdd-1.8894) : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
-.nodeset v(inp)={tnow<-10 ? (vdd<3.3 ? vdd-1.3023 : vdd-1.8894) : tnow<60 ? vdd-1.5933 : vdd<3.3 ? vdd-1.3002 : vdd-1.8831}
-.nodeset v(outn)={tnow<-10 ? (vdd<3.3 ? vdd/2+0.0023 : vdd/2+0.0022) : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
-.nodeset v(outp)={tnow<-10 ? (vdd<3.3 ? vdd/2+0.0023 : vdd/2+0.0022) : tnow<60 ? vdd/2+0.0034 : vdd<3.3 ? vdd/2+0.0049 : vdd/2+0.0065}
-.nodeset v(tn10)={tnow<-10 ? (vdd<3.3 ? 0.9044 : 0.9170) : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
-.nodeset v(tn2)={tnow<-10 ? (vdd<3.3 ? 1.0057 : 1.0187) : tnow<60 ? 1.1225 : vdd<3.3 ? 1.2455 : 1.2608}
-.nodeset v(tn5)={tnow<-10 ? (vdd<3.3 ? 0.9297 : 0.9424) : tnow<60 ? 1.0303 : vdd<3.3 ? 1.1274 : 1.1521}
-.nodeset v(tp10)={tnow<-10 ? (vdd<3.3 ? 0.9044 : 0.9170) : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
-.nodeset v(tp2)={tnow<-10 ? (vdd<3.3 ? 1.0057 : 1.0187) : tnow<60 ? 1.1225 : vdd<3.3 ? 1.2455 : 1.2608}
-.nodeset v(tp5)={tnow<-10 ? (vdd<3.3 ? 0.9297 : 0.9424) : tnow<60 ? 1.0303 : vdd<3.3 ? 1.1274 : 1.1521}
+.nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.2179 : 1.2315) : tnow<60 ? 1.3488 : vdd<3.3 ? 1.4822 : 1.5048}
+.nodeset v(a2)={tnow<-10 ? (vdd<3.3 ? 1.2179 : 1.2315) : tnow<60 ? 1.3488 : vdd<3.3 ? 1.4822 : 1.5048}
+.nodeset v(b1)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(b2)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(br)={tnow<-10 ? (vdd<3.3 ? vdd-1.4086 : vdd-1.7065) : tnow<60 ? vdd-1.5701 : vdd<3.3 ? vdd-1.4479 : vdd-1.7236}
+.nodeset v(c1)={tnow<-10 ? (vdd<3.3 ? 1.3850 : 1.4070) : tnow<60 ? 1.4769 : vdd<3.3 ? 1.5379 : 1.5864}
+.nodeset v(c2)={tnow<-10 ? (vdd<3.3 ? 1.3850 : 1.4070) : tnow<60 ? 1.4769 : vdd<3.3 ? 1.5379 : 1.5864}
+.nodeset v(cr)={tnow<-10 ? (vdd<3.3 ? 1.3156 : 1.5779) : tnow<60 ? 1.5137 : vdd<3.3 ? 1.4347 : 1.7358}
+.nodeset v(ctla)={tnow<-10 ? (vdd<3.3 ? vdd-0.8651 : vdd-0.8653) : tnow<60 ? vdd-0.7560 : vdd<3.3 ? vdd-0.7090 : vdd-0.6236}
+.nodeset v(ctlb)={tnow<-10 ? (vdd<3.3 ? vdd-0.8651 : vdd-0.8653) : tnow<60 ? vdd-0.7560 : vdd<3.3 ? vdd-0.7090 : vdd-0.6236}
+.nodeset v(d1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6630 : vdd-0.6693) : tnow<60 ? vdd-0.6778 : vdd<3.3 ? vdd-0.6948 : vdd-0.6904}
+.nodeset v(d1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6630 : vdd-0.6693) : tnow<60 ? vdd-0.6778 : vdd<3.3 ? vdd-0.6948 : vdd-0.6904}
+.nodeset v(d2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6630 : vdd-0.6693) : tnow<60 ? vdd-0.6778 : vdd<3.3 ? vdd-0.6948 : vdd-0.6904}
+.nodeset v(d2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6630 : vdd-0.6693) : tnow<60 ? vdd-0.6778 : vdd<3.3 ? vdd-0.6948 : vdd-0.6904}
+.nodeset v(d3a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6636 : vdd-0.6695) : tnow<60 ? vdd-0.6782 : vdd<3.3 ? vdd-0.6955 : vdd-0.6908}
+.nodeset v(d3b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6636 : vdd-0.6695) : tnow<60 ? vdd-0.6782 : vdd<3.3 ? vdd-0.6955 : vdd-0.6908}
+.nodeset v(d4a)={tnow<-10 ? (vdd<3.3 ? vdd-0.6636 : vdd-0.6695) : tnow<60 ? vdd-0.6782 : vdd<3.3 ? vdd-0.6955 : vdd-0.6908}
+.nodeset v(d4b)={tnow<-10 ? (vdd<3.3 ? vdd-0.6636 : vdd-0.6695) : tnow<60 ? vdd-0.6782 : vdd<3.3 ? vdd-0.6955 : vdd-0.6908}
+.nodeset v(e1)={tnow<-10 ? (vdd<3.3 ? 0.9536 : 0.9662) : tnow<60 ? 1.0668 : vdd<3.3 ? 1.1748 : 1.2056}
+.nodeset v(e2)={tnow<-10 ? (vdd<3.3 ? 0.9536 : 0.9662) : tnow<60 ? 1.0668 : vdd<3.3 ? 1.1748 : 1.2056}
+.nodeset v(er)={tnow<-10 ? (vdd<3.3 ? 0.8586 : 1.1605) : tnow<60 ? 1.1014 : vdd<3.3 ? 1.0403 : 1.3758}
+.nodeset v(inn)={tnow<-10 ? (vdd<3.3 ? vdd-1.3134 : vdd-1.9006) : tnow<60 ? vdd-1.6045 : vdd<3.3 ? vdd-1.3130 : vdd-1.8936}
+.nodeset v(inp)={tnow<-10 ? (vdd<3.3 ? vdd-1.3134 : vdd-1.9006) : tnow<60 ? vdd-1.6045 : vdd<3.3 ? vdd-1.3130 : vdd-1.8936}
+.nodeset v(outn)={tnow<-10 ? (vdd<3.3 ? vdd/2-0.0016 : vdd/2-0.0012) : tnow<60 ? vdd/2-0.0009 : vdd<3.3 ? vdd/2-0.0002 : vdd/2+0.0017}
+.nodeset v(outp)={tnow<-10 ? (vdd<3.3 ? vdd/2-0.0016 : vdd/2-0.0012) : tnow<60 ? vdd/2-0.0009 : vdd<3.3 ? vdd/2-0.0002 : vdd/2+0.0017}
+.nodeset v(tn10)={tnow<-10 ? (vdd<3.3 ? 0.9546 : 0.9670) : tnow<60 ? 1.0678 : vdd<3.3 ? 1.1764 : 1.2067}
+.nodeset v(tn2)={tnow<-10 ? (vdd<3.3 ? 1.0716 : 1.0845) : tnow<60 ? 1.1927 : vdd<3.3 ? 1.3123 : 1.3392}
+.nodeset v(tn5)={tnow<-10 ? (vdd<3.3 ? 0.9839 : 0.9964) : tnow<60 ? 1.0990 : vdd<3.3 ? 1.2104 : 1.2398}
+.nodeset v(tp10)={tnow<-10 ? (vdd<3.3 ? 0.9546 : 0.9670) : tnow<60 ? 1.0678 : vdd<3.3 ? 1.1764 : 1.2067}
+.nodeset v(tp2)={tnow<-10 ? (vdd<3.3 ? 1.0716 : 1.0845) : tnow<60 ? 1.1927 : vdd<3.3 ? 1.3123 : 1.3392}
+.nodeset v(tp5)={tnow<-10 ? (vdd<3.3 ? 0.9839 : 0.9964) : tnow<60 ? 1.0990 : vdd<3.3 ? 1.2104 : 1.2398}
 .nodeset v(vbn)={tnow<-10 ? (vdd<3.3 ? 0.8514 : 0.8519) : tnow<60 ? 0.7706 : vdd<3.3 ? 0.7530 : 0.6783}
-.nodeset v(vbp)={tnow<-10 ? (vdd<3.3 ? vdd-1.6724 : vdd-1.6755) : tnow<60 ? vdd-1.6324 : vdd<3.3 ? vdd-1.6604 : vdd-1.5884}
-.nodeset v(vbpw)={tnow<-10 ? (vdd<3.3 ? vdd-0.8743 : vdd-0.8749) : tnow<60 ? vdd-0.7654 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
-.nodeset v(vcm)={tnow<-10 ? (vdd<3.3 ? vdd-1.4978 : vdd-1.7980) : tnow<60 ? vdd-1.6467 : vdd<3.3 ? vdd-1.4952 : vdd-1.7935}
-.nodeset v(vcp)={tnow<-10 ? (vdd<3.3 ? 1.1441 : 1.7358) : tnow<60 ? 1.5353 : vdd<3.3 ? 1.2396 : 1.9452}
-.nodeset v(x1a)={tnow<-10 ? (vdd<3.3 ? vdd-1.0533 : vdd-1.0542) : tnow<60 ? vdd-0.9552 : vdd<3.3 ? vdd-0.9238 : vdd-0.8384}
-.nodeset v(x1b)={tnow<-10 ? (vdd<3.3 ? vdd-1.0533 : vdd-1.0542) : tnow<60 ? vdd-0.9552 : vdd<3.3 ? vdd-0.9238 : vdd-0.8384}
-.nodeset v(x2a)={tnow<-10 ? (vdd<3.3 ? vdd-1.0533 : vdd-1.0542) : tnow<60 ? vdd-0.9552 : vdd<3.3 ? vdd-0.9238 : vdd-0.8384}
-.nodeset v(x2b)={tnow<-10 ? (vdd<3.3 ? vdd-1.0533 : vdd-1.0542) : tnow<60 ? vdd-0.9552 : vdd<3.3 ? vdd-0.9238 : vdd-0.8384}
+.nodeset v(vbp)={tnow<-10 ? (vdd<3.3 ? vdd-1.6725 : vdd-1.6755) : tnow<60 ? vdd-1.6325 : vdd<3.3 ? vdd-1.6605 : vdd-1.5885}
+.nodeset v(vbpw)={tnow<-10 ? (vdd<3.3 ? vdd-0.8743 : vdd-0.8749) : tnow<60 ? vdd-0.7655 : vdd<3.3 ? vdd-0.7172 : vdd-0.6352}
+.nodeset v(vcm)={tnow<-10 ? (vdd<3.3 ? 1.4983 : 1.7986) : tnow<60 ? 1.6490 : vdd<3.3 ? 1.4997 : 1.8017}
+.nodeset v(vcp)={tnow<-10 ? (vdd<3.3 ? 1.1440 : 1.7357) : tnow<60 ? 1.5352 : vdd<3.3 ? 1.2395 : 1.9451}
+.nodeset v(x1a)={tnow<-10 ? (vdd<3.3 ? vdd-1.0881 : vdd-1.0893) : tnow<60 ? vdd-0.9590 : vdd<3.3 ? vdd-0.8864 : vdd-0.8152}
+.nodeset v(x1b)={tnow<-10 ? (vdd<3.3 ? vdd-1.0881 : vdd-1.0893) : tnow<60 ? vdd-0.9590 : vdd<3.3 ? vdd-0.8864 : vdd-0.8152}
+.nodeset v(x2a)={tnow<-10 ? (vdd<3.3 ? vdd-1.0881 : vdd-1.0893) : tnow<60 ? vdd-0.9590 : vdd<3.3 ? vdd-0.8864 : vdd-0.8152}
+.nodeset v(x2b)={tnow<-10 ? (vdd<3.3 ? vdd-1.0881 : vdd-1.0893) : tnow<60 ? vdd-0.9590 : vdd<3.3 ? vdd-0.8864 : vdd-0.8152}
 .nodeset v(xbias.e2)={tnow<-10 ? (vdd<3.3 ? 0.7496 : 0.7501) : tnow<60 ? 0.6423 : vdd<3.3 ? 0.5233 : 0.5123}
 .nodeset v(xbias.na)={tnow<-10 ? (vdd<3.3 ? 0.7957 : 0.7962) : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5967 : 0.5856}
 .nodeset v(xbias.nb)={tnow<-10 ? (vdd<3.3 ? 0.7953 : 0.7963) : tnow<60 ? 0.7009 : vdd<3.3 ? 0.5965 : 0.5860}
-.nodeset v(xbias.nc)={tnow<-10 ? (vdd<3.3 ? vdd-0.6713 : vdd-0.6768) : tnow<60 ? vdd-0.6772 : vdd<3.3 ? vdd-0.6820 : vdd-0.6805}
+.nodeset v(xbias.nc)={tnow<-10 ? (vdd<3.3 ? vdd-0.6714 : vdd-0.6768) : tnow<60 ? vdd-0.6773 : vdd<3.3 ? vdd-0.6820 : vdd-0.6806}
 .nodeset v(xbias.ng)={tnow<-10 ? (vdd<3.3 ? vdd-1.1346 : vdd-1.7334) : tnow<60 ? vdd-1.6307 : vdd<3.3 ? vdd-1.4629 : vdd-2.1624}
 .nodeset v(xbias.nsrc)={tnow<-10 ? (vdd<3.3 ? 0.0492 : 0.0494) : tnow<60 ? 0.0495 : vdd<3.3 ? 0.0498 : 0.0497}
 .nodeset v(xbias.nst)={tnow<-10 ? (vdd<3.3 ? 0.0017 : 0.0026) : tnow<60 ? 0.0020 : vdd<3.3 ? 0.0016 : 0.0023}
 .nodeset v(xbias.sp1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2903 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2930}
-.nodeset v(xbias.sp2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2902 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2946 : vdd-0.2932}
-.nodeset v(xbias.sp5)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2933}
-.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.4532 : 1.7087) : tnow<60 ? 1.5659 : vdd<3.3 ? 1.4079 : 1.6753}
-.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.4532 : 1.7087) : tnow<60 ? 1.5659 : vdd<3.3 ? 1.4079 : 1.6753}
-.nodeset v(xcfia.dr)={tnow<-10 ? (vdd<3.3 ? vdd-0.7323 : vdd-0.7339) : tnow<60 ? vdd-0.5913 : vdd<3.3 ? vdd-0.5524 : vdd-0.4102}
-.nodeset v(xcfia.g1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5212 : vdd-1.0997) : tnow<60 ? vdd-0.8189 : vdd<3.3 ? vdd-0.4613 : vdd-1.1144}
-.nodeset v(xcfia.g2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5212 : vdd-1.0997) : tnow<60 ? vdd-0.8189 : vdd<3.3 ? vdd-0.4613 : vdd-1.1144}
-.nodeset v(xcfia.g5)={tnow<-10 ? (vdd<3.3 ? vdd-0.6370 : vdd-0.9272) : tnow<60 ? vdd-0.8090 : vdd<3.3 ? vdd-0.6280 : vdd-0.9716}
-.nodeset v(xcfia.h1)={tnow<-10 ? (vdd<3.3 ? vdd-1.1923 : vdd-1.7785) : tnow<60 ? vdd-1.4968 : vdd<3.3 ? vdd-1.1424 : vdd-1.7986}
-.nodeset v(xcfia.h2)={tnow<-10 ? (vdd<3.3 ? vdd-1.1923 : vdd-1.7785) : tnow<60 ? vdd-1.4968 : vdd<3.3 ? vdd-1.1424 : vdd-1.7986}
-.nodeset v(xcfia.h5)={tnow<-10 ? (vdd<3.3 ? vdd-1.3084 : vdd-1.6057) : tnow<60 ? vdd-1.4869 : vdd<3.3 ? vdd-1.3098 : vdd-1.6555}
-.nodeset v(xcfia.mr1)={tnow<-10 ? (vdd<3.3 ? vdd-0.4946 : vdd-0.7076) : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
-.nodeset v(xcfia.mr2)={tnow<-10 ? (vdd<3.3 ? vdd-0.4946 : vdd-0.7076) : tnow<60 ? vdd-0.7137 : vdd<3.3 ? vdd-0.6202 : vdd-0.9594}
+.nodeset v(xbias.sp2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2902 : vdd-0.2917) : tnow<60 ? vdd-0.2921 : vdd<3.3 ? vdd-0.2947 : vdd-0.2932}
+.nodeset v(xbias.sp5)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2919) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2933}
+.nodeset v(xcfia.c3)={tnow<-10 ? (vdd<3.3 ? 1.4501 : 1.7060) : tnow<60 ? 1.5625 : vdd<3.3 ? 1.4038 : 1.6715}
+.nodeset v(xcfia.c4)={tnow<-10 ? (vdd<3.3 ? 1.4501 : 1.7060) : tnow<60 ? 1.5625 : vdd<3.3 ? 1.4038 : 1.6715}
+.nodeset v(xcfia.dr)={tnow<-10 ? (vdd<3.3 ? vdd-0.7189 : vdd-0.7211) : tnow<60 ? vdd-0.5737 : vdd<3.3 ? vdd-0.5220 : vdd-0.3895}
+.nodeset v(xcfia.g1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5574 : vdd-1.1371) : tnow<60 ? vdd-0.8379 : vdd<3.3 ? vdd-0.4605 : vdd-1.1116}
+.nodeset v(xcfia.g2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5574 : vdd-1.1371) : tnow<60 ? vdd-0.8379 : vdd<3.3 ? vdd-0.4605 : vdd-1.1116}
+.nodeset v(xcfia.g5)={tnow<-10 ? (vdd<3.3 ? vdd-0.6521 : vdd-0.9433) : tnow<60 ? vdd-0.8034 : vdd<3.3 ? vdd-0.5944 : vdd-0.9419}
+.nodeset v(xcfia.h1)={tnow<-10 ? (vdd<3.3 ? vdd-1.1423 : vdd-1.7287) : tnow<60 ? vdd-1.4287 : vdd<3.3 ? vdd-1.0540 : vdd-1.7078}
+.nodeset v(xcfia.h2)={tnow<-10 ? (vdd<3.3 ? vdd-1.1423 : vdd-1.7287) : tnow<60 ? vdd-1.4287 : vdd<3.3 ? vdd-1.0540 : vdd-1.7078}
+.nodeset v(xcfia.h5)={tnow<-10 ? (vdd<3.3 ? vdd-1.2372 : vdd-1.5346) : tnow<60 ? vdd-1.3941 : vdd<3.3 ? vdd-1.1884 : vdd-1.5378}
+.nodeset v(xcfia.lift)={tnow<-10 ? (vdd<3.3 ? vdd-0.0500 : vdd-0.0791) : tnow<60 ? vdd-0.0702 : vdd<3.3 ? vdd-0.0577 : vdd-0.0948}
+.nodeset v(xcfia.mr1)={tnow<-10 ? (vdd<3.3 ? vdd-0.5035 : vdd-0.7162) : tnow<60 ? vdd-0.7253 : vdd<3.3 ? vdd-0.6392 : vdd-0.9728}
+.nodeset v(xcfia.mr2)={tnow<-10 ? (vdd<3.3 ? vdd-0.5035 : vdd-0.7162) : tnow<60 ? vdd-0.7253 : vdd<3.3 ? vdd-0.6392 : vdd-0.9728}
 .nodeset v(xcfia.nb)={tnow<-10 ? (vdd<3.3 ? vdd-1.4268 : vdd-1.7260) : tnow<60 ? vdd-1.5945 : vdd<3.3 ? vdd-1.4480 : vdd-1.7617}
-.nodeset v(xcfia.nss)={tnow<-10 ? (vdd<3.3 ? 0.1945 : 0.1954) : tnow<60 ? 0.1958 : vdd<3.3 ? 0.1974 : 0.1964}
-.nodeset v(xcfia.running)={tnow<-10 ? (vdd<3.3 ? vdd-0.0515 : vdd-0.0878) : tnow<60 ? vdd-0.0669 : vdd<3.3 ? vdd-0.0454 : vdd-0.0814}
-.nodeset v(xcfia.sf1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2922 : vdd-0.2944) : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
-.nodeset v(xcfia.sf2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2922 : vdd-0.2944) : tnow<60 ? vdd-0.2946 : vdd<3.3 ? vdd-0.2967 : vdd-0.2960}
-.nodeset v(xcfia.sfr)={tnow<-10 ? (vdd<3.3 ? vdd-0.2917 : vdd-0.2939) : tnow<60 ? vdd-0.2940 : vdd<3.3 ? vdd-0.2961 : vdd-0.2954}
-.nodeset v(xcfia.sps)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2922 : vdd<3.3 ? vdd-0.2948 : vdd-0.2932}
-.nodeset v(xcfia.ss1)={tnow<-10 ? (vdd<3.3 ? 0.1954 : 0.1964) : tnow<60 ? 0.1969 : vdd<3.3 ? 0.1986 : 0.1977}
-.nodeset v(xcfia.ss2)={tnow<-10 ? (vdd<3.3 ? 0.1954 : 0.1964) : tnow<60 ? 0.1969 : vdd<3.3 ? 0.1986 : 0.1977}
-.nodeset v(xcfia.ss3)={tnow<-10 ? (vdd<3.3 ? 0.1953 : 0.1964) : tnow<60 ? 0.1968 : vdd<3.3 ? 0.1985 : 0.1978}
-.nodeset v(xcfia.ss4)={tnow<-10 ? (vdd<3.3 ? 0.1953 : 0.1964) : tnow<60 ? 0.1968 : vdd<3.3 ? 0.1985 : 0.1978}
+.nodeset v(xcfia.nsf)={tnow<-10 ? (vdd<3.3 ? 0.1945 : 0.1955) : tnow<60 ? 0.1958 : vdd<3.3 ? 0.1974 : 0.1964}
+.nodeset v(xcfia.nst)={tnow<-10 ? (vdd<3.3 ? 0.1945 : 0.1955) : tnow<60 ? 0.1958 : vdd<3.3 ? 0.1974 : 0.1964}
+.nodeset v(xcfia.running)={tnow<-10 ? (vdd<3.3 ? vdd-0.0441 : vdd-0.0720) : tnow<60 ? vdd-0.0658 : vdd<3.3 ? vdd-0.0535 : vdd-0.0918}
+.nodeset v(xcfia.sf1)={tnow<-10 ? (vdd<3.3 ? vdd-0.2920 : vdd-0.2943) : tnow<60 ? vdd-0.2944 : vdd<3.3 ? vdd-0.2964 : vdd-0.2958}
+.nodeset v(xcfia.sf1s)={tnow<-10 ? (vdd<3.3 ? 0.1945 : 0.1955) : tnow<60 ? 0.1959 : vdd<3.3 ? 0.1976 : 0.1967}
+.nodeset v(xcfia.sf2)={tnow<-10 ? (vdd<3.3 ? vdd-0.2920 : vdd-0.2943) : tnow<60 ? vdd-0.2944 : vdd<3.3 ? vdd-0.2964 : vdd-0.2958}
+.nodeset v(xcfia.sf2s)={tnow<-10 ? (vdd<3.3 ? 0.1945 : 0.1955) : tnow<60 ? 0.1959 : vdd<3.3 ? 0.1976 : 0.1967}
+.nodeset v(xcfia.sf3s)={tnow<-10 ? (vdd<3.3 ? 0.1947 : 0.1959) : tnow<60 ? 0.1962 : vdd<3.3 ? 0.1979 : 0.1971}
+.nodeset v(xcfia.sf4s)={tnow<-10 ? (vdd<3.3 ? 0.1947 : 0.1959) : tnow<60 ? 0.1962 : vdd<3.3 ? 0.1979 : 0.1971}
+.nodeset v(xcfia.sfr)={tnow<-10 ? (vdd<3.3 ? vdd-0.2917 : vdd-0.2939) : tnow<60 ? vdd-0.2941 : vdd<3.3 ? vdd-0.2961 : vdd-0.2954}
+.nodeset v(xcfia.spsf)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2933}
+.nodeset v(xcfia.spst)={tnow<-10 ? (vdd<3.3 ? vdd-0.2904 : vdd-0.2918) : tnow<60 ? vdd-0.2923 : vdd<3.3 ? vdd-0.2948 : vdd-0.2933}
+.nodeset v(xcfia.st1)={tnow<-10 ? (vdd<3.3 ? 0.1838 : 0.1847) : tnow<60 ? 0.1960 : vdd<3.3 ? 0.2136 : 0.2075}
+.nodeset v(xcfia.st2)={tnow<-10 ? (vdd<3.3 ? 0.1838 : 0.1847) : tnow<60 ? 0.1960 : vdd<3.3 ? 0.2136 : 0.2075}
+.nodeset v(xcfia.st3)={tnow<-10 ? (vdd<3.3 ? 0.1836 : 0.1847) : tnow<60 ? 0.1959 : vdd<3.3 ? 0.2134 : 0.2075}
+.nodeset v(xcfia.st4)={tnow<-10 ? (vdd<3.3 ? 0.1836 : 0.1847) : tnow<60 ? 0.1959 : vdd<3.3 ? 0.2134 : 0.2075}
 .nodeset v(xcfia.stalled)={tnow<-10 ? (vdd<3.3 ? 0.0004 : 0.0005) : tnow<60 ? 0.0005 : vdd<3.3 ? 0.0004 : 0.0006}
 .nodeset v(xcfia.vb)={tnow<-10 ? (vdd<3.3 ? vdd-0.4237 : vdd-0.6637) : tnow<60 ? vdd-0.6745 : vdd<3.3 ? vdd-0.5850 : vdd-0.9450}
-.nodeset v(xcfia.vcn3)={tnow<-10 ? (vdd<3.3 ? vdd-0.4480 : vdd-0.7459) : tnow<60 ? vdd-0.6948 : vdd<3.3 ? vdd-0.5756 : vdd-0.9582}
-.nodeset v(xcfia.vf)={tnow<-10 ? (vdd<3.3 ? vdd-1.4314 : vdd-1.4355) : tnow<60 ? vdd-1.3512 : vdd<3.3 ? vdd-1.3412 : vdd-1.2562}
-.nodeset v(xcfia.vk)={tnow<-10 ? (vdd<3.3 ? vdd-0.4476 : vdd-0.7455) : tnow<60 ? vdd-0.6945 : vdd<3.3 ? vdd-0.5753 : vdd-0.9580}
-.nodeset v(xcfia.vks)={tnow<-10 ? (vdd<3.3 ? vdd-0.5943 : vdd-0.8938) : tnow<60 ? vdd-0.8427 : vdd<3.3 ? vdd-0.7243 : vdd-1.1076}
-.nodeset v(xcfia.vs)={tnow<-10 ? (vdd<3.3 ? 1.1050 : 1.1068) : tnow<60 ? 1.0273 : vdd<3.3 ? 1.0181 : 0.9384}
-.nodeset v(xcmfb.na)={tnow<-10 ? (vdd<3.3 ? vdd-0.8661 : vdd-0.8666) : tnow<60 ? vdd-0.7583 : vdd<3.3 ? vdd-0.7130 : vdd-0.6303}
-.nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6131 : 0.8611) : tnow<60 ? 0.8083 : vdd<3.3 ? 0.6944 : 1.0185}
+.nodeset v(xcfia.vcn3)={tnow<-10 ? (vdd<3.3 ? vdd-0.4519 : vdd-0.7493) : tnow<60 ? vdd-0.6991 : vdd<3.3 ? vdd-0.5807 : vdd-0.9630}
+.nodeset v(xcfia.vf)={tnow<-10 ? (vdd<3.3 ? vdd-1.4314 : vdd-1.4356) : tnow<60 ? vdd-1.3512 : vdd<3.3 ? vdd-1.3413 : vdd-1.2563}
+.nodeset v(xcfia.vk)={tnow<-10 ? (vdd<3.3 ? vdd-0.4514 : vdd-0.7489) : tnow<60 ? vdd-0.6988 : vdd<3.3 ? vdd-0.5804 : vdd-0.9628}
+.nodeset v(xcfia.vks)={tnow<-10 ? (vdd<3.3 ? vdd-0.5982 : vdd-0.8972) : tnow<60 ? vdd-0.8470 : vdd<3.3 ? vdd-0.7295 : vdd-1.1124}
+.nodeset v(xcfia.vsf)={tnow<-10 ? (vdd<3.3 ? 1.1051 : 1.1068) : tnow<60 ? 1.0273 : vdd<3.3 ? 1.0181 : 0.9384}
+.nodeset v(xcfia.vst)={tnow<-10 ? (vdd<3.3 ? 1.1051 : 1.1068) : tnow<60 ? 1.0273 : vdd<3.3 ? 1.0181 : 0.9384}
+.nodeset v(xcmfb.na)={tnow<-10 ? (vdd<3.3 ? vdd-0.8633 : vdd-0.8640) : tnow<60 ? vdd-0.7550 : vdd<3.3 ? vdd-0.7090 : vdd-0.6267}
+.nodeset v(xcmfb.tail)={tnow<-10 ? (vdd<3.3 ? 0.6115 : 0.8597) : tnow<60 ? 0.8065 : vdd<3.3 ? 0.6923 : 1.0164}
 .nodeset v(xcmfb.vref)={tnow<-10 ? (vdd<3.3 ? 1.4995 : 1.7994) : tnow<60 ? 1.6496 : vdd<3.3 ? 1.4997 : 1.7997}
-.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9453 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l8)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.l9)={tnow<-10 ? (vdd<3.3 ? 0.7083 : 1.0079) : tnow<60 ? 0.9452 : vdd<3.3 ? 0.8915 : 1.2043}
-.nodeset v(xcore.mid)={tnow<-10 ? (vdd<3.3 ? 0.9044 : 0.9170) : tnow<60 ? 0.9995 : vdd<3.3 ? 1.0880 : 1.1159}
-.nodeset v(xcore.s1)={tnow<-10 ? (vdd<3.3 ? 1.1070 : 1.1204) : tnow<60 ? 1.2455 : vdd<3.3 ? 1.4029 : 1.4056}
-.nodeset v(xcore.s13)={tnow<-10 ? (vdd<3.3 ? 0.9551 : 0.9678) : tnow<60 ? 1.0610 : vdd<3.3 ? 1.1667 : 1.1883}
-.nodeset v(xcore.s14)={tnow<-10 ? (vdd<3.3 ? 0.9804 : 0.9933) : tnow<60 ? 1.0918 : vdd<3.3 ? 1.2061 : 1.2246}
-.nodeset v(xcore.s16)={tnow<-10 ? (vdd<3.3 ? 1.0310 : 1.0441) : tnow<60 ? 1.1533 : vdd<3.3 ? 1.2848 : 1.2970}
-.nodeset v(xcore.s17)={tnow<-10 ? (vdd<3.3 ? 1.0564 : 1.0695) : tnow<60 ? 1.1840 : vdd<3.3 ? 1.3242 : 1.3332}
-.nodeset v(xcore.s18)={tnow<-10 ? (vdd<3.3 ? 1.0817 : 1.0949) : tnow<60 ? 1.2148 : vdd<3.3 ? 1.3635 : 1.3694}
-.nodeset v(xcore.s19)={tnow<-10 ? (vdd<3.3 ? 1.1070 : 1.1204) : tnow<60 ? 1.2455 : vdd<3.3 ? 1.4029 : 1.4056}
-.nodeset v(xcore.s2)={tnow<-10 ? (vdd<3.3 ? 1.0817 : 1.0949) : tnow<60 ? 1.2148 : vdd<3.3 ? 1.3635 : 1.3694}
-.nodeset v(xcore.s3)={tnow<-10 ? (vdd<3.3 ? 1.0564 : 1.0695) : tnow<60 ? 1.1840 : vdd<3.3 ? 1.3242 : 1.3332}
-.nodeset v(xcore.s4)={tnow<-10 ? (vdd<3.3 ? 1.0310 : 1.0441) : tnow<60 ? 1.1533 : vdd<3.3 ? 1.2848 : 1.2970}
-.nodeset v(xcore.s6)={tnow<-10 ? (vdd<3.3 ? 0.9804 : 0.9933) : tnow<60 ? 1.0918 : vdd<3.3 ? 1.2061 : 1.2246}
-.nodeset v(xcore.s7)={tnow<-10 ? (vdd<3.3 ? 0.9551 : 0.9678) : tnow<60 ? 1.0610 : vdd<3.3 ? 1.1667 : 1.1883}
-.nodeset v(xcore.sm1)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
-.nodeset v(xcore.sm2)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
-.nodeset v(xcore.sm3)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
-.nodeset v(xcore.sm4)={tnow<-10 ? (vdd<3.3 ? vdd-0.0958 : vdd-0.0961) : tnow<60 ? vdd-0.0964 : vdd<3.3 ? vdd-0.0971 : vdd-0.0969}
-.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
-.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4414 : vdd-0.6895) : tnow<60 ? vdd-0.6525 : vdd<3.3 ? vdd-0.5282 : vdd-0.8771}
+.nodeset v(xcore.l1)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l10)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l11)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l12)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l13)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l14)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l15)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l16)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l17)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l18)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l19)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l2)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l3)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l4)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l5)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l6)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l7)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l8)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.l9)={tnow<-10 ? (vdd<3.3 ? 0.7045 : 1.0046) : tnow<60 ? 0.9411 : vdd<3.3 ? 0.8865 : 1.1997}
+.nodeset v(xcore.mid)={tnow<-10 ? (vdd<3.3 ? 0.9546 : 0.9670) : tnow<60 ? 1.0678 : vdd<3.3 ? 1.1764 : 1.2067}
+.nodeset v(xcore.s1)={tnow<-10 ? (vdd<3.3 ? 1.1886 : 1.2021) : tnow<60 ? 1.3176 : vdd<3.3 ? 1.4482 : 1.4717}
+.nodeset v(xcore.s13)={tnow<-10 ? (vdd<3.3 ? 1.0131 : 1.0258) : tnow<60 ? 1.1303 : vdd<3.3 ? 1.2444 : 1.2730}
+.nodeset v(xcore.s14)={tnow<-10 ? (vdd<3.3 ? 1.0424 : 1.0552) : tnow<60 ? 1.1615 : vdd<3.3 ? 1.2784 : 1.3061}
+.nodeset v(xcore.s16)={tnow<-10 ? (vdd<3.3 ? 1.1009 : 1.1139) : tnow<60 ? 1.2239 : vdd<3.3 ? 1.3463 : 1.3723}
+.nodeset v(xcore.s17)={tnow<-10 ? (vdd<3.3 ? 1.1301 : 1.1433) : tnow<60 ? 1.2552 : vdd<3.3 ? 1.3803 : 1.4054}
+.nodeset v(xcore.s18)={tnow<-10 ? (vdd<3.3 ? 1.1594 : 1.1727) : tnow<60 ? 1.2864 : vdd<3.3 ? 1.4143 : 1.4386}
+.nodeset v(xcore.s19)={tnow<-10 ? (vdd<3.3 ? 1.1886 : 1.2021) : tnow<60 ? 1.3176 : vdd<3.3 ? 1.4482 : 1.4717}
+.nodeset v(xcore.s2)={tnow<-10 ? (vdd<3.3 ? 1.1594 : 1.1727) : tnow<60 ? 1.2864 : vdd<3.3 ? 1.4143 : 1.4386}
+.nodeset v(xcore.s3)={tnow<-10 ? (vdd<3.3 ? 1.1301 : 1.1433) : tnow<60 ? 1.2552 : vdd<3.3 ? 1.3803 : 1.4054}
+.nodeset v(xcore.s4)={tnow<-10 ? (vdd<3.3 ? 1.1009 : 1.1139) : tnow<60 ? 1.2239 : vdd<3.3 ? 1.3463 : 1.3723}
+.nodeset v(xcore.s6)={tnow<-10 ? (vdd<3.3 ? 1.0424 : 1.0552) : tnow<60 ? 1.1615 : vdd<3.3 ? 1.2784 : 1.3061}
+.nodeset v(xcore.s7)={tnow<-10 ? (vdd<3.3 ? 1.0131 : 1.0258) : tnow<60 ? 1.1303 : vdd<3.3 ? 1.2444 : 1.2730}
+.nodeset v(xcore.sm1)={tnow<-10 ? (vdd<3.3 ? vdd-0.1106 : vdd-0.1111) : tnow<60 ? vdd-0.0979 : vdd<3.3 ? vdd-0.0839 : vdd-0.0886}
+.nodeset v(xcore.sm2)={tnow<-10 ? (vdd<3.3 ? vdd-0.1106 : vdd-0.1111) : tnow<60 ? vdd-0.0979 : vdd<3.3 ? vdd-0.0839 : vdd-0.0886}
+.nodeset v(xcore.sm3)={tnow<-10 ? (vdd<3.3 ? vdd-0.1106 : vdd-0.1111) : tnow<60 ? vdd-0.0979 : vdd<3.3 ? vdd-0.0839 : vdd-0.0886}
+.nodeset v(xcore.sm4)={tnow<-10 ? (vdd<3.3 ? vdd-0.1106 : vdd-0.1111) : tnow<60 ? vdd-0.0979 : vdd<3.3 ? vdd-0.0839 : vdd-0.0886}
+.nodeset v(y1a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4479 : vdd-0.6955) : tnow<60 ? vdd-0.6598 : vdd<3.3 ? vdd-0.5371 : vdd-0.8853}
+.nodeset v(y1b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4479 : vdd-0.6955) : tnow<60 ? vdd-0.6598 : vdd<3.3 ? vdd-0.5371 : vdd-0.8853}
+.nodeset v(y2a)={tnow<-10 ? (vdd<3.3 ? vdd-0.4479 : vdd-0.6955) : tnow<60 ? vdd-0.6598 : vdd<3.3 ? vdd-0.5371 : vdd-0.8853}
+.nodeset v(y2b)={tnow<-10 ? (vdd<3.3 ? vdd-0.4479 : vdd-0.6955) : tnow<60 ? vdd-0.6598 : vdd<3.3 ? vdd-0.5371 : vdd-0.8853}
 * END GENERATED HINTS
 .ends amp_open

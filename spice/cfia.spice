@@ -3,37 +3,37 @@
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
-* x1 its high impedance, so M1 supplies whatever keeps Q1 at 20 uA.
-XF1  x1 vf sf1 avdd sg13_hv_pmos w=160u l=8u ng=16   ; 20 uA, Vov near 0.25 V, needs 0.6 V, which x1 leaves at 3.6 V and 105 C
-XF2  x2 vf sf2 avdd sg13_hv_pmos w=160u l=8u ng=16
-XRF1 avdd sf1 vss rppd w=4u l=227u                    ; 15 kOhm, 0.3 V, cuts F1's noise
-XRF2 avdd sf2 vss rppd w=4u l=227u
+* x1 its high impedance, so M1 supplies whatever keeps Q1 at 10 uA.
+XF1  x1 vf sf1 avdd sg13_hv_pmos w=80u l=8u ng=8     ; 10 uA, Vov near 0.25 V, needs 0.6 V, which x1 leaves at 3.6 V and 105 C
+XF2  x2 vf sf2 avdd sg13_hv_pmos w=80u l=8u ng=8
+XRF1 avdd sf1 vss rppd w=2u l=227u                    ; 30 kOhm, 0.3 V, cuts F1's noise
+XRF2 avdd sf2 vss rppd w=2u l=227u
 * F1's gate comes from a quarter-size copy fed by one nMOS unit. The copy's noise is
 * common to both sides.
 XNF vf vbn vss vss sg13_hv_nmos w=40u l=16u           ; nMOS bias unit, 5 uA
 XPF vf vf sfr avdd sg13_hv_pmos w=40u l=8u ng=4       ; F1's density
 XRPF avdd sfr vss rppd w=1u l=227u                    ; 60 kOhm, F1's 0.3 V at 5 uA
-XKC1 x1 g1 c1 vss sg13_hv_nmos w=40u l=1u ng=4       ; 20 uA, wide for a low VGS under FH1
+XKC1 x1 g1 c1 vss sg13_hv_nmos w=40u l=1u ng=4       ; 10 uA, wide for a low VGS under FH1
 XKC2 x2 g2 c2 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * COLLECTOR BOOTSTRAP
-* KC1's gate sits one follower VSG and 0.7 V above e1, so Q1 keeps 0.35 to 0.5 V of VCE
-* whatever the signal and the temperature do to e1. The follower's gate draws no current,
-* and its well sits on its source so that its VSG does not move with e1.
+* KC1's gate sits one follower VSG and 0.6 V above e1, so Q1 keeps its VCE whatever the
+* signal and the temperature do to e1. The follower's gate draws no current, and its well
+* sits on its source so that its VSG does not move with e1.
 XSH1 vss e1 h1 h1 sg13_hv_pmos w=10u l=1u             ; own well, no body effect
 XSH2 vss e2 h2 h2 sg13_hv_pmos w=10u l=1u
-XRH1 g1 h1 vss rppd w=0.5u l=264u                     ; 140 kOhm, 0.7 V at 5 uA
-XRH2 g2 h2 vss rppd w=0.5u l=264u
+XRH1 g1 h1 vss rppd w=0.5u l=230u                     ; 120 kOhm, 0.6 V at 5 uA, down by the 10-fold emitter area's lower VBE
+XRH2 g2 h2 vss rppd w=0.5u l=230u
 XFH1 g1 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; wide unit, 5 uA with 0.2 V of room
 XFH2 g2 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 
 * BASE-CURRENT CANCELLATION
 * Q5 runs at Q1's density with the same bootstrap, so its base current is a quarter of
 * Q1's at the same VCE. The mirror returns four times it into each input.
-XS5 er vbn vss vss sg13_hv_nmos w=40u l=16u           ; one nMOS bias unit, 5 uA
-XKC5 avdd g5 cr vss sg13_hv_nmos w=10u l=1u           ; KC1's density at 5 uA
+XS5 er vbn vss vss sg13_hv_nmos w=20u l=16u           ; half an nMOS bias unit, 2.5 uA
+XKC5 avdd g5 cr vss sg13_hv_nmos w=10u l=1u           ; KC1's density at 2.5 uA
 XSH5 vss er h5 h5 sg13_hv_pmos w=10u l=1u
-XRH5 g5 h5 vss rppd w=0.5u l=264u
+XRH5 g5 h5 vss rppd w=0.5u l=230u
 XFH5 g5 vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12
 * Q5's base is XMB's source, one replica VGS below vb and so near avdd/2 and the input
 * common mode, which keeps Q5 at Q1's levels at every corner and supply. XMB passes Q5's
@@ -64,18 +64,35 @@ XMC4 b2 vcp d4 avdd sg13_hv_pmos w=96u l=1u ng=8
 * 0.2 V of degeneration cuts their noise to a third, and their own reference keeps the
 * rest of the bias lines plain. The reference is fed from vbp, because from the wide unit
 * it came up 5 us late, and e1 floated up to 2.5 V after a fast ramp.
-XS1 e1 vs ss1 vss sg13_hv_nmos w=520u l=16u ng=13     ; 13 bias units, 65 uA, long for ro
-XS2 e2 vs ss2 vss sg13_hv_nmos w=520u l=16u ng=13
-XS3 b1 vs ss3 vss sg13_hv_nmos w=520u l=16u ng=13
-XS4 b2 vs ss4 vss sg13_hv_nmos w=520u l=16u ng=13
-XRS1 ss1 vss vss rppd w=4u l=47u                      ; 3.1 kOhm, 0.2 V at 65 uA
-XRS2 ss2 vss vss rppd w=4u l=47u
-XRS3 ss3 vss vss rppd w=4u l=47u
-XRS4 ss4 vss vss rppd w=4u l=47u
-XPS vs vbp sps avdd sg13_hv_pmos w=10u l=8u          ; pMOS bias unit, 5 uA, up as early as vbn
-XRPS avdd sps vss rppd w=1u l=227u
-XNS vs vs nss vss sg13_hv_nmos w=40u l=16u            ; one sink unit
-XRNS nss vss vss rppd w=1u l=152u                     ; 40 kOhm, the sinks' 0.2 V at 5 uA
+* Each sink has a part for M1's idle current and a part for its follower. The idle part is
+* degenerated in rsil against its reference's rppd, so it carries the reference's 0.2 V over
+* rsil and M1 to M4 idle in step with the full-scale signal current through RL and RD. The
+* follower part has a reference of its own in rppd, so Q1 and Q2 stay at 10 uA and Q3 and
+* Q4 at 20 uA whatever rsil does.
+XS1T e1 vst st1 vss sg13_hv_nmos w=360u l=16u ng=9    ; 9 bias units, M1's 45 uA, long for ro
+XS2T e2 vst st2 vss sg13_hv_nmos w=360u l=16u ng=9
+XS3T b1 vst st3 vss sg13_hv_nmos w=360u l=16u ng=9
+XS4T b2 vst st4 vss sg13_hv_nmos w=360u l=16u ng=9
+XRS1T st1 vss vss rsil w=1u l=634u                    ; 4.44 kOhm, 0.2 V at 45 uA
+XRS2T st2 vss vss rsil w=1u l=634u
+XRS3T st3 vss vss rsil w=1u l=634u
+XRS4T st4 vss vss rsil w=1u l=634u
+XS1F e1 vsf sf1s vss sg13_hv_nmos w=80u l=16u ng=2    ; Q1's 10 uA
+XS2F e2 vsf sf2s vss sg13_hv_nmos w=80u l=16u ng=2
+XS3F b1 vsf sf3s vss sg13_hv_nmos w=160u l=16u ng=4   ; Q3's 20 uA
+XS4F b2 vsf sf4s vss sg13_hv_nmos w=160u l=16u ng=4
+XRS1F sf1s vss vss rppd w=1u l=76u                    ; 20 kOhm, 0.2 V at 10 uA
+XRS2F sf2s vss vss rppd w=1u l=76u
+XRS3F sf3s vss vss rppd w=2u l=76u                    ; 10 kOhm, 0.2 V at 20 uA
+XRS4F sf4s vss vss rppd w=2u l=76u
+XPST vst vbp spst avdd sg13_hv_pmos w=10u l=8u        ; pMOS bias unit, 5 uA, up as early as vbn
+XRPST avdd spst vss rppd w=1u l=227u
+XNST vst vst nst vss sg13_hv_nmos w=40u l=16u         ; one sink unit
+XRNST nst vss vss rppd w=1u l=152u                    ; 40 kOhm, the sinks' 0.2 V at 5 uA
+XPSF vsf vbp spsf avdd sg13_hv_pmos w=10u l=8u
+XRPSF avdd spsf vss rppd w=1u l=227u
+XNSF vsf vsf nsf vss sg13_hv_nmos w=40u l=16u
+XRNSF nsf vss vss rppd w=1u l=152u
 
 * TAP SWITCHES
 * About 25 Ohm at VGS of 2 V, so the 1 mV drop of 45 uA barely moves with e1
@@ -108,12 +125,12 @@ XCK vcn3 vss cap_cmim w=25u l=25u
 * loop trims the smaller part.
 XF3A y1 vbpw avdd avdd sg13_hv_pmos w=384u l=6u ng=24 ; 16 uA, Vov near 0.13 V, long for flicker noise
 XF4A y2 vbpw avdd avdd sg13_hv_pmos w=384u l=6u ng=24
-XF3B y1 ctl avdd avdd sg13_hv_pmos w=32u l=2u ng=2     ; 4 uA at the CMFB diode's density
-XF4B y2 ctl avdd avdd sg13_hv_pmos w=32u l=2u ng=2
+XF3B y1 ctl avdd avdd sg13_hv_pmos w=30u l=2u ng=2     ; 0.75 of the CMFB diode, 4 uA with the error pair balanced at F3B's larger VSD
+XF4B y2 ctl avdd avdd sg13_hv_pmos w=30u l=2u ng=2
 
 * COMPENSATION
-XCY1 y1 vss cap_cmim w=50u l=50u                      ; sets the outer loop's crossing near 4 MHz
-XCY2 y2 vss cap_cmim w=50u l=50u
+XCY1 y1 vss cap_cmim w=28.3u l=28.3u                  ; 1.2 pF, the outer loop's crossing near 10 MHz
+XCY2 y2 vss cap_cmim w=28.3u l=28.3u
 
 * STALL PROTECTION
 * While the inputs sit below their range (for milliseconds after a cold power-up, through

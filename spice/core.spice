@@ -4,12 +4,21 @@
 * Every npn13G2 is the five-terminal model with its thermal node on vss and
 * self-heating off. 20 uW warms a junction by under 0.1 K, and the kit's thermal node
 * otherwise gives NaN at zero current or floats when self-heating is off.
-XQ1 c1 inp e1 vss vss npn13G2_5t Nx=4 selft=0 ; Nx=4 for low base resistance noise
-XQ2 c2 inn e2 vss vss npn13G2_5t Nx=4 selft=0
+* Q1 and Q2 are four 10-emitter units each at 10 uA in all, because the base current's
+* flicker noise flows through the sensor's 159 kOhm at 1 kHz and falls with the emitter
+* count and the current. Separate units draw their own mismatch.
+XQ1A c1 inp e1 vss vss npn13G2_5t Nx=10 selft=0         ; 2.5 uA a unit
+XQ1B c1 inp e1 vss vss npn13G2_5t Nx=10 selft=0
+XQ1C c1 inp e1 vss vss npn13G2_5t Nx=10 selft=0
+XQ1D c1 inp e1 vss vss npn13G2_5t Nx=10 selft=0
+XQ2A c2 inn e2 vss vss npn13G2_5t Nx=10 selft=0
+XQ2B c2 inn e2 vss vss npn13G2_5t Nx=10 selft=0
+XQ2C c2 inn e2 vss vss npn13G2_5t Nx=10 selft=0
+XQ2D c2 inn e2 vss vss npn13G2_5t Nx=10 selft=0
 
 * BASE-CURRENT REPLICA
-* One emitter at Q1's current density, so its base current is a quarter of Q1's
-XQ5 cr br er vss vss npn13G2_5t Nx=1 selft=0
+* One unit at Q1's current density, so its base current is a quarter of Q1's
+XQ5 cr br er vss vss npn13G2_5t Nx=10 selft=0
 
 * FOLDING PMOS
 * M1 and M3 share x1, so M3 copies M1 and sets the gain. Vov near 0.2 V at 45 uA lifts

@@ -1,12 +1,4 @@
-"""Writes the operating-point hints of amp_open from DC solutions at the four corners and at
--40 C, 3.6 V.
-
-Run from the project root as `python3 spice/nodesets.py [CORNER=FILE ...]`. Each corner is
-solved with the hints already in spice/amp.spice, and the new values replace the block between
-the two marker lines. Where a change has moved a corner too far, FILE gives that corner's
-.nodeset lines instead (a supply-ramp state written by wrnodev serves), and the old hints are
-left out of its run, because ngspice keeps them beside the new ones.
-"""
+import argparse
 import concurrent.futures
 import pathlib
 import re
@@ -140,7 +132,17 @@ def expression(node, solutions):
 
 
 def main():
-    seeds = dict(argument.split("=", 1) for argument in sys.argv[1:])
+    parser = argparse.ArgumentParser(
+        prog="python3 spice/nodesets.py",
+        description="Writes the operating-point hints of amp_open in spice/amp.spice from DC "
+                    "solutions at the four corners and at -40 C, 3.6 V, run from the project "
+                    "root. Each corner is solved with the hints already in spice/amp.spice, and "
+                    "the new values replace the block between the two marker lines.")
+    parser.add_argument("seeds", nargs="*", metavar="CORNER=FILE",
+                        help="the .nodeset lines of a corner that a change has moved too far (a "
+                             "supply-ramp state written by wrnodev serves), with the old hints left "
+                             "out of its run, because ngspice keeps them beside the new ones")
+    seeds = dict(argument.split("=", 1) for argument in parser.parse_args().seeds)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         results = pool.map(lambda corner: solve(corner, seeds.get(corner[0])), CORNERS)
         solutions = dict(zip((c[0] for c in CORNERS), results))

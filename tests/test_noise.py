@@ -185,3 +185,30 @@ def test_garbled_file_fails(tmp_path, capsys):
     fails(capsys, path)
     path.write_text("\n".join([lines[0].replace("onoise_r3 ", "")] + lines[1:]) + "\n")
     fails(capsys, path)
+
+
+# BENCH SENSOR
+def sensor_figures(capsys, folder, sensor_density):
+    main = noise_file(folder / "noise.dat", {"r1": thermal(1e3), "r2": 2e-9, "r3": 1e-9})
+    noise_file(folder / "sensor.dat", {"xq1": sensor_density, "xmr1": 2e-9, "r3": 1e-9})
+    return printed.figures(capsys, noise.main, main, "--sensor", "sensor.dat")
+
+
+def test_sensor_totals_and_largest(tmp_path, capsys):
+    result, _ = sensor_figures(capsys, tmp_path, 30e-9)
+    assert result["sensor_1k_nv"] == pytest.approx(np.sqrt(30 ** 2 + 2 ** 2 + 1), rel=1e-3)
+    assert result["sensor_10k_nv"] == pytest.approx(result["sensor_1k_nv"], rel=1e-3)
+    assert result["sensor_top1_nv"] == pytest.approx(30, rel=1e-3)
+    assert result["en_1k_nv"] == pytest.approx(np.sqrt(4.0714 ** 2 + 4 + 1), rel=1e-3)
+    assert (tmp_path / "noise_sensor_budget.csv").exists()
+
+
+def test_sensor_falls_as_one_over_f(tmp_path, capsys):
+    flicker = 30e-9 * np.sqrt(1e3 / FREQUENCY)
+    result, _ = sensor_figures(capsys, tmp_path, flicker)
+    assert result["sensor_10k_nv"] < result["sensor_1k_nv"] / 2.5
+
+
+def test_missing_sensor_file_fails(tmp_path, capsys):
+    main = noise_file(tmp_path / "noise.dat", {"r1": thermal(1e3), "r2": 2e-9, "r3": 1e-9})
+    printed.fails(capsys, noise.main, main, "--sensor", "absent.dat")

@@ -1,12 +1,3 @@
-"""Writes doc/crossings.rst from the signoff sim runs that `make crossings` leaves.
-
-    python3 tools/crossings.py CONFIG RUNS CORNER [CORNER ...] [--out FILE]
-
-RUNS holds one folder a crossing (CORNER/spec/table.md), the printout of its run (CORNER.log)
-and, where the target timed the runs, cpu.txt. Every row and status is taken from the tables
-that signoff wrote, so nothing is judged here.
-"""
-
 import argparse
 import csv
 import pathlib
@@ -27,7 +18,6 @@ class CrossingError(Exception):
 
 # CONFIGURATION
 def load_config(path):
-    """Corners and rows of a configuration and the files that it includes."""
     path = pathlib.Path(path)
     if not path.is_absolute():
         path = ROOT / path
@@ -262,11 +252,18 @@ def document(config, runs, crossings, cpu):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("config")
-    parser.add_argument("runs", type=pathlib.Path)
-    parser.add_argument("crossings", nargs="+")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "crossings.rst")
+    parser = argparse.ArgumentParser(
+        prog="python3 tools/crossings.py",
+        description="Writes the crossings page from the signoff sim runs that make crossings "
+                    "leaves. Every row and status is taken from the tables that signoff wrote, "
+                    "so nothing is judged here.")
+    parser.add_argument("config", help="the configuration that adds the crossings (crossings/coolina.toml)")
+    parser.add_argument("runs", type=pathlib.Path,
+                        help="folder with a run folder a crossing (NAME/spec/table.md), its printout "
+                             "(NAME.log) and, where the target timed the runs, cpu.txt")
+    parser.add_argument("crossings", nargs="+", metavar="NAME", help="the crossings, in the page's order")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "crossings.rst",
+                        help="the page to write (default: doc/crossings.rst)")
     arguments = parser.parse_args(argv)
 
     cpu_file = arguments.runs / "cpu.txt"

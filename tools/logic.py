@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -32,11 +33,19 @@ def run(compiled):
     return figures
 
 
-def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: logic.py COMPILED.vvp ...")
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 tools/logic.py",
+        description="Runs each compiled Icarus bench of the logic under vvp and prints the sums of "
+                    "the cycles, checks, failures and unknowns that they report, with every FAIL "
+                    "and UNKNOWN line. A bench that exits non-zero, stops before $finish or "
+                    "prints no failures figure stops the run with an error. Each log is written "
+                    "to $SIGNOFF_DIR, or beside its bench.")
+    parser.add_argument("benches", nargs="+", metavar="COMPILED.vvp", help="compiled benches (make logic-bench)")
+    args = parser.parse_args(argv)
+
     totals = {}
-    for compiled in sys.argv[1:]:
+    for compiled in args.benches:
         for name, value in run(compiled).items():
             totals[name] = totals.get(name, 0) + value
     if "unknowns" not in totals:
