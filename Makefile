@@ -58,14 +58,18 @@ $(BUILD)/layout/core.gds: layout/core.py
 
 # Magic's netlist of the core, with the followers as the schematic has them (five-terminal
 # npn13G2, self-heating off, thermal node on vss) and the shorted dummies left out, because
-# the kit's self-heating network stalls the operating point
+# the kit's self-heating network stalls the operating point. Magic names the followers' units
+# by number and keeps the schematic's name only for a device drawn whole (XQ5), so the edit
+# takes any name, and a line it misses fails the target rather than simulate self-heating.
 extracted: $(BUILD)/extracted/core_sim.spice
 
-$(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds
+$(BUILD)/extracted/core_sim.spice: $(BUILD)/layout/core.gds spice/core.spice
 	$(SIGNOFF) extract signoff/coolina.toml core -D core_extracted=
 	sed -e '/^X[0-9]* vss vss vss vss npn13g2 /d' \
-	    -e 's/^\(XQ[0-9]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
-	    $(BUILD)/extracted/core.spice > $@
+	    -e 's/^\(X[0-9A-Z]* [^ ]* [^ ]* [^ ]* [^ ]*\) npn13g2 nx=\([0-9]*\)$$/\1 vss npn13G2_5t Nx=\2 selft=0/' \
+	    $(BUILD)/extracted/core.spice > $@.tmp
+	! grep -q ' npn13g2 ' $@.tmp
+	mv $@.tmp $@
 
 # FLOW
 # The stock OpenROAD flow takes gainctl to a routed, filled layout in build/flow, on two

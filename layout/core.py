@@ -5,7 +5,7 @@ import pya
 
 # DEVICE SIZES
 # The schematic's sizes and reasons; the layout only splits M1 to M4 into cells
-NPN_ROW = [("dummy", 1), ("XQ1", 4), ("XQ5", 1), ("XQ2", 4), ("dummy", 1)]   # dummies the smallest
+NPN_NX = 10                   # every unit, dummies too, so that the end units see a neighbor
 PMOS_W = 192.0
 PMOS_L = 2.0
 PMOS_NG = 16
@@ -28,26 +28,37 @@ LOAD_NETS = [f"l{number}" for number in range(1, 20)]
 RING = 1.0                    # ntap1 under 1 um breaks NBL.a
 RING_CLEAR = 1.5
 NPN_GAP = 1.0
+BUS_CLEAR = 1.5               # follower strips' ends to the first bus
 PMOS_GAP = 1.5
 GATE_TRACK = 1.6              # fingers' ends to the first gate track
 TIE_CLEAR = 0.8               # last gate track to the channel tie
 TRACK = 1.0
 WIRE = 0.4
+STRAP = 1.0                   # avdd strap of the degeneration resistors
 RSIL_PITCH = 2.0
 RPPD_PITCH = 4.0
 STUB = 1.0                    # resistor head to its first track
 PAD = 1.5                     # port pads beyond the rings
 
 # PLACEMENT
+# Q1 and Q2 alternate around Q5, so the three centroids coincide
+NPN_ROW = "dummy XQ1 XQ2 XQ1 XQ2 XQ5 XQ2 XQ1 XQ2 XQ1 dummy".split()
+NPN_PORTS = {"XQ1": ("c1", "inp", "e1"), "XQ5": ("cr", "br", "er"), "XQ2": ("c2", "inn", "e2")}
+
 # M1 pairs with M3 on x1, M2 with M4 on x2; every device has two cells in each row,
 # and the four centroids coincide.
 PMOS_ROWS = ["XM1 XM3 XM2 XM4 XM4 XM2 XM3 XM1", "XM2 XM4 XM1 XM3 XM3 XM1 XM4 XM2"]
 PMOS_NETS = {"XM1": ("sm1", "d1", "x1"), "XM3": ("sm3", "d3", "x1"),
              "XM2": ("sm2", "d2", "x2"), "XM4": ("sm4", "d4", "x2")}
-PMOS_TRACKS = ["d1", "sm1", "d3", "sm3", "d2", "sm2", "d4", "sm4"]
+SOURCES = ["sm1", "sm3", "sm2", "sm4"]
+DRAINS = ["d1", "d3", "d2", "d4"]
+# Tracks from each row outwards, avdd between drains. Row 2 takes the nets in reverse, so
+# every drain has the same riser length and crossings over the two rows.
+PMOS_TRACKS = [SOURCES + ["avdd"] + [net for drain in DRAINS for net in (drain, "avdd")],
+               SOURCES[::-1] + ["avdd"] + [net for drain in DRAINS[::-1] for net in (drain, "avdd")]]
+COLUMNS = SOURCES + ["avdd"] + [net for drain in DRAINS for net in (drain, "avdd")]
 RPPD_ROWS = ["dummy", "XRM1", "XRM3", "XRM4", "XRM2", "dummy"]
 RPPD_NETS = {"XRM1": "sm1", "XRM2": "sm2", "XRM3": "sm3", "XRM4": "sm4"}
-NPN_PORTS = {"XQ1": ("c1", "inp", "e1"), "XQ5": ("cr", "br", "er"), "XQ2": ("c2", "inn", "e2")}
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
@@ -210,53 +221,81 @@ for row, kind in enumerate(order):
 port("vss", "Metal1", stack[0] + RING / 2, stack[1] + RING / 2)
 
 # INPUT FOLLOWERS
-# Every terminal leaves downwards: collector on Metal3 at the device's left, base on
-# Metal2 in its middle, emitter on Metal3 at its right.
-npn_cells = [pcell("npn13G2", {"Nx": nx}) for _, nx in NPN_ROW]
-row_width = sum(c.dbbox().width() for c in npn_cells) + NPN_GAP * (len(npn_cells) - 1)
-npn_bottom = stack[1] - 2 * RING_CLEAR - max(c.dbbox().height() for c in npn_cells) - RING
-npn_left = (stack[0] + stack[2]) / 2 - row_width / 2 - RING_CLEAR - RING
-# The stack's lower tie closes the ring, because overlapping tie cells misplace contacts
-ring("ptap1", npn_left, npn_bottom, npn_left + row_width + 2 * (RING_CLEAR + RING), stack[1],
-     open_top=True)
+# The units stand upright, so the collector, emitter and base strips run along y. Q1's
+# units feed buses above the row and Q2's the mirror set below, emitter nearest, then
+# base, then collector. Every bus spans the row and leaves on Metal2, Q1's to the left
+# and Q2's to the right, so both sets have one length. Q5 leaves downwards across Q2's.
+npn = pcell("npn13G2", {"Nx": NPN_NX})
+upright = pya.DTrans(1, False, 0, 0)
+outline = npn.dbbox().transformed(upright)
+metal1 = [b.transformed(upright) for b in shapes(npn, "Metal1")]
+collector, base = sorted((b for b in metal1 if b.height() > 5), key=lambda b: b.left)
+pads = sorted((b for b in metal1 if b.height() < 1), key=lambda b: b.bottom)
+emitter = shapes(npn, "Metal2")[0].transformed(upright)
+strip_top = max(collector.top, base.top, emitter.top)
+strip_bottom = min(collector.bottom, base.bottom, emitter.bottom)
 
-x = npn_left + RING + RING_CLEAR
+row_width = len(NPN_ROW) * outline.width() + (len(NPN_ROW) - 1) * NPN_GAP
+npn_left = (stack[0] + stack[2]) / 2 - row_width / 2 - RING_CLEAR - RING
+npn_right = npn_left + row_width + 2 * (RING_CLEAR + RING)
+# One free track above Q1's buses matches Q5's leads below Q2's
+npn_y = stack[1] - RING_CLEAR - WIRE / 2 - max(outline.top, strip_top + BUS_CLEAR + 3 * TRACK)
+lead_y = npn_y + strip_bottom - BUS_CLEAR - 3 * TRACK
+npn_bottom = lead_y - WIRE / 2 - RING_CLEAR - RING
 pad_y = npn_bottom - PAD
-for (name, nx), cell in zip(NPN_ROW, npn_cells):
-    ox, oy = x - cell.dbbox().left, npn_bottom + RING + RING_CLEAR - cell.dbbox().bottom
-    place(cell, ox, oy)
-    x += cell.dbbox().width() + NPN_GAP
-    strips = shapes(cell, "Metal1")
-    collector = max(strips, key=lambda b: b.top).moved(ox, oy)
-    base = min(strips, key=lambda b: b.bottom).moved(ox, oy)
-    emitter = shapes(cell, "Metal2")[0].moved(ox, oy)
-    middle = emitter.center().x
+# The stack's lower tie closes the ring, because overlapping tie cells misplace contacts
+ring("ptap1", npn_left, npn_bottom, npn_right, stack[1], open_top=True)
+
+
+def bus_y(side, level):
+    return (npn_y + strip_top + BUS_CLEAR + level * TRACK if side == "up"
+            else npn_y + strip_bottom - BUS_CLEAR - level * TRACK)
+
+
+units = []
+for index, name in enumerate(NPN_ROW):
+    ox = npn_left + RING + RING_CLEAR + index * (outline.width() + NPN_GAP) - outline.left
+    place(npn, ox, npn_y, rotation=1)
+    c_x, e_x, b_x = collector.center().x + ox, emitter.center().x + ox, base.center().x + ox
     if name == "dummy":
-        # All terminals on vss, so that LVS drops the device
-        via(middle, collector.center().y, flat=True)
-        via(middle, base.center().y, flat=True)
-        vwire("Metal2", middle, base.center().y, collector.center().y)
-        vwire("Metal1", middle, npn_bottom + RING / 2, base.center().y)
+        # All terminals on vss through one emitter pad, so that LVS drops the device
+        pad = pads[len(pads) // 2]
+        side = npn_left + RING / 2 if index == 0 else npn_right - RING / 2
+        hwire("Metal1", min(side, collector.left + ox), max(side, base.right + ox), pad.center().y + npn_y,
+              width=0.6)
+        continue
+    if name == "XQ5":
+        vwire("Metal1", c_x, npn_y + collector.bottom + 0.1, lead_y, width=collector.width())
+        vwire("Metal1", b_x, npn_y + base.bottom + 0.1, lead_y, width=base.width())
+        for net, x in zip(NPN_PORTS[name][:2], (c_x, b_x)):
+            via(x, lead_y)
+            vwire("Metal2", x, pad_y, lead_y)
+            port(net, "Metal2", x, pad_y)
+        via(e_x, npn_y + emitter.bottom + 0.3, bottom=2)
+        vwire("Metal3", e_x, pad_y, npn_y + emitter.bottom + 0.3)
+        port(NPN_PORTS[name][2], "Metal3", e_x, pad_y)
         continue
 
+    units.append(ox)
+    side = "up" if name == "XQ1" else "down"
+    strip_end = {"up": lambda b: b.top - 0.1, "down": lambda b: b.bottom + 0.1}[side]
+    vwire("Metal2", e_x, npn_y + strip_end(emitter), bus_y(side, 0), width=0.6)
+    vwire("Metal1", b_x, npn_y + strip_end(base), bus_y(side, 1), width=base.width())
+    vwire("Metal1", c_x, npn_y + strip_end(collector), bus_y(side, 2), width=collector.width())
+    via(b_x, bus_y(side, 1))
+    via(c_x, bus_y(side, 2))
+
+for name, side, pad_x in (("XQ1", "up", npn_left - PAD), ("XQ2", "down", npn_right + PAD)):
     c_net, b_net, e_net = NPN_PORTS[name]
-    c_x = collector.left + 0.3
-    e_x = emitter.right - 0.6
-    via(c_x, collector.center().y, levels=2, flat=True)
-    vwire("Metal3", c_x, pad_y, collector.center().y)
-    port(c_net, "Metal3", c_x, pad_y)
-    via(middle, base.center().y, flat=True)
-    vwire("Metal2", middle, pad_y, base.center().y - 0.1)
-    port(b_net, "Metal2", middle, pad_y)
-    via(e_x, emitter.center().y, bottom=2, cuts=2)
-    vwire("Metal3", e_x, pad_y, emitter.center().y)
-    port(e_net, "Metal3", e_x, pad_y)
+    for level, (net, strip) in enumerate(((e_net, emitter), (b_net, base), (c_net, collector))):
+        xs = [ox + strip.center().x for ox in units] + [pad_x]
+        hwire("Metal2", min(xs) - 0.3, max(xs) + 0.3, bus_y(side, level))
+        port(net, "Metal2", pad_x, bus_y(side, level))
 
 # FOLDING PMOS ARRAY
 # Row 2 is row 1 mirrored. The gate straps face the channel between the rows and the
 # source and drain risers face each row's own tracks. The outer ring alone is over
-# 20 um from the fingers' inner ends (LU.a), so an ntap1 runs along the channel and
-# each row gets its own pair of gate tracks.
+# 20 um from the fingers' inner ends (LU.a), so an ntap1 runs along the channel.
 unit = pcell("pmosHV", {"w": f"{PMOS_W / PMOS_CELLS:.3f}u", "l": f"{PMOS_L}u",
                         "ng": PMOS_NG // PMOS_CELLS})
 active = [b for b in shapes(unit, "Activ") if b.height() > 1][0]
@@ -266,31 +305,39 @@ fingers = shapes(unit, "GatPoly")
 strap = 0.5
 pitch = active.width() + PMOS_GAP
 columns = len(PMOS_ROWS[0].split()) + 2
+levels = len(PMOS_TRACKS[0]) + 1          # the last carries the gate line
 array_left = stack[0] + RING + RING_CLEAR
 array_right = array_left + columns * pitch - PMOS_GAP
-channel = 2 * (GATE_TRACK + TRACK + TIE_CLEAR) + RING
-row_bottom = stack[3] + 2.0 + RING + RING_CLEAR + len(PMOS_TRACKS) * TRACK + height
+channel = 2 * (GATE_TRACK + 2 * TRACK + TIE_CLEAR) + RING
+row_bottom = stack[3] + 2.0 + RING + RING_CLEAR + levels * TRACK + height
 row_top = row_bottom + channel
-pmos_ring = (array_left - RING_CLEAR - RING,
-             row_bottom - height - len(PMOS_TRACKS) * TRACK - RING_CLEAR - RING,
-             array_right + RING_CLEAR + RING,
-             row_top + height + len(PMOS_TRACKS) * TRACK + RING_CLEAR + RING)
-m3_x = {net: array_right + RING_CLEAR + RING + 2.0 + index * TRACK
-        for index, net in enumerate(PMOS_TRACKS)}
+pmos_ring = (array_left - RING_CLEAR - RING, row_bottom - height - levels * TRACK - RING_CLEAR - RING,
+             array_right + RING_CLEAR + RING, row_top + height + levels * TRACK + RING_CLEAR + RING)
+column_x = [array_right + RING_CLEAR + RING + 2.0 + index * TRACK for index in range(len(COLUMNS))]
+m3_x = {net: x for net, x in zip(COLUMNS, column_x) if net != "avdd"}
 
 
 def row_y(row, local):
     return row_top + local if row == 0 else row_bottom - local
 
 
-def track_y(row, net):
-    return row_y(row, height + (PMOS_TRACKS.index(net) + 1) * TRACK)
+def track_y(row, level):
+    return row_y(row, height + (level + 1) * TRACK)
 
 
-def gate_y(row, net):
-    return row_y(row, -GATE_TRACK - ("x1", "x2").index(net) * TRACK)
+def gate_y(row, level):
+    return row_y(row, -GATE_TRACK - level * TRACK)
 
 
+def cell_x(column):
+    return array_left + column * pitch + active.center().x - active.left
+
+
+# Gates: the middle four cells of a row meet on the inner track, the outer four on the
+# outer track beyond an avdd shield. x1 and x2 never cross: the inner track leaves
+# through the middle of its own row, the outer one at the array's end.
+gates = [[PMOS_NETS[name][2] for name in pattern.split()] for pattern in PMOS_ROWS]
+inner = [row_gates[len(row_gates) // 2] for row_gates in gates]
 for row, pattern in enumerate(PMOS_ROWS):
     strap_y = row_y(row, fingers[0].bottom - strap / 2)
     for column, name in enumerate(["dummy"] + pattern.split() + ["dummy"]):
@@ -315,49 +362,87 @@ for row, pattern in enumerate(PMOS_ROWS):
 
         source, drain, gate = PMOS_NETS[name]
         for index, rx in enumerate(xs):
-            net = drain if index % 2 else source
-            vwire("Metal1", rx, row_y(row, height - 0.1), track_y(row, net), width=0.3)
-            via(rx, track_y(row, net))
-        gx = x0 + active.center().x
-        vwire("Metal1", gx, strap_y, gate_y(row, gate), width=0.3)
-        via(gx, gate_y(row, gate))
+            level = PMOS_TRACKS[row].index(drain if index % 2 else source)
+            vwire("Metal1", rx, row_y(row, height - 0.1), track_y(row, level), width=0.3)
+            via(rx, track_y(row, level))
+        level = 0 if gate == inner[row] else 2
+        vwire("Metal1", cell_x(column), strap_y, gate_y(row, level), width=0.3)
+        via(cell_x(column), gate_y(row, level))
 
-# Tracks
+# Gate tracks
+middle_x = (cell_x(columns // 2 - 1) + cell_x(columns // 2)) / 2
+tie_y = row_bottom + channel / 2
+inner_span = [column + 1 for column, net in enumerate(gates[0]) if net == inner[0]]
+for row in (0, 1):
+    hwire("Metal2", cell_x(inner_span[0]) - 0.2, cell_x(inner_span[-1]) + 0.2, gate_y(row, 0))
+    hwire("Metal2", cell_x(inner_span[0]) - 1.0, cell_x(inner_span[-1]) + 1.0, gate_y(row, 1))
+    via(middle_x, gate_y(row, 1))
+    vwire("Metal1", middle_x, gate_y(row, 1), tie_y, width=0.3)
+    if inner[row] == "x2":
+        hwire("Metal2", cell_x(0), cell_x(columns - 2) + 0.2, gate_y(row, 2))
+    else:
+        hwire("Metal2", cell_x(1) - 0.2, cell_x(columns - 1), gate_y(row, 2))
+
+# x1 joins at the left end and leaves under the array, x2 the mirror image
+for net, inner_row, join_x, end_y in (("x1", 1, cell_x(0), pmos_ring[1] - 1.0),
+                                      ("x2", 0, cell_x(columns - 1), pmos_ring[3] + PAD)):
+    line_y = track_y(inner_row, levels - 1)
+    vwire("Metal3", join_x, gate_y(1 - inner_row, 2), line_y)
+    hwire("Metal2", join_x, middle_x, line_y)
+    vwire("Metal3", middle_x, gate_y(inner_row, 0), end_y)
+    for x, y in ((join_x, gate_y(1 - inner_row, 2)), (join_x, line_y), (middle_x, line_y),
+                 (middle_x, gate_y(inner_row, 0))):
+        via(x, y, bottom=2)
+    port(net, "Metal3", middle_x, end_y)
+
+# Source and drain tracks
+# Every drain track runs to the last column, so all four have one length, and every
+# drain column spans the same height between avdd columns.
 first_riser = array_left + pitch + risers[0] - active.left
-for net in PMOS_TRACKS:
-    for row in (0, 1):
-        hwire("Metal2", first_riser - 0.2, m3_x[net], track_y(row, net))
-        via(m3_x[net], track_y(row, net), bottom=2)
-    upper = pmos_ring[3] + PAD if net.startswith("d") else track_y(0, net)
-    vwire("Metal3", m3_x[net], track_y(1, net), upper)
-    if net.startswith("d"):
-        port(net, "Metal3", m3_x[net], upper)
+track_end = column_x[-1]
+column_bottom = track_y(1, len(PMOS_TRACKS[1]) - 1)
+for row in (0, 1):
+    for level, net in enumerate(PMOS_TRACKS[row]):
+        y = track_y(row, level)
+        if net == "avdd":
+            hwire("Metal2", pmos_ring[0] + RING / 2, track_end, y)
+            via(pmos_ring[0] + RING / 2, y)
+            for x in (x for column_net, x in zip(COLUMNS, column_x) if column_net == "avdd"):
+                via(x, y, bottom=2)
+            continue
+        hwire("Metal2", first_riser - 0.2, track_end if net in DRAINS else m3_x[net], y)
+        via(m3_x[net], y, bottom=2)
 
-for index, net in enumerate(("x1", "x2")):
-    join_x = pmos_ring[0] - PAD - index * TRACK
-    for row in (0, 1):
-        hwire("Metal2", join_x, array_right - pitch, gate_y(row, net))
-        via(join_x, gate_y(row, net), bottom=2)
-    vwire("Metal3", join_x, gate_y(1, net), gate_y(0, net))
-    port(net, "Metal3", join_x, (gate_y(0, net) + gate_y(1, net)) / 2)
+for net, x in zip(COLUMNS, column_x):
+    if net in SOURCES:
+        vwire("Metal3", x, track_y(1, PMOS_TRACKS[1].index(net)), track_y(0, PMOS_TRACKS[0].index(net)))
+        continue
+    vwire("Metal3", x, column_bottom, pmos_ring[3] + PAD)
+    if net in DRAINS:
+        port(net, "Metal3", x, pmos_ring[3] + PAD)
 
 # Wells and ties
-tie_y = row_bottom + channel / 2
+# An avdd strip on Metal2 over the channel tie shields the two outer gate tracks
 place(pcell("ntap1", {"w": f"{pmos_ring[2] - pmos_ring[0] - 2 * RING:.3f}u", "l": f"{RING}u"}),
       pmos_ring[0] + RING, tie_y - RING / 2)
 box("Metal1", pmos_ring[0] + 0.08, tie_y - RING / 2 + 0.08, pmos_ring[2] - 0.08, tie_y + RING / 2 - 0.08)
+hwire("Metal2", pmos_ring[0] + RING / 2, pmos_ring[2] - RING / 2, tie_y, width=0.6)
+for column in range(columns + 1):
+    via(array_left + column * pitch - PMOS_GAP / 2, tie_y)
 ring("ntap1", *pmos_ring)
 box("ThickGateOx", array_left - 0.62, row_y(1, height + 0.62), array_right + 0.62, row_y(0, height + 0.62))
 box("NWell", pmos_ring[0] - 0.5, pmos_ring[1] - 0.5, pmos_ring[2] + 0.5, pmos_ring[3] + 0.5)
 
 # DEGENERATION RESISTORS
+# The avdd strap is fed in its middle, between RM3 and RM4, so RM1 and RM2, and RM3 and
+# RM4, see the same drop along it
 rppd = pcell("rppd", {"w": f"{RPPD_W}u", "l": f"{RPPD_L}u"})
 rppd_head = max(-b.bottom for b in shapes(rppd, "Metal1"))
-rm_left = m3_x[PMOS_TRACKS[-1]] + 1.0 + RING + RING_CLEAR + STUB + rppd_head
+rm_left = column_x[-1] + 1.0 + RING + RING_CLEAR + STUB + rppd_head
 rm_bottom = (row_bottom + row_top) / 2 - (len(RPPD_ROWS) - 1) * RPPD_PITCH / 2 - RPPD_W / 2
 sm_x = rm_left - rppd_head - STUB
 avdd_x = rm_left + RPPD_L + rppd_head + STUB
-rm_ring = (sm_x - RING_CLEAR - RING, rm_bottom - RING_CLEAR - RING, avdd_x + WIRE / 2 + RING_CLEAR + RING,
+rm_ring = (sm_x - RING_CLEAR - RING, rm_bottom - RING_CLEAR - RING, avdd_x + STRAP / 2 + RING_CLEAR + RING,
            rm_bottom + (len(RPPD_ROWS) - 1) * RPPD_PITCH + RPPD_W + RING_CLEAR + RING)
 ring("ptap1", *rm_ring)
 
@@ -376,11 +461,14 @@ for row, name in enumerate(RPPD_ROWS):
     via(avdd_x, middle)
 
 # SUPPLIES
+feed_y = rm_bottom + (len(RPPD_ROWS) - 1) * RPPD_PITCH / 2 + RPPD_W / 2
 avdd_y = pmos_ring[3] - RING / 2
-vwire("Metal2", avdd_x, rm_bottom + RPPD_PITCH, avdd_y)
+vwire("Metal2", avdd_x, rm_bottom + RPPD_PITCH, avdd_y, width=STRAP)
+hwire("Metal2", avdd_x, rm_ring[2] + PAD, feed_y, width=STRAP)
+port("avdd", "Metal2", rm_ring[2] + PAD, feed_y)
+# The well's own tie carries no current, so it may join the strap's far end
 hwire("Metal2", pmos_ring[2] - RING / 2, avdd_x, avdd_y)
 via(pmos_ring[2] - RING / 2, avdd_y, cuts=2)
-port("avdd", "Metal2", avdd_x, avdd_y)
 
 box("Metal1", rm_ring[0] + 0.08, stack[3] - RING + 0.08, rm_ring[0] + RING - 0.08, rm_ring[1] + RING - 0.08)
 box("Metal1", stack[2] - RING + 0.08, stack[3] - RING + 0.08, rm_ring[0] + RING - 0.08, stack[3] - 0.08)
@@ -393,6 +481,13 @@ layout.write(GDS)
 view = pya.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+# Plain fills keep the picture small, and the PCells' own texts are hidden
+view.set_config("no-stipple", "true")
+layer = view.begin_layers()
+while not layer.at_end():
+    if layer.current().source_layer in (40, 51, 52, 63):
+        layer.current().visible = False
+    layer.next()
 view.max_hier()
 view.zoom_fit()
 view.save_image(PNG, 1000, 1000)
