@@ -101,10 +101,10 @@ crossings: rtl layout extracted
 	$(PYTHON) tools/crossings.py crossings/coolina.toml $(CROSSINGS_OUT) $(CROSSINGS)
 
 # SFDR ACROSS THE BAND
-# The model bench fits a card at each corner, then the model alone runs the band. slow_cold
-# is the transistors' lowest SFDR in the sfdr bench. A missed row must not stop the target,
-# and every failed point is kept in the CSV as a row.
-SWEEP_CORNERS := tt slow_cold
+# The model bench fits a card at each corner, then the model alone runs the band beside the
+# bench's own transistor runs. A missed row must not stop the target, and every failed point
+# is kept in the CSVs as a row.
+SWEEP_CORNERS := tt slow_cold slow_hot fast_hot
 SWEEP_OUT ?= $(BUILD)/sfdr_sweep
 SWEEP_JOBS ?= 2
 

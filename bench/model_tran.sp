@@ -7,9 +7,10 @@ Vdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
 * SENSOR AND LOADS
-* As the sfdr bench, at the level and frequency of this run
-Vsp sp 0 sin(0 @peak @frequency)
-Vsn sn 0 sin(0 @peak @frequency 0 0 180)
+* As the sfdr bench, at the level and frequency of this run, with the phase that starts the
+* sensor network at its AC steady state
+Vsp sp 0 sin(0 @peak @frequency 0 0 @phase)
+Vsn sn 0 sin(0 @peak @frequency 0 0 @antiphase)
 Xsensor sp sn inp inn sensor
 Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
@@ -23,6 +24,8 @@ set num_threads=1
 @prepare
 set wr_singlescale
 set wr_vecnames
+* Twelve digits keep a step such as 6.67 ns uniform in wrdata's times outside signoff too
+set numdgt=12
 tran @step @stop 0 @step
 
 * DC LEVELS

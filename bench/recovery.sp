@@ -31,11 +31,11 @@ set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 save v(xdut.xopen.c1) v(xdut.xopen.e1) v(xdut.xopen.c2) v(xdut.xopen.e2)
 save v(xdut.xopen.xcfia.c3) v(xdut.xopen.b1) v(xdut.xopen.xcfia.c4) v(xdut.xopen.b2)
-* Steps of 5 us at most. With 10 or 25 us, a step at slow_cold crosses the moment near
-* 5.7 ms where x2 and then x1 drop 0.3 V within a few us as M2 and M1 turn on, and Newton
+* Steps of 3 us at most. With 5 us or more, a step at slow_cold crosses the moment near
+* 5.2 ms where x2 and then x1 drop 0.3 V within a few us as M2 and M1 turn on, and Newton
 * then fails at every shorter step. The supply ramp and the release of the stall protection
 * take their own shorter steps through the truncation error.
-tran 1u 100m 0 5u
+tran 1u 100m 0 3u
 
 * VCE OF EVERY NPN13G2
 let vce_q1 = v(xdut.xopen.c1) - v(xdut.xopen.e1)

@@ -7,9 +7,13 @@ Vdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
 * SENSOR AND LOADS
-* 9.35 mV peak per side in antiphase, 18.7 mV peak and 37.4 mVpp differential
-Vsp sp 0 sin(0 9.35m 10k)
-Vsn sn 0 sin(0 9.35m 10k 0 0 180)
+* 9.35 mV peak per side in antiphase, 18.7 mV peak and 37.4 mVpp differential. The phase
+* starts the sensor network (1 nF, 10 MOhm) at its AC steady state, because the operating
+* point then holds the coupling capacitors exactly where the steady state has them at
+* t = 0. From a zero phase the network's 10 ms tail set the SFDR at -94 dB.
+.param phase={-57.29577951308232*atan(1/(6.283185307179586*10k*10m))}  ; degrees
+Vsp sp 0 sin(0 9.35m 10k 0 0 {phase})
+Vsn sn 0 sin(0 9.35m 10k 0 0 {180+phase})
 Xsensor sp sn inp inn sensor
 Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
@@ -26,7 +30,9 @@ alterparam tnow=$temp
 reset
 set wr_singlescale
 set wr_vecnames
-tran 100n 500u 0 100n
+* One period settles the amplifier and two are analysed, at 500 steps a period. Four
+* periods at 1000 steps gave the same HD3 within 0.01 dB.
+tran 200n 300u 0 200n
 
 * DC LEVELS
 * The first point of the transient is its operating point

@@ -277,7 +277,7 @@ def plot_gain(folder, png, run):
     pyplot.close(figure)
 
 
-def plot_noise(folder, png, run):
+def plot_noise(folder, png, run, name="noise.dat", source="100 Ohm per input"):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -285,7 +285,7 @@ def plot_noise(folder, png, run):
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
-        path = folder / "spec" / "noise" / corner / "noise.dat"
+        path = folder / "spec" / "noise" / corner / name
         if not path.is_file():
             raise DatasheetError(f"{path} is missing")
         names, data = read_columns_noise(path)
@@ -296,7 +296,7 @@ def plot_noise(folder, png, run):
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title(f"Input noise, gain 10, 100 Ohm per input (extracted, {run})", fontsize=8)
+    axes.set_title(f"Input noise, gain 10, {source} (extracted, {run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(png, metadata={"Description": GENERATED})
     pyplot.close(figure)
@@ -371,8 +371,10 @@ def main(argv=None):
 
     plot_gain(out / "coolina-extracted", DOC / "datasheet_gain.png", args.run)
     plot_noise(out / "coolina-extracted", DOC / "datasheet_noise.png", args.run)
+    plot_noise(out / "coolina-extracted", DOC / "datasheet_noise_sensor.png", args.run,
+               "noise_sensor.dat", "bench sensor, 1 nF and 10 MOhm a side")
     plot_sfdr(DOC / "sfdr_sweep.csv", DOC / "datasheet_sfdr.png")
-    print(f"wrote {DOC / 'datasheet_tables.rst'} and three plots")
+    print(f"wrote {DOC / 'datasheet_tables.rst'} and four plots")
 
 
 if __name__ == "__main__":

@@ -138,9 +138,10 @@ between Q1 and Q2 leaves
 
     delta Ib = 0.05 x Ic / beta
 
-which is 1.4 nA at tt (beta 730 at 20 uA) and 3.9 nA at slow_hot (beta 270), or 14 and 39 mV
-across 10 MOhm at the input, and 0.14 and 0.39 V at the output at a gain of 10. This is the
-arithmetic of the design plan, not a simulation. The DC must therefore be removed after the
+which is 0.8 nA at tt (beta 626 at 10 uA a side) and 1.8 nA at slow_hot (beta 245, Ic 9 uA), or
+8 and 18 mV across 10 MOhm at the input, and 0.08 and 0.18 V at the output at a gain of 10. The
+betas are the operating point of the headroom bench (schematic), and the 5 % is an assumption,
+not a simulation. The DC must therefore be removed after the
 amplifier (AC coupling or a digital high-pass ahead of the converter), which the sensor's band
 allows, and the full-scale output swing is rated for the signal alone.
 
@@ -174,7 +175,14 @@ Plots
 
 .. figure:: datasheet_noise.png
 
-   Input-referred noise density at gain 10 over the four corners.
+   Input-referred noise density at gain 10 over the four corners, 100 Ohm per input.
+
+.. figure:: datasheet_noise_sensor.png
+
+   Input-referred noise density at gain 10 over the four corners with the bench sensor as the
+   source (1 nF a side, biased through 10 MOhm). At low frequencies the base-current noise of
+   the input followers and of the cancellation mirror, carried by the sensor's reactance, sets
+   it. The 10 MOhm resistors alone give 9.2 nV/rtHz at 1 kHz.
 
 .. figure:: datasheet_sfdr.png
 
@@ -182,5 +190,6 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core: Q1, Q2 and the replica Q5, M1 to M4 in a common-centroid array, the gain
-   string and RL, with dummies and guard rings.
+   The drawn core: the four units of Q1 and of Q2 interdigitated around the replica Q5, M1 to
+   M4 in a common-centroid array with shielded drain tracks, the gain string and RL, with
+   dummies and guard rings.

@@ -1,23 +1,3 @@
-"""Fit of the Verilog-A model (model/coolina.va) from transistor runs, and its SFDR.
-
-Run by signoff as a command bench at one corner. The transistor decks are the project's own
-(bench/gain.sp's closed loop in bench/model_ac.sp, bench/loop_diff.sp at gain 10,
-bench/noise.sp and bench/sfdr.sp), each run in its own folder under $SIGNOFF_DIR with
-signoff's header and netlist. The fit takes
-
-    gain_1 to gain_10     closed-loop gain at 1 kHz, less the model's own loop error
-    loop_gain, loop_pole  one pole fitted to the outer loop's T up to 300 kHz
-    output_pole           one pole fitted to the closed-loop response at gain 10
-    noise_white, corner   white and 1/f parts of the input noise, less the 100 Ohm sources
-    cubic                 from the third harmonic at 10 kHz and 1.5 and 2 times the SFDR level
-
-and the model then runs the SFDR stimulus at 10 kHz, to be compared with bench/sfdr.sp on the
-transistors, and at 100 kHz. The fitted card is written to model.txt in $SIGNOFF_DIR.
-
-    python3 -m measure.model                    the bench
-    python3 -m measure.model --card FILE        the model alone from a card, at --freq
-"""
-
 import argparse
 import math
 import os
@@ -39,11 +19,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
 
 SFDR_PEAK = 9.35e-3  # per side, 37.4 mVpp differential
+FULL_SCALE_PEAK = 20e-3  # per side, 80 mVpp differential, the full scale at gain 10
 SFDR_FREQUENCY = 10e3
-STRETCH_FREQUENCY = 100e3
-FIT_LEVELS = (1.5, 2.0)  # times the SFDR level, fitted at SFDR_FREQUENCY
-PERIODS = 4
-STEPS_PER_PERIOD = 1000
+SENSOR_TAU = 10e-3  # 1 nF and 10 MOhm
+SETTLE_PERIODS = 1
+PERIODS = 2
+# 250 steps a period gave the transistors' HD3 within 0.02 dB and 0.1 degree of 500 at
+# 1 kHz and 300 kHz, at two thirds of the CPU time
+STEPS_PER_PERIOD = 250
 GAINS = (1, 2, 5, 10)
 GAIN_FREQUENCY = 1e3
 NOISE_FIT_MAX = 20e3  # Hz
@@ -51,8 +34,40 @@ LOOP_FIT_MAX = 300e3
 POLE_FIT_MAX = 10e6
 SOURCE_RESISTANCE = 200  # 100 Ohm per input
 PARAMETERS = ("gain_1", "gain_2", "gain_5", "gain_10", "loop_gain", "loop_pole",
-              "output_pole", "cubic", "noise_white", "noise_corner")
+              "output_pole", "cubic", "fifth", "feedback_cubic", "feedback_fifth", "noise_white",
+              "noise_corner")
 ERROR_LINE = re.compile(r"\berror\b|simulation\(s\) aborted|no convergence", re.IGNORECASE)
+
+# Fit runs and comparison runs are separate transistor runs, so that no comparison is made
+# against a run the card was fitted from. Each is (name, frequency, peak per side).
+FIT_RUNS = (("fit_1.5x", SFDR_FREQUENCY, 1.5 * SFDR_PEAK),
+            ("fit_2x", SFDR_FREQUENCY, 2.0 * SFDR_PEAK),
+            ("fit_1k_1.5x", 1e3, 1.5 * SFDR_PEAK),
+            ("fit_1k_2x", 1e3, 2.0 * SFDR_PEAK))
+COMPARISONS = (("fs_10k", SFDR_FREQUENCY, FULL_SCALE_PEAK),
+               ("fs_1k", 1e3, FULL_SCALE_PEAK),
+               ("100k", 100e3, SFDR_PEAK),
+               ("300k", 300e3, SFDR_PEAK))
+
+DESCRIPTION = """\
+Fits the Verilog-A model (model/coolina.va) from transistor runs at one corner and compares
+the two. Run by signoff as a command bench, it runs the project's decks (the closed loop of
+bench/model_ac.sp, bench/loop_diff.sp at gain 10, bench/noise.sp and bench/sfdr.sp) and
+bench/model_tran.sp, each in its own folder under $SIGNOFF_DIR with signoff's header and
+netlist, and writes the fitted card to model.txt there. The fit takes
+
+  gain_1 to gain_10     closed-loop gain at 1 kHz, less the model's own loop error
+  loop_gain, loop_pole  one pole fitted to the outer loop's T up to 300 kHz
+  output_pole           one pole fitted to the closed-loop response at gain 10
+  noise_white, _corner  white and 1/f parts of the input noise, less the 100 Ohm sources
+  cubic, fifth          of the output inside the outer loop, which corrects them by 1 + T
+  feedback_cubic, _fifth of the output on the feedback, which the loop does not correct
+
+the last four from the fundamental and third harmonic at 10 kHz and at 1 kHz, each at 56.1
+and 74.8 mVpp. The model and further transistor runs are then compared at 10 kHz at
+37.4 mVpp (bench/sfdr.sp itself), at 10 kHz and 1 kHz at full scale (80 mVpp), and at 100
+and 300 kHz at 37.4 mVpp. With --card the model alone runs from a card at --freq.
+"""
 
 
 class Deck(string.Template):
@@ -67,14 +82,13 @@ def closed_loop(params, frequency):
     return loop / (1 + loop) / (1 + s / params["output_pole"])
 
 
-def third_harmonic_transfer(params, frequency):
-    """Output HD3 phasor over (cubic/4 times the fundamental phasor cubed), for a cubic on the
-    loop's forward output: the loop's sensitivity at 3f, and the output pole at 3f over f cubed."""
-    s1 = 1j * frequency
-    s3 = 3j * frequency
-    loop3 = params["loop_gain"] / (1 + s3 / params["loop_pole"])
-    pole = lambda s: 1 / (1 + s / params["output_pole"])
-    return 1 / (1 + loop3) * pole(s3) / pole(s1) ** 3
+def harmonic_transfers(params, frequency):
+    """Output HD3 phasor over a quarter of the output's fundamental phasor cubed, per unit of a
+    cubic of the output inside the loop (the loop's sensitivity at 3f) and per unit of one on
+    the feedback (minus the closed loop at 3f), each through the output pole at 3f."""
+    loop = params["loop_gain"] / (1 + 3j * frequency / params["loop_pole"])
+    pole = 1 / (1 + 3j * frequency / params["output_pole"])
+    return pole / (1 + loop), -pole * loop / (1 + loop)
 
 
 def fit_loop(frequency, gain):
@@ -156,22 +170,31 @@ def harmonics(time, signal, frequency, periods=PERIODS):
     return spectrum[periods], spectrum[3 * periods]
 
 
-def fit_cubic(records, frequency, params):
-    """cubic (and the fifth-order part, not in the model) from the fundamental and third
-    harmonic at two or more levels: 4 a3 / a1^3 = (cubic + 5/4 fifth |x|^2) H3."""
-    if len(records) < 2:
-        raise MeasureError("the cubic needs at least two levels")
-    transfer = third_harmonic_transfer(params, frequency)
-    pole = 1 / (1 + 1j * frequency / params["output_pole"])
-    amplitudes = np.array([abs(a1 / pole) for a1, _ in records])
-    if len(set(np.round(amplitudes, 6))) < len(records):
-        raise MeasureError("the levels of the cubic fit are not distinct")
-    effective = np.array([4 * a3 / a1 ** 3 / transfer for a1, a3 in records])
-    matrix = np.column_stack([np.ones_like(amplitudes), 1.25 * amplitudes ** 2]).astype(complex)
-    (cubic, fifth), *_ = np.linalg.lstsq(matrix, effective, rcond=None)
-    sign = -1.0 if cubic.real < 0 else 1.0
-    return {"cubic": sign * abs(cubic), "fifth": sign * abs(fifth),
-            "cubic_phase_deg": float(np.degrees(np.angle(cubic * sign)))}
+def fit_distortion(records, params):
+    """cubic, fifth, feedback_cubic and feedback_fifth from (frequency, fundamental, third
+    harmonic) records: 4 a3 / a1^3 = (cubic + 5/4 fifth |a1|^2) H3 + (feedback_cubic +
+    5/4 feedback_fifth |a1|^2) G3, all four real. The loop turns H3 by up to 90 degrees against
+    G3 above its pole, so records at 10 kHz and 1 kHz set the loop's terms apart from the
+    feedback's, and two levels set the fifths."""
+    if len(records) < 4:
+        raise MeasureError(f"the distortion fit needs at least four records, found {len(records)}")
+    rows, data = [], []
+    for frequency, a1, a3 in records:
+        inner, feedback = harmonic_transfers(params, frequency)
+        level = 1.25 * abs(a1) ** 2
+        rows.append([inner, level * inner, feedback, level * feedback])
+        data.append(4 * a3 / a1 ** 3)
+    rows, data = np.array(rows), np.array(data)
+    if len(set(np.round(np.abs(rows[:, 1] / rows[:, 0]), 6))) < 2:
+        raise MeasureError("the records of the distortion fit have a single level")
+    matrix = np.concatenate([rows.real, rows.imag])
+    target = np.concatenate([data.real, data.imag])
+    scale = np.abs(np.concatenate([data, data]))
+    solution, *_ = np.linalg.lstsq(matrix / scale[:, None], target / scale, rcond=None)
+    misfit = np.abs(rows @ solution / data - 1)
+    names = ("cubic", "fifth", "feedback_cubic", "feedback_fifth")
+    return {**{name: float(value) for name, value in zip(names, solution)},
+            "distortion_fit_error": float(np.max(misfit))}
 
 
 def card(params, gain=10, name="coolina_fit"):
@@ -217,13 +240,20 @@ def project_deck(name, header, netlist):
     return text
 
 
-def tone_deck(includes, dut, peak, frequency, prepare="", settle=None):
+def sensor_phase(frequency):
+    """Source phase in degrees that starts the sensor network at its AC steady state."""
+    return -math.degrees(math.atan(1 / (2 * math.pi * frequency * SENSOR_TAU)))
+
+
+def tone_deck(includes, dut, peak, frequency, prepare=""):
     with open(os.path.join(ROOT, "bench", "model_tran.sp")) as handle:
         template = Deck(handle.read())
     step = 1 / (frequency * STEPS_PER_PERIOD)
+    phase = sensor_phase(frequency)
     return template.substitute(includes=includes, dut=dut, root=ROOT, peak=f"{peak:.12g}",
-                               frequency=f"{frequency:.12g}", step=f"{step:.12g}",
-                               stop=f"{(settle or 1 / frequency) + PERIODS / frequency:.12g}",
+                               frequency=f"{frequency:.12g}", step=f"{step:.14g}",
+                               stop=f"{(SETTLE_PERIODS + PERIODS) / frequency:.14g}",
+                               phase=f"{phase:.12g}", antiphase=f"{180 + phase:.12g}",
                                prepare=prepare)
 
 
@@ -250,9 +280,25 @@ def levels_dead(path, gains):
     return count
 
 
-def tone(path, frequency):
+def tone(path):
     table = read(os.path.join(path, "sfdr.dat"))
     return table.scale, table.only_vector()[1]
+
+
+def compared_points(folder, model=True):
+    """The compared points of a model bench's run folder, the sfdr bench's first, as dicts of
+    name, frequency, peak and the figures of the transistors' run (and of the model's). A
+    missing or unreadable run is an error."""
+    points = []
+    for name, frequency, peak in (("sfdr", SFDR_FREQUENCY, SFDR_PEAK),) + COMPARISONS:
+        point = {"name": name, "frequency": frequency, "peak": peak}
+        runs = {"transistors": name if name == "sfdr" else f"transistors_{name}"}
+        if model:
+            runs["model"] = f"model_{name}"
+        for side, run_name in runs.items():
+            point[side] = spectrum_figures(*tone(os.path.join(folder, run_name)), frequency, PERIODS)
+        points.append(point)
+    return points
 
 
 # BENCH
@@ -295,33 +341,35 @@ def transistor_fit(folder, header, netlist, temperature):
     noise_gain = np.interp(GAIN_FREQUENCY, table.scale, onoise / inoise)
     dead += levels_dead(path, {"noise": noise_gain})
 
-    # CUBIC
+    # DISTORTION
     records = []
-    for scale in FIT_LEVELS:
-        path = simulate(folder, f"fit_{scale:g}x", tone_deck(includes, amp, scale * SFDR_PEAK,
-                                                             SFDR_FREQUENCY, prepare))
-        records.append(harmonics(*tone(path, SFDR_FREQUENCY), SFDR_FREQUENCY))
+    for name, frequency, peak in FIT_RUNS:
+        path = simulate(folder, name, tone_deck(includes, amp, peak, frequency, prepare))
+        records.append((frequency, *harmonics(*tone(path), frequency)))
         dead += levels_dead(path, {})
-    params.update(fit_cubic(records, SFDR_FREQUENCY, params))
+    params.update(fit_distortion(records, params))
 
-    # TRANSISTORS AT THE SFDR POINT
+    # TRANSISTORS AT THE COMPARED POINTS
     path = simulate(folder, "sfdr", project_deck("sfdr.sp", header, netlist))
-    reference = spectrum_figures(*tone(path, SFDR_FREQUENCY), SFDR_FREQUENCY, PERIODS)
     dead += levels_dead(path, {})
-    return params, reference, dead
+    for name, frequency, peak in COMPARISONS:
+        path = simulate(folder, f"transistors_{name}",
+                        tone_deck(includes, amp, peak, frequency, prepare))
+        dead += levels_dead(path, {})
+    return params, compared_points(folder, model=False), dead
 
 
-def model_run(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None, settle=None):
+def model_run(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None):
     """The model at gain 10 under the sfdr bench's stimulus; returns the run folder."""
     includes = f".param vdd={vdd:g} dvdd=1.2"
     dut = card(params) + "\nNdut inp inn outp outn avdd 0 coolina_fit"
     prepare = f"pre_osdi {osdi}" if osdi else ""
-    return simulate(folder, name, tone_deck(includes, dut, peak, frequency, prepare, settle))
+    return simulate(folder, name, tone_deck(includes, dut, peak, frequency, prepare))
 
 
-def model_sfdr(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None, settle=None):
-    path = model_run(folder, name, params, frequency, vdd, peak, osdi, settle)
-    figures = spectrum_figures(*tone(path, frequency), frequency, PERIODS)
+def model_sfdr(folder, name, params, frequency, vdd, peak=SFDR_PEAK, osdi=None):
+    path = model_run(folder, name, params, frequency, vdd, peak, osdi)
+    figures = spectrum_figures(*tone(path), frequency, PERIODS)
     return figures, levels_dead(path, {})
 
 
@@ -333,16 +381,12 @@ def bench():
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
-    params, reference, dead = transistor_fit(folder, header, netlist, temperature)
+    params, points, dead = transistor_fit(folder, header, netlist, temperature)
     with open(os.path.join(folder, "model.txt"), "w") as handle:
         handle.write(f"* fitted at {os.environ.get('SIGNOFF_CORNER', '?')} by measure.model\n")
         handle.write(card(params) + "\n")
 
-    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
-    model, dead_model = model_sfdr(folder, "model_10k", params, SFDR_FREQUENCY, vdd)
-    stretch, dead_stretch = model_sfdr(folder, "model_100k", params, STRETCH_FREQUENCY, vdd)
-
-    print_figures({
+    figures = {
         "gain_1_vv": params["gain_1"], "gain_2_vv": params["gain_2"],
         "gain_5_vv": params["gain_5"], "gain_10_vv": params["gain_10"],
         "loop_gain_db": 20 * math.log10(params["loop_gain"]),
@@ -353,20 +397,44 @@ def bench():
         "noise_fit_error_pct": 100 * params["noise_fit_error"],
         "cubic_per_v2": params["cubic"],
         "fifth_per_v4": params["fifth"],
-        "cubic_phase_deg": params["cubic_phase_deg"],
-        "sfdr_transistor_db": reference["sfdr_db"],
-        "hd3_transistor_db": reference["hd3_db"],
-        "sfdr_model_db": model["sfdr_db"],
-        "hd3_model_db": model["hd3_db"],
-        "hd3_delta_db": abs(model["hd3_db"] - reference["hd3_db"]),
-        "sfdr_delta_db": abs(model["sfdr_db"] - reference["sfdr_db"]),
-        "sfdr_100k_db": stretch["sfdr_db"],
-        "dead_analyses": dead + dead_model + dead_stretch,
-    })
+        "feedback_cubic_per_v2": params["feedback_cubic"],
+        "feedback_fifth_per_v4": params["feedback_fifth"],
+        "distortion_fit_error_pct": 100 * params["distortion_fit_error"],
+    }
+
+    # MODEL AGAINST THE TRANSISTORS
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    for point in points:
+        name, frequency, peak, reference = (point["name"], point["frequency"], point["peak"],
+                                            point["transistors"])
+        model, found = model_sfdr(folder, f"model_{name}", params, frequency, vdd, peak)
+        dead += found
+        if name == "sfdr":
+            figures.update({
+                "sfdr_transistor_db": reference["sfdr_db"],
+                "spur_order_transistor": reference["spur_order"],
+                "hd3_transistor_db": reference["hd3_db"],
+                "sfdr_model_db": model["sfdr_db"],
+                "hd3_model_db": model["hd3_db"],
+                "hd3_delta_db": abs(model["hd3_db"] - reference["hd3_db"]),
+                "sfdr_delta_db": abs(model["sfdr_db"] - reference["sfdr_db"]),
+            })
+        else:
+            figures.update({
+                f"sfdr_{name}_transistor_db": reference["sfdr_db"],
+                f"spur_order_{name}_transistor": reference["spur_order"],
+                f"sfdr_{name}_model_db": model["sfdr_db"],
+                f"sfdr_{name}_delta_db": abs(model["sfdr_db"] - reference["sfdr_db"]),
+            })
+            if name == "100k":
+                figures["sfdr_100k_db"] = model["sfdr_db"]
+    figures["dead_analyses"] = dead
+    print_figures(figures)
 
 
 def alone(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.model")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model", description=DESCRIPTION,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--card", required=True, help="model.txt written by the bench")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--peak", type=float, default=SFDR_PEAK, help="per side, in V")

@@ -18,13 +18,16 @@ module coolina(inp, inn, outp, outn, avdd, vss);
     parameter real loop_gain = 1e3 from (0:inf);       // DC loop gain
     parameter real loop_pole = 4e3 from (0:inf);       // Hz
     parameter real output_pole = 20e6 from (0:inf);    // Hz
-    parameter real cubic = 0.0;                        // 1/V^2, on the loop's forward output
+    parameter real cubic = 0.0;                        // 1/V^2, of the output, inside the loop
+    parameter real fifth = 0.0;                        // 1/V^4, of the output, inside the loop
+    parameter real feedback_cubic = 0.0;               // 1/V^2, of the output, on the feedback
+    parameter real feedback_fifth = 0.0;               // 1/V^4, of the output, on the feedback
 
     // INPUT-REFERRED NOISE
     parameter real noise_white = 10e-9 from [0:inf);   // V/rtHz
     parameter real noise_corner = 100.0 from [0:inf);  // Hz, where flicker equals white
 
-    real setting, sensed, target, forward, error;
+    real setting, sensed, target, square, forward, feedback, error;
 
     analog begin
         case (gain)
@@ -41,10 +44,15 @@ module coolina(inp, inn, outp, outn, avdd, vss);
         target = setting * sensed;
 
         // OUTER LOOP
-        // One pole of loop gain, with the cubic on its forward output, so the loop
-        // corrects the distortion less as its gain falls with frequency.
-        forward = V(loop) + cubic * V(loop) * V(loop) * V(loop);
-        error = target - forward;
+        // One pole of loop gain. The cubic and fifth are added to the loop's forward output,
+        // so the loop corrects them less as its gain falls with frequency, while the
+        // feedback's own are never corrected. All act on the output, which the loop keeps
+        // clean. Taken of the loop's own state, which the loop predistorts, the cubic gave
+        // 3.6 dB more HD3 than fitted at 74.8 mVpp.
+        square = V(out) * V(out);
+        forward = V(loop) + V(out) * square * (cubic + fifth * square);
+        feedback = forward + V(out) * square * (feedback_cubic + feedback_fifth * square);
+        error = target - feedback;
         I(loop) <+ V(loop) - loop_gain * error;
         I(loop) <+ ddt(V(loop)) / (2 * `M_PI * loop_pole);
 

@@ -1,13 +1,4 @@
-"""SFDR of the fitted model across the band, from the model bench's cards.
-
-    python3 tools/sfdr_sweep.py OUT CORNER [CORNER ...]
-
-reads OUT/spec/model/CORNER/model.txt, written by `signoff sim signoff/coolina.toml model
---corner CORNER,... --schematic --out OUT`, runs the model at gain 10 and 37.4 mVpp under
-the sfdr bench's stimulus at every frequency, and writes doc/sfdr_sweep.csv and
-doc/sfdr_sweep.png. A corner without a card, or a run that fails, is written as a failed row.
-"""
-
+import argparse
 import csv
 import math
 import os
@@ -22,25 +13,22 @@ sys.path.insert(0, ROOT)
 from measure import model  # noqa: E402
 from measure.ngspice_data import MeasureError  # noqa: E402
 
-# 1, 2, 4 and 8 a decade, so that a thousand steps a period are short decimals and wrdata's
-# nine digits keep the record's time step uniform after the settling time
 FREQUENCIES = np.array([mantissa * 10.0 ** decade for decade in range(2, 6)
                         for mantissa in (1, 2, 4, 8)] + [1e6])
 LIMIT_DB = 72
-SENSOR_TAU = 10e-3  # 1 nF and 10 MOhm
-SETTLE_TAUS = 10
-SETTLE_BELOW = 20e3  # Hz
 CSV_PATH = os.path.join(ROOT, "doc", "sfdr_sweep.csv")
+TRANSISTOR_CSV_PATH = os.path.join(ROOT, "doc", "sfdr_sweep_transistors.csv")
 PNG_PATH = os.path.join(ROOT, "doc", "sfdr_sweep.png")
 CORNER_VDD = {"tt": 3.3, "slow_cold": 3.0, "slow_hot": 3.0, "fast_hot": 3.6}
 
-
-def settle_time(frequency):
-    """Time before the analysed periods. Below 20 kHz the sensor network's start-up drift
-    would set the spur, so the record waits ten of its time constants."""
-    if frequency < SETTLE_BELOW:
-        return math.ceil(SETTLE_TAUS * SENSOR_TAU * frequency) / frequency
-    return 1 / frequency
+DESCRIPTION = """\
+Runs the model bench's fitted card of each corner across the band at gain 10 and 37.4 mVpp,
+and sets the transistor runs of the same model bench beside it. Reads
+OUT/spec/model/CORNER/model.txt and the run folders beside it, written by
+`signoff sim signoff/coolina.toml model --corner CORNER,... --schematic --out OUT`, and writes
+doc/sfdr_sweep.csv, doc/sfdr_sweep_transistors.csv and doc/sfdr_sweep.png. A corner without a
+card, or a run that fails, is written as a failed row, and the exit status is then 1.
+"""
 
 
 def band_edge(frequency, sfdr):
@@ -54,19 +42,18 @@ def band_edge(frequency, sfdr):
 
 
 def sweep(out, corner):
-    rows = []
     card_path = os.path.join(out, "spec", "model", corner, "model.txt")
     try:
         params = model.read_card(card_path)
     except MeasureError as error:
         return [(corner, f"{f:.6g}", "", "", "", f"failed: {error}") for f in FREQUENCIES], None
+    rows = []
     folder = os.path.join(out, "sweep", corner)
     osdi = os.path.join(ROOT, "build", "coolina.osdi")
     for frequency in FREQUENCIES:
         try:
             figures, dead = model.model_sfdr(folder, f"f{frequency:.0f}", params, frequency,
-                                             CORNER_VDD[corner], osdi=osdi,
-                                             settle=settle_time(frequency))
+                                             CORNER_VDD[corner], osdi=osdi)
             if dead:
                 raise MeasureError("dead operating point")
             rows.append((corner, f"{frequency:.6g}", f"{figures['sfdr_db']:.2f}",
@@ -76,41 +63,63 @@ def sweep(out, corner):
     return rows, params
 
 
-def plot(rows, corners):
+def transistor_rows(out, corner):
+    """The model bench's own transistor runs and its model runs at the compared points."""
+    try:
+        points = model.compared_points(os.path.join(out, "spec", "model", corner))
+    except MeasureError as error:
+        return [(corner, "", "", "", "", "", "", f"failed: {error}")]
+    rows = []
+    for point in points:
+        transistors, fitted = point["transistors"], point["model"]
+        rows.append((corner, f"{point['frequency']:.6g}", f"{4e3 * point['peak']:.1f}",
+                     f"{transistors['sfdr_db']:.2f}", f"{transistors['hd3_db']:.2f}",
+                     f"{transistors['spur_order']:.0f}", f"{fitted['sfdr_db']:.2f}", "ok"))
+    return rows
+
+
+def plot(rows, points, corners):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in corners:
-        points = [(float(row[1]), float(row[2])) for row in rows if row[0] == corner and row[5] == "ok"]
-        if points:
-            axes.semilogx(*zip(*points), marker="o", markersize=3, label=f"model, {corner}")
+    level = f"{4e3 * model.SFDR_PEAK:.1f}"
+    for index, corner in enumerate(corners):
+        colour = f"C{index}"
+        curve = [(float(row[1]), float(row[2])) for row in rows
+                 if row[0] == corner and row[5] == "ok"]
+        if curve:
+            axes.semilogx(*zip(*curve), color=colour, marker="o", markersize=3,
+                          label=f"model, {corner}")
+        measured = [(float(row[1]), float(row[3])) for row in points
+                    if row[0] == corner and row[7] == "ok" and row[2] == level]
+        if measured:
+            axes.semilogx(*zip(*measured), color=colour, linestyle="none", marker="s",
+                          markersize=7, markerfacecolor="none", label=f"transistors, {corner}")
     axes.axhline(LIMIT_DB, color="grey", linestyle="--", linewidth=1, label=f"{LIMIT_DB} dB")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("SFDR (dB)")
-    axes.set_title("coolina model, gain 10, 37.4 mVpp", fontsize=10)
+    axes.set_title("coolina model and transistors, gain 10, 37.4 mVpp", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.text(0.01, 0.01, "generated by tools/sfdr_sweep.py (make sfdr-sweep)", fontsize=6)
     figure.tight_layout()
     figure.savefig(PNG_PATH)
 
 
 def main(argv):
-    if len(argv) < 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    out, corners = argv[0], argv[1:]
-    unknown = [corner for corner in corners if corner not in CORNER_VDD]
-    if unknown:
-        print(f"error: unknown corner {', '.join(unknown)}", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 tools/sfdr_sweep.py", description=DESCRIPTION,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("out", help="the --out folder of the model bench's runs")
+    parser.add_argument("corners", nargs="+", choices=sorted(CORNER_VDD), metavar="CORNER")
+    args = parser.parse_args(argv)
 
-    rows, notes = [], []
-    for corner in corners:
-        found, params = sweep(out, corner)
+    rows, points, notes = [], [], []
+    for corner in args.corners:
+        found, params = sweep(args.out, corner)
         rows += found
+        points += transistor_rows(args.out, corner)
         done = [(float(row[1]), float(row[2])) for row in found if row[5] == "ok"]
         failed = len(found) - len(done)
         if done:
@@ -132,10 +141,24 @@ def main(argv):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "frequency_hz", "sfdr_db", "hd2_db", "hd3_db", "status"])
         writer.writerows(rows)
-    plot(rows, corners)
+
+    with open(TRANSISTOR_CSV_PATH, "w", newline="") as handle:
+        handle.write("# Generated by tools/sfdr_sweep.py (make sfdr-sweep) from the model bench's "
+                     "transistor and model runs; do not edit.\n")
+        handle.write("# Gain 10 through the sensor network, 5 pF loads; spur_order 0 is a bin "
+                     "between harmonics.\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "frequency_hz", "input_mvpp", "sfdr_db", "hd3_db", "spur_order",
+                         "model_sfdr_db", "status"])
+        writer.writerows(points)
+
+    plot(rows, points, args.corners)
     for note in notes:
         print(note)
-    return 1 if any(row[5] != "ok" for row in rows) else 0
+    failed = [row for row in rows if row[5] != "ok"] + [row for row in points if row[7] != "ok"]
+    for row in failed:
+        print(f"error: {row[0]} {row[1]} Hz: {row[-1]}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
