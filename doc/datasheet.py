@@ -20,24 +20,29 @@ GAINS = (1, 2, 5, 10)
 # ROWS BY GROUP
 # Each group is a table of the datasheet, in the order a user reads them
 GROUPS = [
-    ("Noise and gain", ["noise_1k", "noise_100", "noise_100_stretch", "gain", "bandwidth", "sfdr",
-                        "cmrr", "psrr", "output_offset", "gain_mismatch"]),
+    ("Noise and gain", ["noise_1k", "noise_100", "noise_100_stretch", "noise_1k_margin",
+                        "noise_sensor_1k_typical", "noise_sensor_1k", "gain", "bandwidth", "sfdr",
+                        "sfdr_spur_harmonic", "sfdr_300k", "sfdr_300k_spur_harmonic", "cmrr",
+                        "psrr", "output_offset", "gain_mismatch"]),
     ("Supply and start-up", ["power", "startup", "startup_time", "startup_vce", "recovery_vce",
                              "startup_taps"]),
     ("Operating range", ["hbt_vce", "hbt_vbc", "input_bias_residual", "replica_vce",
                          "output_common_mode", "headroom_margin", "folding_current", "tap_kelvin",
                          "copy_ratio"]),
-    ("Stability", ["pm_inner", "pm_cm", "pm_diff"]),
+    ("Stability", ["pm_inner", "pm_cm", "pm_diff", "pm_inner_project", "pm_diff_project",
+                   "follower_pole"]),
     ("Gain change and logic", ["function_typical", "function", "ready_count", "gain_change_50mhz",
                                "gain_change_taps", "lvlshift_skew", "lvlshift_hold_open",
                                "lvlshift_hold_closed", "lvlshift_current",
                                "lvlshift_absent_current", "logic_bench", "logic_reset",
                                "flow_route", "flow_slack"]),
-    ("Model", ["model_sfdr", "model_hd3", "model_sfdr_100k"]),
+    ("Model", ["model_sfdr", "model_hd3", "model_sfdr_100k_match", "model_sfdr_300k_match",
+               "model_sfdr_full_scale", "model_sfdr_full_scale_1k", "model_sfdr_100k"]),
 ]
 NO_VIEW = {"logic_bench": "RTL, Icarus", "logic_reset": "RTL, Icarus",
            "flow_route": "gainctl routed", "flow_slack": "gainctl routed"}
-MODEL_ROWS = {"model_sfdr", "model_sfdr_100k", "model_hd3"}
+MODEL_ROWS = {"model_sfdr", "model_sfdr_100k", "model_hd3", "model_sfdr_100k_match",
+              "model_sfdr_300k_match", "model_sfdr_full_scale", "model_sfdr_full_scale_1k"}
 
 # FIGURES WITHOUT A ROW
 # Their spread over a bench's mismatch samples follows the row named here, whose bound runs

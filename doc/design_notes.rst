@@ -860,13 +860,14 @@ nV/rtHz each, the shot noise of the returned base current), then each follower u
 each). The 100 Ohm noise at 1 kHz rises from 17.05 to 17.6 nV/rtHz at slow_hot, because the
 followers' shot noise grows as their current halves, and stays under the project's 18.
 
-- A planted fault draws every follower unit at the PCell's default of one emitter
-  (``tests/faults/followers_one_emitter.patch``). On a patched copy the sensor noise at
-  1 kHz was 61.9 nV/rtHz at tt and 125.5 at slow_hot.
-- One unit a side at 10 emitters (the old single cell, at ten times the density) gave 42.9
-  nV/rtHz at tt and 78.6 at slow_hot, and F1 and F2 left at 20 uA gave 37.4 and 63.1, so the
-  follower current matters less than the sums of the plan suggest. The card's beta falls at
-  the lower density, which takes back part of the gain.
+- Other follower sizes, each on a copy of the schematic (sensor noise at 1 kHz, tt and
+  slow_hot, Q5 unchanged): the units of Q1 and Q2 at one emitter 61.9 and 125.5 nV/rtHz, at
+  four emitters 41.4 and 74.3, one 10-emitter unit a side 42.9 and 78.6. With Q1, Q2 and Q5 at twice the
+  current the mirror returns twice the base current and the figures were 46.2 and 90.3.
+- A planted fault for the new rows could not sit in the core, because the extracted view
+  simulates the drawn core, and the layout script does not draw units under four emitters.
+  The fault for this revision keeps the output buffer at its old sizes instead (see the outer
+  loop below).
 
 Sinks that track rsil
 ---------------------
@@ -919,4 +920,75 @@ The output followers' -3 dB frequency with 5 pF fell to 2.3 times the crossing a
 -40 C, bcs) and 2.8 at tt. MS1 and MS2 went from 7 to 10 bias units (50 uA) and MF1 and MF2
 from 200 to 300 um, nearer weak inversion. The ratio is now 3.3 there and 3.8 to 4.8 at the
 corners (row ``follower_pole``), and the differential margin rose by 4 degrees. Supply power
-at tt rose from 1.355 to 1.405 mW.
+at tt rose from 1.355 to 1.405 mW. The planted fault ``tests/faults/outbuf_old_sizes.patch``
+puts the buffer back at 200/1 um on 7 sink units, and on a patched copy the ratio fell to 2.64
+to 3.35 over the corners, under 3 at three of them.
+
+SFDR at the top of the band
+---------------------------
+
+The new bench ``sfdr_top`` runs 37.4 mVpp at 300 kHz and full scale at 100 kHz, gain 10, from
+the sensor network's steady state. With Cy at 1.2 pF it gave 65.8 dB at tt, 66.5 at slow_cold,
+64.4 at slow_hot and 64.7 at fast_hot (schematic), always HD3, where the plan expected 72 dB or
+more. With Cy back at 3.75 pF the tt figure was 66.2 dB, so the outer loop no longer sets it.
+
+We probed one 300 kHz run at tt. The input pair is clean (HD3 -137.6 dBc), while v(e1,e2) and
+the tap voltages carry HD3 at -67.9 dBc and the output at -65.8 dBc. One unit of Q1 carries
+62 nA of signal collector current with HD3 at -44.6 dBc. The inner loop holds Q1's collector
+current only as well as x1's capacitance allows, because F1 less Q1's collector current is what
+charges x1 (M1's and M3's gates, about 770 um2). x1 swings 75 mV with HD3 at -55 dBc, which is
+M1's own VGS against its current, so the collector current carries 3 omega Cx1 times that
+harmonic, and VBE follows it through 1/gm of Q1. At 10 uA gm is half of what it was at 20 uA,
+which accounts for the 5 dB lost against the revision with 20 uA followers (-73.1 dBc in
+v(e1,e2)). No loop senses VBE, so neither the outer loop nor Cy corrects it.
+
+Three attempts were recorded (``signoff sim ... sfdr_top``, schematic, on copies of the tree):
+
+1. Cy at 1.2 pF with the bootstrap's rppd at 140 or 120 kOhm: 65.8 to 66.0 dB at tt,
+   64.4 at slow_hot.
+2. M1 to M4 at 192/1 um, half the gate area on x1: 72.8 dB at tt and 70.9 at slow_hot, but the
+   inner loop's margin fell to 46.6 to 48.6 degrees and fast_hot rang (gain error 12 dB, SFDR
+   49.9 dB), because x1 is the inner loop's dominant node.
+3. Q1 and Q2 at 20 uA, with Q5, F1, F2 and the follower sinks doubled: 70.3 dB at tt and 68.2
+   at slow_hot, but the sensor noise at 1 kHz rose to 46.2 nV/rtHz at tt and 90.3 at slow_hot,
+   over both noise rows. The cancellation mirror then returns twice the base current, and its
+   shot noise with Q5's flicker noise rises with it.
+
+The row ``sfdr_300k`` therefore stays in ``signoff/pending`` with 64.4 dB at slow_hot. A fix
+needs x1 compensated by something other than the gate capacitance of M1 and M3, or a buffer
+between Q1's collector and x1, and is left for a later revision of the core. The full-scale
+SFDR at 100 kHz, printed without a row, is 58.6 to 60.1 dB, and the model's stretch row at
+100 kHz misses at slow_hot and fast_hot (73.6 and 74.0 dB against 75).
+
+- The 10 kHz bench started the sensor network from a sine at zero phase, which leaves each
+  coupling capacitor about 15 uV off its steady state. The 10 ms tail then set the SFDR with a
+  bin at -94 dB. Each source now starts at the phase -atan(1/(2 pi f 10 ms)), so that the true
+  operating point is the network's steady state at t = 0, and the tail bin fell to -133 dB.
+  The measure prints the order of the largest spur, and a row holds it at 2 or more.
+- numparam has no ``pi``, so the phase constants are written out.
+- wrdata wrote 9 digits at 300 kHz, and the measure refused the time step as not uniform.
+  The model's tone deck sets ``numdgt=12``.
+
+Model across the band
+---------------------
+
+A transistor run at 1 kHz and full scale (tt) gave 89.4 dB, about 12 dB under what the
+fitted cubic gave at that level. The gain resistors are not the cause: with ideal resistors for
+RD, RL or both, HD3 moved by 0.2 dB at most. Three currents at b1 and b2 carry HD3 of similar
+size on the previous circuit at tt, the M3 to M4 copy of the input side (-98 dB against the
+signal), the sinks S3 and S4 (-102 dB) and Q3's emitter current (-98 dB), and together they
+give -89.9 dB across RL. They sit on the feedback side, which the loop does not correct.
+
+The model now has a cubic and a fifth-order term on the feedback side beside the in-loop cubic
+and fifth-order term, all acting on V(out). They are fitted by least squares over the complex
+HD3 of four runs (10 kHz and 1 kHz, each at 56.1 and 74.8 mVpp), and compared with separate
+runs: 10 kHz at 37.4 mVpp (the sfdr bench itself), 10 kHz and 1 kHz at full scale, and 100 and
+300 kHz at 37.4 mVpp. The card from the in-loop cubic alone gave 100.3 dB at 1 kHz full scale,
+where the new one gives 89.35 dB against the transistors' 89.36.
+
+- The first fit took the cubic of the loop's own state, which the loop predistorts, so HD3 grew
+  with the level faster than fitted and the model was 8.8 dB off at 10 kHz full scale. The
+  terms are now taken of V(out).
+- With one 1 kHz fit level the fifth-order part was extrapolated, and 1 kHz full scale was
+  2.77 dB off at fast_hot, where HD3 rises 8.3 dB from 56.1 to 74.8 mVpp. Two 1 kHz levels
+  bring it to 0.43 dB.
