@@ -13,13 +13,12 @@ Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 * they hold code 3 through reset, so that the logic selects gain 10 at its release, and step
 * to code 0 at 30 us. The clock runs only in bursts, 1 us around the release and 3.4 us from
 * the change, which holds the whole ready count, because every edge costs the transient many
-* short steps while the logic's outputs stay still. The gate switches while the clock is low.
+* short steps while the logic's outputs stay still. Each burst is a pulse source with its own
+* count of pulses, in series, so that no edge and no breakpoint falls outside the bursts.
 * Each pin is driven through 1 kOhm.
 .param upward=1
-Vclkraw clkraw 0 pulse(0 {dvdd} 20u 1n 1n 9n 20n)
-Vgate gate 0 pwl(0 0 21.515u 0 21.516u 1 22.515u 1 22.516u 0
-+ 29.915u 0 29.916u 1 33.315u 1 33.316u 0)
-Bclk clkd 0 v = v(clkraw)*v(gate)
+Vclk1 clkburst 0 pulse(0 {dvdd} 21.52u 1n 1n 9n 20n 50)
+Vclk2 clkd clkburst pulse(0 {dvdd} 29.92u 1n 1n 9n 20n 170)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 22u 0 22.001u {dvdd})
 Vg0 gain0d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*dvdd})
 Vg1 gain1d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*dvdd})

@@ -11,14 +11,14 @@ Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 * 1 MHz host clock with 1 ns edges, reset released at 30 us, and the gain code stepped 0, 1,
 * 2, 3 so that the logic selects gains 1, 2, 5 and 10. The clock runs only in bursts of 10 us
 * around the release and each change, which take the code through the synchroniser and the
-* tap overlap, because every edge costs the transient many short steps. The gate switches
-* while the clock is low. Each pin is driven through 1 kOhm. rst_n starts high for 1 ns,
-* because the logic model misses a reset level held from t = 0.
-Vclkraw clkraw 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
-Vgate gate 0 pwl(0 0 29.75u 0 29.751u 1 39.75u 1 39.751u 0
-+ 169.75u 0 169.751u 1 179.75u 1 179.751u 0 309.75u 0 309.751u 1 319.75u 1 319.751u 0
-+ 449.75u 0 449.751u 1 459.75u 1 459.751u 0)
-Bclk clkd 0 v = v(clkraw)*v(gate)
+* tap overlap, because every edge costs the transient many short steps. Each burst is a pulse
+* source with its own count of pulses, in series, so that no edge and no breakpoint falls
+* outside the bursts. Each pin is driven through 1 kOhm. rst_n starts high for 1 ns, because
+* the logic model misses a reset level held from t = 0.
+Vclk1 clkburst1 0 pulse(0 {dvdd} 30u 1n 1n 499n 1u 10)
+Vclk2 clkburst2 clkburst1 pulse(0 {dvdd} 170u 1n 1n 499n 1u 10)
+Vclk3 clkburst3 clkburst2 pulse(0 {dvdd} 310u 1n 1n 499n 1u 10)
+Vclk4 clkd clkburst3 pulse(0 {dvdd} 450u 1n 1n 499n 1u 10)
 Vrst rstd 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 30u 0 30.001u {dvdd})
 Vg0 gain0d 0 pwl(0 0 170u 0 170.001u {dvdd} 310u {dvdd} 310.001u 0 450u 0 450.001u {dvdd})
 Vg1 gain1d 0 pwl(0 0 310u 0 310.001u {dvdd})

@@ -247,7 +247,7 @@ def sweep_lines(sweep):
         raise DatasheetError(f"{sweep} says nothing of 72 dB")
     lines = ["SFDR across the band", "--------------------", "",
              "The Verilog-A model, fitted at each corner by the model bench, at gain 10 and "
-             "37.4 mVpp (make sfdr-sweep, doc/sfdr_sweep.csv):", ""]
+             "37.4 mVpp (make sfdr-sweep, doc/sfdr_sweep.csv, schematic):", ""]
     return lines + [f"- {line}" for line in summary] + [""]
 
 
@@ -316,33 +316,44 @@ def read_columns_noise(path):
     return table.names, (table.scale, table.vector("inoise_spectrum"))
 
 
-def plot_sfdr(sweep, png):
+def plot_sfdr(sweep, transistors, png):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    if not sweep.is_file():
-        raise DatasheetError(f"{sweep} is missing; run make sfdr-sweep")
-    series = {}
-    with open(sweep, newline="") as handle:
-        for record in csv.DictReader(line for line in handle if not line.startswith("#")):
-            try:
-                value = float(record["sfdr_db"])
-            except (KeyError, ValueError):
-                continue
-            series.setdefault(record["corner"], []).append((float(record["frequency_hz"]), value))
-    if not series:
-        raise DatasheetError(f"{sweep} holds no SFDR")
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=110)
-    for corner, points in series.items():
-        points.sort()
-        axes.semilogx([f for f, _ in points], [s for _, s in points], marker="o", label=corner)
-    axes.axhline(72, color="grey", linestyle="--", linewidth=0.8)
+    for path in (sweep, transistors):
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; run make sfdr-sweep")
+    curves, points = {}, {}
+    for path, store in ((sweep, curves), (transistors, points)):
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(line for line in handle if not line.startswith("#")):
+                if record.get("status") != "ok":
+                    continue
+                key = (record["corner"], record["input_mvpp"])
+                store.setdefault(key, []).append((float(record["frequency_hz"]),
+                                                  float(record["sfdr_db"])))
+    if not curves or not points:
+        raise DatasheetError(f"{sweep} or {transistors} holds no SFDR")
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    corners = sorted({corner for corner, _ in curves}, key=lambda name: CORNERS.index(name))
+    for index, corner in enumerate(corners):
+        for level, line, marker in (("37.4", "-", "s"), ("80.0", "--", "^")):
+            curve = sorted(curves.get((corner, level), []))
+            if curve:
+                axes.semilogx(*zip(*curve), color=f"C{index}", linestyle=line,
+                              label=f"{corner}, {level} mVpp")
+            measured = sorted(points.get((corner, level), []))
+            if measured:
+                axes.semilogx(*zip(*measured), color=f"C{index}", linestyle="none",
+                              marker=marker, markerfacecolor="none", markersize=6)
+    axes.axhline(72, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("SFDR (dB)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title("SFDR, 37.4 mVpp, gain 10 (model, make sfdr-sweep)", fontsize=8)
+    axes.legend(fontsize=6, ncol=2)
+    axes.set_title("SFDR, gain 10: model (lines) and transistors (markers), schematic, "
+                   "make sfdr-sweep", fontsize=7)
     figure.tight_layout()
     figure.savefig(png, metadata={"Description": GENERATED})
     pyplot.close(figure)
@@ -378,7 +389,8 @@ def main(argv=None):
     plot_noise(out / "coolina-extracted", DOC / "datasheet_noise.png", args.run)
     plot_noise(out / "coolina-extracted", DOC / "datasheet_noise_sensor.png", args.run,
                "noise_sensor.dat", "bench sensor, 1 nF and 10 MOhm a side")
-    plot_sfdr(DOC / "sfdr_sweep.csv", DOC / "datasheet_sfdr.png")
+    plot_sfdr(DOC / "sfdr_sweep.csv", DOC / "sfdr_sweep_transistors.csv",
+              DOC / "datasheet_sfdr.png")
     print(f"wrote {DOC / 'datasheet_tables.rst'} and four plots")
 
 

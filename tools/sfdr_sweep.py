@@ -20,10 +20,11 @@ CSV_PATH = os.path.join(ROOT, "doc", "sfdr_sweep.csv")
 TRANSISTOR_CSV_PATH = os.path.join(ROOT, "doc", "sfdr_sweep_transistors.csv")
 PNG_PATH = os.path.join(ROOT, "doc", "sfdr_sweep.png")
 CORNER_VDD = {"tt": 3.3, "slow_cold": 3.0, "slow_hot": 3.0, "fast_hot": 3.6}
+LEVELS = (model.SFDR_PEAK, model.FULL_SCALE_PEAK)  # per side, 37.4 and 80 mVpp differential
 
 DESCRIPTION = """\
-Runs the model bench's fitted card of each corner across the band at gain 10 and 37.4 mVpp,
-and sets the transistor runs of the same model bench beside it. Reads
+Runs the model bench's fitted card of each corner across the band at gain 10, at 37.4 mVpp
+and at full scale (80 mVpp), and sets the transistor runs of the same model bench beside it. Reads
 OUT/spec/model/CORNER/model.txt and the run folders beside it, written by
 `signoff sim signoff/coolina.toml model --corner CORNER,... --schematic --out OUT`, and writes
 doc/sfdr_sweep.csv, doc/sfdr_sweep_transistors.csv and doc/sfdr_sweep.png. A corner without a
@@ -46,20 +47,23 @@ def sweep(out, corner):
     try:
         params = model.read_card(card_path)
     except MeasureError as error:
-        return [(corner, f"{f:.6g}", "", "", "", f"failed: {error}") for f in FREQUENCIES], None
+        return [(corner, f"{f:.6g}", f"{4e3 * peak:.1f}", "", "", "", f"failed: {error}")
+                for peak in LEVELS for f in FREQUENCIES], None
     rows = []
     folder = os.path.join(out, "sweep", corner)
     osdi = os.path.join(ROOT, "build", "coolina.osdi")
-    for frequency in FREQUENCIES:
-        try:
-            figures, dead = model.model_sfdr(folder, f"f{frequency:.0f}", params, frequency,
-                                             CORNER_VDD[corner], osdi=osdi)
-            if dead:
-                raise MeasureError("dead operating point")
-            rows.append((corner, f"{frequency:.6g}", f"{figures['sfdr_db']:.2f}",
-                         f"{figures['hd2_db']:.2f}", f"{figures['hd3_db']:.2f}", "ok"))
-        except MeasureError as error:
-            rows.append((corner, f"{frequency:.6g}", "", "", "", f"failed: {error}"))
+    for peak in LEVELS:
+        level = f"{4e3 * peak:.1f}"
+        for frequency in FREQUENCIES:
+            try:
+                figures, dead = model.model_sfdr(folder, f"f{frequency:.0f}_{level}", params,
+                                                 frequency, CORNER_VDD[corner], peak, osdi=osdi)
+                if dead:
+                    raise MeasureError("dead operating point")
+                rows.append((corner, f"{frequency:.6g}", level, f"{figures['sfdr_db']:.2f}",
+                             f"{figures['hd2_db']:.2f}", f"{figures['hd3_db']:.2f}", "ok"))
+            except MeasureError as error:
+                rows.append((corner, f"{frequency:.6g}", level, "", "", "", f"failed: {error}"))
     return rows, params
 
 
@@ -84,25 +88,28 @@ def plot(rows, points, corners):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    level = f"{4e3 * model.SFDR_PEAK:.1f}"
     for index, corner in enumerate(corners):
         colour = f"C{index}"
-        curve = [(float(row[1]), float(row[2])) for row in rows
-                 if row[0] == corner and row[5] == "ok"]
-        if curve:
-            axes.semilogx(*zip(*curve), color=colour, marker="o", markersize=3,
-                          label=f"model, {corner}")
-        measured = [(float(row[1]), float(row[3])) for row in points
-                    if row[0] == corner and row[7] == "ok" and row[2] == level]
-        if measured:
-            axes.semilogx(*zip(*measured), color=colour, linestyle="none", marker="s",
-                          markersize=7, markerfacecolor="none", label=f"transistors, {corner}")
+        for peak, line, marker in zip(LEVELS, ("-", "--"), ("s", "^")):
+            level = f"{4e3 * peak:.1f}"
+            curve = [(float(row[1]), float(row[3])) for row in rows
+                     if row[0] == corner and row[2] == level and row[6] == "ok"]
+            if curve:
+                axes.semilogx(*zip(*curve), color=colour, linestyle=line, marker="o",
+                              markersize=2, label=f"model, {corner}, {level} mVpp")
+            measured = [(float(row[1]), float(row[3])) for row in points
+                        if row[0] == corner and row[7] == "ok" and row[2] == level]
+            if measured:
+                axes.semilogx(*zip(*measured), color=colour, linestyle="none", marker=marker,
+                              markersize=6, markerfacecolor="none",
+                              label=f"transistors, {corner}, {level} mVpp")
     axes.axhline(LIMIT_DB, color="grey", linestyle="--", linewidth=1, label=f"{LIMIT_DB} dB")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("SFDR (dB)")
-    axes.set_title("coolina model and transistors, gain 10, 37.4 mVpp", fontsize=10)
+    axes.set_title("coolina model and transistors, gain 10, 37.4 mVpp (solid) and 80 mVpp "
+                   "(dashed)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=5, ncol=2)
     figure.text(0.01, 0.01, "generated by tools/sfdr_sweep.py (make sfdr-sweep)", fontsize=6)
     figure.tight_layout()
     figure.savefig(PNG_PATH)
@@ -120,13 +127,15 @@ def main(argv):
         found, params = sweep(args.out, corner)
         rows += found
         points += transistor_rows(args.out, corner)
-        done = [(float(row[1]), float(row[2])) for row in found if row[5] == "ok"]
-        failed = len(found) - len(done)
+        level = f"{4e3 * model.SFDR_PEAK:.1f}"
+        done = [(float(row[1]), float(row[3])) for row in found
+                if row[2] == level and row[6] == "ok"]
+        failed = len([row for row in found if row[6] != "ok"])
         if done:
             edge = band_edge(*map(np.array, zip(*done)))
             where = (f"falls below {LIMIT_DB} dB at {edge / 1e3:.0f} kHz" if edge
                      else f"stays at or above {LIMIT_DB} dB across the sweep")
-            notes.append(f"# {corner}: SFDR {where}; {failed} failed points")
+            notes.append(f"# {corner}: SFDR at {level} mVpp {where}; {failed} failed points")
         else:
             notes.append(f"# {corner}: no point ran")
         if params:
@@ -135,11 +144,13 @@ def main(argv):
     with open(CSV_PATH, "w", newline="") as handle:
         handle.write("# Generated by tools/sfdr_sweep.py (make sfdr-sweep) from the model bench's "
                      "cards; do not edit.\n")
-        handle.write("# Verilog-A model, gain 10, 37.4 mVpp through the sensor network, 5 pF loads.\n")
+        handle.write("# Verilog-A model, gain 10, 37.4 and 80 mVpp through the sensor network, "
+                     "5 pF loads.\n")
         for note in notes:
             handle.write(note + "\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "frequency_hz", "sfdr_db", "hd2_db", "hd3_db", "status"])
+        writer.writerow(["corner", "frequency_hz", "input_mvpp", "sfdr_db", "hd2_db", "hd3_db",
+                         "status"])
         writer.writerows(rows)
 
     with open(TRANSISTOR_CSV_PATH, "w", newline="") as handle:
@@ -155,7 +166,7 @@ def main(argv):
     plot(rows, points, args.corners)
     for note in notes:
         print(note)
-    failed = [row for row in rows if row[5] != "ok"] + [row for row in points if row[7] != "ok"]
+    failed = [row for row in rows if row[6] != "ok"] + [row for row in points if row[7] != "ok"]
     for row in failed:
         print(f"error: {row[0]} {row[1]} Hz: {row[-1]}", file=sys.stderr)
     return 1 if failed else 0

@@ -94,13 +94,13 @@ These commands run on a fresh machine, from the project root:
 | `make logic` | runs the self-checking testbench and the reset test of gainctl in Icarus, printing the failed checks and the unknown outputs |
 | `make flow` | takes `rtl/gainctl.sv` through the stock OpenROAD flow on ihp-sg13g2 to a routed, filled layout in `build/flow`, and prints its routing and antenna violations and its worst slack over the slow and fast corners with a 5 % derate (the bench `flow`) |
 | `make crossings` | runs each block's shortest benches at five crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
-| `make sfdr-sweep` | fits the Verilog-A model at tt and slow_cold through the model bench, runs it from 100 Hz to 1 MHz at gain 10 and 37.4 mVpp, and writes `doc/sfdr_sweep.csv` and `doc/sfdr_sweep.png` |
+| `make sfdr-sweep` | fits the Verilog-A model at the four corners through the model bench (schematic), runs it from 100 Hz to 1 MHz at gain 10 at 37.4 mVpp and at full scale, and writes `doc/sfdr_sweep.csv`, the model bench's own transistor points in `doc/sfdr_sweep_transistors.csv`, and `doc/sfdr_sweep.png` |
 | `make datasheet` | writes the datasheet's tables and plots from the runs that `make test` leaves in `build/signoff` and from the sweep |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on the schematic, and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need, then runs `make gains` and `make test` on its clean
 checkout. Every measurement in `measure/`, `tools/crossings.py`, `tools/logic.py`,
-`doc/datasheet.py` and `spice/nodesets.py` describes its inputs and figures under `--help`
+`doc/datasheet.py`, `tools/sfdr_sweep.py` and `spice/nodesets.py` describes its inputs and figures under `--help`
 (for example `python3 -m measure.gain --help`).
 
 ## Tools
