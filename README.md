@@ -24,9 +24,10 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
 
 ## Results
 
-The core (Q1, Q5, Q2, M1 to M4, the gain string and RL) is drawn in KLayout from the kit's
-PCells (`layout/core.py`, 154 x 161 um, 24856 um2). It passes the kit's DRC and matches its
-schematic in LVS, and its bandwidth row is met at every corner with the core extracted.
+The core (the four 10-emitter units of Q1 and of Q2 interdigitated around the replica Q5, M1
+to M4, the gain string and RL) is drawn in KLayout from the kit's PCells (`layout/core.py`,
+160.1 x 196.2 um, 31404 um2). It passes the kit's DRC and matches its schematic in LVS, and its
+bandwidth row is met at every corner with the core extracted.
 
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
 (`-D view=schematic -D core_layout= -D core_extracted=`), and `signoff/core.toml`; the other
@@ -73,9 +74,12 @@ noise row; the model bench at tt on a patched copy fitted a noise corner of 6.7 
 loaded one clock early (the logic bench). That CI run took 1986 s of wall time and 222 min of
 CPU on 8 cores, over the 30 min aimed at.
 
-The fitted model puts the SFDR below 72 dB above 221 kHz at tt and above 146 kHz at slow_cold
-(`make sfdr-sweep`, `doc/sfdr_sweep.csv`), so at 37.4 mVpp the top of the band is limited by
-HD3, which rises about 20 dB a decade as the outer loop's gain falls.
+The fitted model puts the SFDR at 37.4 mVpp below 72 dB above 144 kHz at tt, 158 kHz at
+slow_cold, 120 kHz at slow_hot and 126 kHz at fast_hot (`make sfdr-sweep` at 80d30bb,
+`doc/sfdr_sweep.csv`), and the transistors agree within 0.43 dB at every compared point. The
+third harmonic there comes from the input followers' VBE, which follows Q1's collector current
+as it charges the gates of M1 and M3, and no loop corrects it. The project's row of 72 dB at
+300 kHz is therefore not met and stands in `signoff/pending` (64.4 dB at slow_hot).
 
 ### Corner crossings
 
