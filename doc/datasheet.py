@@ -286,7 +286,7 @@ def plot_noise(folder, png, run, name="noise.dat", source="100 Ohm per input"):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    from matplotlib.ticker import ScalarFormatter
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
@@ -296,7 +296,9 @@ def plot_noise(folder, png, run, name="noise.dat", source="100 Ohm per input"):
         names, data = read_columns_noise(path)
         axes.loglog(data[0], data[1] * 1e9, label=corner)
     axes.yaxis.set_major_formatter(ScalarFormatter())
-    axes.yaxis.set_minor_formatter(ScalarFormatter())
+    # Minor labels only where the curves span under two decades, or they overlap
+    low, high = axes.get_ylim()
+    axes.yaxis.set_minor_formatter(ScalarFormatter() if high / low < 100 else NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -388,7 +390,7 @@ def main(argv=None):
     plot_gain(out / "coolina-extracted", DOC / "datasheet_gain.png", args.run)
     plot_noise(out / "coolina-extracted", DOC / "datasheet_noise.png", args.run)
     plot_noise(out / "coolina-extracted", DOC / "datasheet_noise_sensor.png", args.run,
-               "noise_sensor.dat", "bench sensor, 1 nF and 10 MOhm a side")
+               "noise_sensor.dat", "bench sensor")
     plot_sfdr(DOC / "sfdr_sweep.csv", DOC / "sfdr_sweep_transistors.csv",
               DOC / "datasheet_sfdr.png")
     print(f"wrote {DOC / 'datasheet_tables.rst'} and four plots")

@@ -188,7 +188,8 @@ Plots
 
    SFDR across the band at gain 10, at 37.4 mVpp and at full scale (80 mVpp). The lines are the
    Verilog-A model fitted at each corner, and the markers are the model bench's own transistor
-   runs at the same corner (schematic), none of which the model was fitted from. Above about
+   runs at the same corner (schematic, ``make sfdr-sweep`` at 80d30bb), none of which the
+   model was fitted from. Above about
    100 kHz at 37.4 mVpp the SFDR is set by the third harmonic of the input followers' VBE,
    which the loops do not correct, and the project's 72 dB at 300 kHz is not met (row
    ``sfdr_300k``, listed in ``signoff/pending``).

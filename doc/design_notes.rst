@@ -992,3 +992,50 @@ where the new one gives 89.35 dB against the transistors' 89.36.
 - With one 1 kHz fit level the fifth-order part was extrapolated, and 1 kHz full scale was
   2.77 dB off at fast_hot, where HD3 rises 8.3 dB from 56.1 to 74.8 mVpp. Two 1 kHz levels
   bring it to 0.43 dB.
+
+CI time with the bench sensor and the top of the band
+-----------------------------------------------------
+
+The first clean-clone run of this revision (at 34db6b9) took 1897 s of wall time and 211 min
+of CPU, over the 30 min aimed at, with ``make gains`` now run before ``make test`` and the
+new ``sfdr_top`` bench. The clock of the gain-change and system benches ran in bursts through
+a gate (a B source multiplying the clock by a window), but the pulse source behind it kept
+its edges between the bursts, and every edge is a breakpoint that restarts the time step. Each
+burst is now a pulse source with its own count of pulses, in series with the others, so
+nothing switches between bursts. Both gain changes and the system bench at slow_cold then took
+270 s of CPU together (``signoff sim ... gainstep system --corner slow_cold --schematic``).
+Before, one gain change took about 341 s with three other runs sharing the machine and the
+system bench about 3.6 min, so the three took about 890 s. The gain errors are the same to
+0.01 mdB and the settling and ready times are unchanged.
+
+The clean-clone run at deb80b9 then took 1318 s of wall time and 147 min of CPU on 8 cores
+(``.ci/run`` under ``/usr/bin/time``, empty HOME, CI=true). The CPU time of each bench below is
+that run's CPU time shared in proportion to the wall time of each bench's runs, which all
+overlap, so it is an estimate. Both views are counted.
+
+===============  ====  =========
+bench            runs  CPU (min)
+===============  ====  =========
+gainstep         8     39.8
+system           9     24.1
+startup          8     21.5
+recovery         8     17.2
+model            8     11.7
+headroom         8     7.7
+gain             68    6.3
+cmrr             68    4.8
+flow             2     2.9
+sfdr_top         8     2.5
+sfdr             8     1.6
+bw               12    2.4
+noise            8     1.0
+power            2     1.0
+loops            24    1.7
+lvlshift, logic  10    0.7
+===============  ====  =========
+
+The system run counts the ``make gains`` run at tt. The drawn blocks that come next each add a
+configuration with one AC or start-up row, which costs a few CPU-minutes, but each drawn block
+also slows every transient of the extracted view, and gainstep, system, startup and recovery
+already take 70 % of the CPU. Those four are the benches to shorten first, by a steady-state
+start where the row allows it.

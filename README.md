@@ -31,48 +31,59 @@ bandwidth row is met at every corner with the core extracted.
 
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
 (`-D view=schematic -D core_layout= -D core_extracted=`), and `signoff/core.toml`; the other
-blocks are schematic in both. All three gave `SIGNOFF PASS` in the clean-clone CI run at
-44ff5c0, whose circuit, benches and logic are this revision's. The figures below are the worst
-over the four corners (tt; ss, 3.0 V, -40 C; ss, 3.0 V, 105 C; ff, 3.6 V, 105 C) from those
-runs. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row from the same
-runs. `signoff/pending` is empty.
+blocks are schematic in both. In the clean-clone CI run at deb80b9 `signoff/core.toml` gave
+`SIGNOFF PASS`, and both views of `signoff/coolina.toml` gave `SIGNOFF OPEN`, because the
+project's row of 72 dB SFDR at 300 kHz is not met and stands in `signoff/pending`. Every other
+row is met. The figures below are the worst over the four corners (tt; ss, 3.0 V, -40 C; ss,
+3.0 V, 105 C; ff, 3.6 V, 105 C) from that run. The datasheet (`doc/datasheet.rst`) gives min,
+typ and max of every row from the same run.
 
 | row | limit | extracted | schematic | where |
 |---|---|---|---|---|
-| input noise at 1 kHz, gain 10 | at most 20 nV/rtHz | 17.05 nV/rtHz | 17.05 nV/rtHz | slow_hot |
-| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 45.4 nV/rtHz | 45.4 nV/rtHz | slow_hot |
-| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.019 dB | 0.019 dB | slow_cold |
-| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.23 MHz | 2.23 MHz | slow_hot |
-| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 93.7 dB | 93.6 dB | slow_cold |
-| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 91.2 dB | 93.1 dB | tt, sample 27 |
-| worst gain error, 30 mismatch samples | at most 0.1 dB | 0.057 dB | 0.061 dB | tt |
-| supply power | at most 1.5 mW | 1.355 mW | 1.355 mW | tt |
-| phase margins at gain 1: inner, common-mode, differential | at least 50 deg | 72.1, 77.8, 82.9 deg | 72.3, 77.8, 82.9 deg | |
-| master current after a 10 us ramp | 0.98 to 1.02 | 1.0001 | 1.0001 | |
+| input noise at 1 kHz, gain 10, 100 Ohm per input | at most 20 nV/rtHz | 17.62 nV/rtHz | 17.62 nV/rtHz | slow_hot |
+| input noise at 100 Hz, gain 10 | at most 60 nV/rtHz | 43.2 nV/rtHz | 43.2 nV/rtHz | slow_hot |
+| input noise at 1 kHz, gain 10, bench sensor, typical | at most 40 nV/rtHz | 35.4 nV/rtHz | 35.4 nV/rtHz | tt |
+| input noise at 1 kHz, gain 10, bench sensor | at most 80 nV/rtHz | 57.7 nV/rtHz | 57.8 nV/rtHz | slow_hot |
+| worst gain error at 10 kHz, four settings | at most 0.1 dB | 0.019 dB | 0.018 dB | slow_cold |
+| -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.65 MHz | 2.61 MHz | slow_hot |
+| SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 92.2 dB | 92.1 dB | slow_hot |
+| SFDR, 37.4 mVpp at 300 kHz, gain 10 (pending) | at least 72 dB | 64.7 dB | 64.4 dB | slow_hot |
+| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 88.7 dB | 92.4 dB | tt sample 29; tt sample 25 |
+| worst gain error, 30 mismatch samples | at most 0.1 dB | 0.055 dB | 0.092 dB | tt sample 28; tt sample 25 |
+| supply power | at most 1.5 mW | 1.405 mW | 1.405 mW | tt |
+| inner loop phase margin, gain 1 | at least 50 (project 60) deg | 63.1 deg | 64.8 deg | slow_hot |
+| common-mode loop phase margin, gain 1 | at least 50 deg | 69.2 deg | 69.1 deg | slow_cold |
+| differential loop phase margin, gain 1 | at least 50 (project 60) deg | 77.8 deg | 77.7 deg | fast_hot |
+| output followers' pole over the differential crossing | at least 3 | 3.79 | 3.79 | fast_hot |
+| master current after a 10 us ramp | 0.98 to 1.02 | 1.0001 | 1.0001 | fast_hot |
 | highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.94 V | 0.94 V | slow_cold |
-| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.82 V | 0.82 V | slow_cold |
-| highest npn13G2 VCE from a cold power-up | at most 1.3 V | 0.82 V | 0.82 V | slow_cold |
-| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.023 dB | 0.022 dB | slow_hot |
-| Verilog-A model against the transistors, SFDR at 10 kHz | at most 3 dB apart | 0.47 dB | 0.52 dB | slow_cold |
-| Verilog-A model against the transistors, HD3 at 10 kHz | at most 3 dB apart | 1.59 dB | 1.59 dB | slow_cold |
-| SFDR at 100 kHz, model (stretch) | at least 75 dB | 75.3 dB | 75.2 dB | slow_cold |
+| highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.85 V | 0.85 V | slow_cold |
+| highest npn13G2 VCE from a cold power-up | at most 1.3 V | 0.83 V | 0.83 V | slow_cold |
+| M1 to M4 idle over the full-scale peak | at least 1.2 | 1.46 | 1.46 | slow_cold |
+| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.022 dB | 0.022 dB | slow_hot |
+| model against transistors, SFDR at 10 kHz | at most 3 dB apart | 0.44 dB | 0.42 dB | slow_cold |
+| model against transistors, SFDR at 100 kHz | at most 3 dB apart | 0.18 dB | 0.18 dB | slow_cold |
+| model against transistors, SFDR at 300 kHz | at most 3 dB apart | 0.13 dB | 0.13 dB | slow_cold |
+| model against transistors, SFDR at 10 kHz, full scale | at most 3 dB apart | 0.23 dB | 0.23 dB | fast_hot |
+| SFDR at 100 kHz, model (stretch) | at least 75 dB | 73.8 dB | 73.6 dB | slow_hot |
+| 50 MHz gain change: ready after 0.1 % settling | ready later | 2.27 us later | 2.25 us later | slow_hot upward=1 |
+| 50 MHz gain change: gain error after ready | at most 0.1 dB | 0.028 dB | 0.028 dB | slow_hot upward=1 |
+| PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 92.0 dB | 95.3 dB | tt sample 29; tt sample 23 |
+| output offset at gain 10, 30 mismatch samples | within 100 mV | -56.0 mV | 39.9 mV | tt sample 9; tt sample 6 |
 | logic bench against its reference model: failures; reset test: unknowns | none | 0; 0 | 0; 0 | |
 | gainctl after the stock flow: routing and antenna violations; worst slack, slow and fast, 5 % derate | none; at least 0 | 0; 0.091 ns | 0; 0.091 ns | fast hold |
-| 50 MHz gain change: ready after 0.1 % settling; gain error after ready | ready later; at most 0.1 dB | 0.74 us later; 0.030 dB | 0.75 us later; 0.029 dB | slow_cold; slow_hot |
-| PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 95.2 dB | 94.9 dB | tt |
-| output offset at gain 10, 30 mismatch samples | within 100 mV | -68.8 mV | 56.5 mV | tt |
 
 Every op-based bench counts the analyses on a dead or false operating point, and none is
 found at any corner or sample in either view. The base-current cancellation leaves at most
-6.8 nA in a bias resistor (limit 10), the replica's VCE is within 0.076 V of Q1's (limit 0.1),
-the output common mode is within 6.8 mV of avdd/2 (limit 10), and every current source, sink
-and cascode keeps 0.087 V or more over its VDsat. Four planted faults are caught in CI: a gain
-tap wired to the wrong resistor unit in the layout (LVS), M3's cascode drawn at a quarter of its
-width (the M3 to M1 copy row), F3B and F4B drawn at a sixteenth of their gate area (the 100 Hz
-noise row; the model bench at tt on a patched copy fitted a noise corner of 6.7 kHz instead of
-1.4 kHz) and the settling count
-loaded one clock early (the logic bench). That CI run took 1986 s of wall time and 222 min of
-CPU on 8 cores, over the 30 min aimed at.
+5.9 nA in a bias resistor (limit 10), the replica's VCE is within 0.068 V of Q1's (limit 0.1),
+the output common mode is within 2.1 mV of avdd/2 without mismatch (limit 10, and -12.3 to
+14.0 mV over the 30 samples), and every current source, sink and cascode keeps 0.087 V or more
+over its VDsat. Five planted faults are caught in CI: a gain tap wired to the wrong resistor
+unit in the layout (LVS), M3's cascode drawn at a quarter of its width (the M3 to M1 copy row),
+F3B and F4B drawn at a sixteenth of their gate area (the 100 Hz noise row), the output buffer
+left at the sizes it had before Cy came down (the follower pole row) and the settling count
+loaded one clock early (the logic bench). That CI run took 1318 s of wall time and 147 min of
+CPU on 8 cores.
 
 The fitted model puts the SFDR at 37.4 mVpp below 72 dB above 144 kHz at tt, 158 kHz at
 slow_cold, 120 kHz at slow_hot and 126 kHz at fast_hot (`make sfdr-sweep` at 80d30bb,
@@ -83,10 +94,11 @@ as it charges the gates of M1 and M3, and no loop corrects it. The project's row
 
 ### Corner crossings
 
-`make crossings` at 8122e4f ran nine benches at the four crossings of the ranges outside CI,
-with the core extracted, and `doc/crossings.rst` tables every figure. Every row was met at
-every crossing; only the 100 Hz noise stretch row missed at one (41.7 nV/rtHz against 40).
-The circuit has changed since in the stall protection only, which acts at power-up.
+`make crossings` at 80d56de ran nine benches at five crossings of the ranges outside CI, with
+the core extracted, and `doc/crossings.rst` tables every figure. Every row was met at every
+crossing. Only the 100 Hz noise stretch row missed at slow_hot_fast_rc (40.5 nV/rtHz against
+40). The new crossing (ff, 3.0 V, -40 C, best-case passives) gives `folding_current` 1.42, where
+the revision with rppd-set sinks gave 1.16.
 
 ## Use
 
