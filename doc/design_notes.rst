@@ -848,11 +848,11 @@ The noise bench now runs a second ``.noise`` with the sensor as the source (the 
 sources shorted and 1 nF in place of the 1 mF) and prints the totals at 1 and 10 kHz.
 
 =====================================  ======  =========  ========  ========
-schematic, ``signoff sim ... noise``   tt      slow_cold  slow_hot  fast_hot
+schematic, CI run at deb80b9           tt      slow_cold  slow_hot  fast_hot
 =====================================  ======  =========  ========  ========
-bench sensor, 1 kHz (nV/rtHz)          35.4    32.4       57.8      34.8
-100 Ohm, 1 kHz (nV/rtHz)               13.3    11.0       17.6      15.4
-100 Ohm, 100 Hz (nV/rtHz)              33.5    28.2       43.2      37.4
+bench sensor, 1 kHz (nV/rtHz)          35.4    32.4       57.8      34.9
+100 Ohm, 1 kHz (nV/rtHz)               13.3    11.0       17.6      15.6
+100 Ohm, 100 Hz (nV/rtHz)              33.6    28.2       43.2      38.7
 =====================================  ======  =========  ========  ========
 
 With the sensor the largest sources at tt are now the mirror outputs MR1 and MR2 (13.5
@@ -903,14 +903,16 @@ Outer loop for the top of the band
 ----------------------------------
 
 Cy is now 1.2 pF (28.3 um square) instead of 3.75 pF, so the differential loop at gain 1
-crosses 2.4 to 2.5 times higher (``loop_diff``, schematic):
+crosses 2.35 to 2.47 times higher (``loop_diff``, schematic). The last row has the output buffer
+described below, from the CI run at deb80b9 and ``make crossings`` at 80d56de.
 
-====================  ======  =========  ========  ========  =====================
-crossing (MHz)        tt      slow_cold  slow_hot  fast_hot  ff, 3.0 V, -40 C, bcs
-====================  ======  =========  ========  ========  =====================
-Cy 3.75 pF            3.84    3.93       2.45      3.89
-Cy 1.2 pF             9.44    9.81       6.19      9.32      14.4
-====================  ======  =========  ========  ========  =====================
+=========================  ======  =========  ========  ========  =====================
+crossing (MHz)             tt      slow_cold  slow_hot  fast_hot  ff, 3.0 V, -40 C, bcs
+=========================  ======  =========  ========  ========  =====================
+Cy 3.75 pF                 3.84    3.93       2.45      3.89
+Cy 1.2 pF                  9.44    9.81       6.19      9.32      14.4
+Cy 1.2 pF, final buffer    9.26    9.64       6.04      9.15      14.2
+=========================  ======  =========  ========  ========  =====================
 
 The inner loop keeps 64.7 to 66.3 degrees, the differential loop 77.7 to 81.6 and the
 common-mode loop 69.1 to 74.5, which crosses at 1.6 to 2.3 MHz with one crossing. The
