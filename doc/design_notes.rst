@@ -1013,7 +1013,9 @@ system bench about 3.6 min, so the three took about 890 s. The gain errors are t
 The clean-clone run at deb80b9 then took 1318 s of wall time and 147 min of CPU on 8 cores
 (``.ci/run`` under ``/usr/bin/time``, empty HOME, CI=true). The CPU time of each bench below is
 that run's CPU time shared in proportion to the wall time of each bench's runs, which all
-overlap, so it is an estimate. Both views are counted.
+overlap, so it is an estimate. Both views are counted. A second clean-clone run at 7fe77c6,
+which changed only documents and the datasheet's plots, took 1531 s and 168 min, so the same
+run varies by about 15 % on this machine.
 
 ===============  ====  =========
 bench            runs  CPU (min)
