@@ -67,8 +67,8 @@ XMC4 b2 vcp d4 avdd sg13_hv_pmos w=96u l=1u ng=8
 * Each sink has a part for M1's idle current and a part for its follower. The idle part is
 * degenerated in rsil against its reference's rppd, so it carries the reference's 0.2 V over
 * rsil and M1 to M4 idle in step with the full-scale signal current through RL and RD. The
-* follower part has a reference of its own in rppd, so Q1 and Q2 stay at 10 uA and Q3 and
-* Q4 at 20 uA whatever rsil does.
+* follower part is degenerated in rppd like its reference, so Q1 and Q2 stay at 10 uA and Q3
+* and Q4 at 20 uA whatever rsil does. Its reference is a copy of the idle part's.
 XS1T e1 vst st1 vss sg13_hv_nmos w=360u l=16u ng=9    ; 9 bias units, M1's 45 uA, long for ro
 XS2T e2 vst st2 vss sg13_hv_nmos w=360u l=16u ng=9
 XS3T b1 vst st3 vss sg13_hv_nmos w=360u l=16u ng=9
@@ -89,7 +89,7 @@ XPST vst vbp spst avdd sg13_hv_pmos w=10u l=8u        ; pMOS bias unit, 5 uA, up
 XRPST avdd spst vss rppd w=1u l=227u
 XNST vst vst nst vss sg13_hv_nmos w=40u l=16u         ; one sink unit
 XRNST nst vss vss rppd w=1u l=152u                    ; 40 kOhm, the sinks' 0.2 V at 5 uA
-XPSF vsf vbp spsf avdd sg13_hv_pmos w=10u l=8u
+XPSF vsf vbp spsf avdd sg13_hv_pmos w=10u l=8u        ; the follower parts' reference, as XPST
 XRPSF avdd spsf vss rppd w=1u l=227u
 XNSF vsf vsf nsf vss sg13_hv_nmos w=40u l=16u
 XRNSF nsf vss vss rppd w=1u l=152u
