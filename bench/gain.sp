@@ -17,7 +17,7 @@ CLn outn 0 5p
 
 * AMPLIFIER
 * The d sources read the currents of M1 and M3 at the core's drains
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 + x1 x1 x2 x2 d1a d1b d2 d2 d3a d3b d4 d4 y1 y1 y2 y2 ctl ctl amp_open
 Vm1 d1a d1b 0
 Vm3 d3a d3b 0

@@ -21,7 +21,7 @@ CLp outp 0 5p
 CLn outn 0 5p
 
 * The d sources read the currents of M1 to M4 at the core's drains
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 + x1 x1 x2 x2 d1a d1 d2a d2 d3a d3 d4a d4 y1 y1 y2 y2 ctl ctl amp_open
 Vm1 d1a d1 0
 Vm2 d2a d2 0

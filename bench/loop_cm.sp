@@ -17,7 +17,7 @@ CLn outn 0 5p
 
 * LOOP BREAK
 * Between the CMFB diode (ctla) and the gates of F3B and F4B (ctlb)
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 + x1 x1 x2 x2 d1 d1 d2 d2 d3 d3 d4 d4 y1 y1 y2 y2 ctla ctlb amp_open
 Vinj ctlb ctla dc 0 ac {1-inject}
 Iinj 0 ctlb dc 0 ac {inject}

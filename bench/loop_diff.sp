@@ -17,7 +17,7 @@ CLn outn 0 5p
 
 * LOOP BREAK
 * Between the y nodes (y1a, y2a) and the follower gates (y1b, y2b), driven in antiphase
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 + x1 x1 x2 x2 d1 d1 d2 d2 d3 d3 d4 d4 y1a y1b y2a y2b ctl ctl amp_open
 Vinj1 y1b y1a dc 0 ac {1-inject}
 Vinj2 y2b y2a dc 0 ac {1-inject} 180

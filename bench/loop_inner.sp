@@ -17,7 +17,7 @@ CLn outn 0 5p
 
 * LOOP BREAK
 * Between KC1's drain (x1a) and the gates of M1 and M3 (x1b)
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 + x1a x1b x2 x2 d1 d1 d2 d2 d3 d3 d4 d4 y1 y1 y2 y2 ctl ctl amp_open
 Vinj x1b x1a dc 0 ac {1-inject}
 Iinj 0 x1b dc 0 ac {inject}

@@ -15,7 +15,7 @@ Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
 CLn outn 0 5p
 
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
 CLn outn 0 5p
 
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp
 
 * Without the tighter charge and current tolerances the time step collapses in an
 * npn13G2 while the level shifters switch over at the end of the dvdd ramp.

@@ -19,7 +19,7 @@ Xsensor sp sn inp inn bias sensor_fed
 CLp outp 0 5p
 CLn outn 0 5p
 
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp
 
 * The operating point at t = 0 is far from the hints in amp.spice. Without the tighter
 * charge and current tolerances the time step collapses in Q5 as the inputs enter their

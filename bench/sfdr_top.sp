@@ -19,7 +19,7 @@ Xsel sel0 sel1 sel2 sel3 dvdd gainset gain=10
 CLp outp 0 5p
 CLn outn 0 5p
 
-Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp
+Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp
 
 .options reltol=2e-5
 .control

@@ -305,7 +305,7 @@ def compared_points(folder, model=True):
 def transistor_fit(folder, header, netlist, temperature):
     dead = 0
     includes = (f".include {header}\n.include {netlist}\n.include {ROOT}/spice/amp.spice")
-    amp = "Xdut inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd 0 amp"
+    amp = "Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp"
     prepare = f"alterparam tnow={temperature:g}\nreset"
 
     # AC

@@ -6,15 +6,15 @@
 * analysis, so that Newton starts from the hints of that corner.
 .param tnow=27
 
-.subckt amp inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
-Xopen inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
+.subckt amp inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd vss
+Xopen inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd vss
 + x1 x1 x2 x2 d1 d1 d2 d2 d3 d3 d4 d4 y1 y1 y2 y2 ctl ctl amp_open
 .ends amp
 
 * Pairs are named a on the driving side and b on the driven side: x from cfia to the
 * core's gates, d from the core's drains to their cascodes, y from cfia to the
 * followers, ctl from cmfb to cfia.
-.subckt amp_open inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
+.subckt amp_open inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd vss
 + x1a x1b x2a x2b d1a d1b d2a d2b d3a d3b d4a d4b y1a y1b y2a y2b ctla ctlb
 Xcore inp inn e1 e2 c1 c2 x1b x2b a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1a d2a d3a d4a
 + br cr er avdd vss core

@@ -1,7 +1,7 @@
 .subckt coolina inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd vss
 
 * ANALOG
-Xamp inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss amp
+Xamp inp inn outp outn sel0 sel1 sel2 sel3 vss dvdd avdd vss amp
 
 * INPUT PINS
 * Pin load estimated from the sg13g2 flop pin capacitances (1.5 to 5.1 fF)

@@ -2,7 +2,7 @@ gainctl co-simulation with a stub amp at 50 MHz
 .param dvdd=1.2 per=20n gap=150
 
 * STUB AMP
-.subckt amp inp inn outp outn sel0 sel1 sel2 sel3 dvdd avdd vss
+.subckt amp inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd vss
 Rp inp outp 1k
 Rn inn outn 1k
 Rs0 sel0 vss 1Meg
