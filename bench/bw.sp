@@ -4,6 +4,7 @@ coolina bandwidth at gain 10
 .include ../spice/cmfb.spice
 .include ../spice/bias.spice
 .include ../spice/lvlshift.spice
+.include ../spice/dvdd_detect.spice
 .include ../spice/amp.spice
 .include fixture.spice
 

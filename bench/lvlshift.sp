@@ -5,16 +5,26 @@
 * dvdd comes up after avdd, is lost at 21 us with the input low and at 31 us with it high.
 Vavdd_low avdd_low 0 PWL(0 0 10u {vdd})
 Vavdd_high avdd_high 0 PWL(0 0 10u {vdd})
+Vavdd_detect avdd_detect 0 PWL(0 0 10u {vdd})
+Vavdd_rest avdd_rest 0 PWL(0 0 10u {vdd})
 Vdvdd dvdd 0 PWL(0 0 15u 0 17u {dvdd} 21u {dvdd} 22u 0 25u 0 27u {dvdd} 31u {dvdd} 32u 0)
 
 * LOGIC DRIVER
 Vdrive drive 0 PWL(0 0 20u 0 20.001u {dvdd} 20.5u {dvdd} 20.501u 0 28u 0 28.001u {dvdd} 31u {dvdd} 32u 0)
 Rdrive drive in 3k
 
-* SHIFTERS AND TAP SWITCHES
+* DETECTOR AND SHIFTERS
+* One detector drives the presets of five shifters, as in amp. The two under test and the
+* detector each have their own supply, so that each current is measured alone.
+Xdetect dvdd valid avdd_detect 0 dvdd_detect
+Xdut_low in out_low valid dvdd avdd_low 0 lvlshift absent_high=0
+Xdut_high in out_high valid dvdd avdd_high 0 lvlshift absent_high=1
+Xother1 0 other1 valid dvdd avdd_rest 0 lvlshift absent_high=0
+Xother2 0 other2 valid dvdd avdd_rest 0 lvlshift absent_high=0
+Xother3 0 other3 valid dvdd avdd_rest 0 lvlshift absent_high=0
+
+* TAP SWITCHES
 * Each output drives the two taps of one gain, with their channels held near 0.9 V as in cfia.
-Xdut_low in out_low dvdd avdd_low 0 lvlshift absent_high=0
-Xdut_high in out_high dvdd avdd_high 0 lvlshift absent_high=1
 Vchannel channel 0 0.9
 Xtap_low1 channel out_low channel 0 sg13_hv_nmos w=90u l=0.45u ng=9
 Xtap_low2 channel out_low channel 0 sg13_hv_nmos w=90u l=0.45u ng=9
@@ -54,6 +64,14 @@ Xtap_high2 channel out_high channel 0 sg13_hv_nmos w=90u l=0.45u ng=9
 .meas tran i_open_high avg i(Vavdd_high) from=20.8u to=21u
 .meas tran iq_ua param='-min(min(i_closed_low,i_closed_high),min(i_open_low,i_open_high))*1e6'
 .meas tran iq_absent_na param='-min(min(min(i_absent_low,i_absent_high),min(i_lost_low,i_lost_high)),min(i_lost_again_low,i_lost_again_high))*1e9'
+
+* DETECTOR CURRENT
+* Worst of dvdd up and dvdd absent, in the same windows
+.meas tran i_detect_absent avg i(Vavdd_detect) from=12u to=14u
+.meas tran i_detect_lost avg i(Vavdd_detect) from=23.5u to=25u
+.meas tran i_detect_closed avg i(Vavdd_detect) from=20.3u to=20.5u
+.meas tran i_detect_open avg i(Vavdd_detect) from=20.8u to=21u
+.meas tran detect_ua param='-min(min(i_detect_absent,i_detect_lost),min(i_detect_closed,i_detect_open))*1e6'
 
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
 * in the same run, so both share one transient. The bias lines only drive gates, so the
 * block alone has the operating point that it has in the amplifier.
 Vddref avddref 0 {vdd}
-Xbiasref vbnref vbpref vbpwref vcpref avddref 0 bias
+Xbiasref vbnref vbpref vbpwref vcpref 0 pdbref avddref 0 bias
 
 .control
 set num_threads=1

@@ -19,14 +19,19 @@ Xopen inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd vss
 Xcore inp inn e1 e2 c1 c2 x1b x2b a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1a d2a d3a d4a
 + br cr er avdd vss core
 Xcfia inp inn e1 e2 c1 c2 x1a x2a a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1b d2b d3b d4b
-+ br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vcm vbn vbp vbpw vcp avdd vss cfia
-Xoutbuf y1b y2b outp outn vbn avdd vss outbuf
-Xcmfb outp outn ctla vcm vbn avdd vss cmfb
-Xbias vbn vbp vbpw vcp avdd vss bias
-Xls0 sel0 hsel0 dvdd avdd vss lvlshift absent_high=1
-Xls1 sel1 hsel1 dvdd avdd vss lvlshift absent_high=0
-Xls2 sel2 hsel2 dvdd avdd vss lvlshift absent_high=0
-Xls3 sel3 hsel3 dvdd avdd vss lvlshift absent_high=0
++ br cr er y1a y2a outp outn hsel0 hsel1 hsel2 hsel3 ctlb vcm vbn vbp vbpw vcp hpd hpdb avdd vss cfia
+Xoutbuf y1b y2b outp outn vbn hpd avdd vss outbuf
+Xcmfb outp outn ctla vcm vbn hpdb avdd vss cmfb
+Xbias vbn vbp vbpw vcp hpd hpdb avdd vss bias
+* LEVEL SHIFTERS
+* One dvdd detector serves all five. Without dvdd the gain-1 tap is closed and pd is low, so
+* the amplifier runs at gain 1.
+Xdetect dvdd valid avdd vss dvdd_detect
+Xls0 sel0 hsel0 valid dvdd avdd vss lvlshift absent_high=1
+Xls1 sel1 hsel1 valid dvdd avdd vss lvlshift absent_high=0
+Xls2 sel2 hsel2 valid dvdd avdd vss lvlshift absent_high=0
+Xls3 sel3 hsel3 valid dvdd avdd vss lvlshift absent_high=0
+Xlspd pd hpd valid dvdd avdd vss lvlshift absent_high=0
 * BEGIN GENERATED HINTS
 * Written by spice/nodesets.py from DC solutions at the four corners and at -40 C, 3.6 V; do not edit.
 .nodeset v(a1)={tnow<-10 ? (vdd<3.3 ? 1.2179 : 1.2315) : tnow<60 ? 1.3488 : vdd<3.3 ? 1.4822 : 1.5048}

@@ -1,4 +1,4 @@
-.subckt bias vbn vbp vbpw vcp avdd vss
+.subckt bias vbn vbp vbpw vcp pd pdb avdd vss
 * MASTER CURRENT
 * Current-mode bandgap. XMN5 and XMN2 hold nb at na, so each branch carries VBE/R of
 * XRCA plus the PTAT current that XRD takes from the 8:1 pair, and the sum follows the
@@ -35,7 +35,7 @@ XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=16u         ; nMOS bias unit, long to 
 * With the loop off, vbn is low and XMS1 pulls nst up, so XMS3 pulls current from the
 * vbp diode into na. XMS2 takes about four times the unit current at vbn, so it holds
 * nst low once the unit current passes 0.1 to 0.2 uA, and the loop regenerates from there.
-XMS1 nst vss avdd avdd sg13_hv_pmos w=0.5u l=80u      ; 0.3 to 0.9 uA, always on
+XMS1 nst pd avdd avdd sg13_hv_pmos w=0.5u l=80u       ; 0.3 to 0.9 uA, on unless powered down
 XMS2 nst vbn vss vss sg13_hv_nmos w=16u l=1u          ; wide, releases early and holds XMS3 off
 XMS3 vbp nst na vss sg13_hv_nmos w=2u l=1u            ; a few uA while nst is high
 
@@ -49,6 +49,20 @@ XMPW vbpw vbpw avdd avdd sg13_hv_pmos w=120u l=6u ng=12 ; density of F3A, Vov ne
 XRC avdd nc vss rppd w=0.5u l=265u                     ; 140 kOhm at 5 uA, rppd for its flat temperature coefficient
 XPC vcp vcp nc avdd sg13_hv_pmos w=10.7u l=1u         ; density of MC1 at 45 uA
 XMN4 vcp vbn vss vss sg13_hv_nmos w=40u l=16u
+
+* POWER-DOWN
+* pd arrives from its level shifter at avdd level, and pdb serves every block. In power-down
+* vbp sits at avdd and vbn at vss, so every source and sink is off. XMN2 and XMS3 would pass
+* current from the held vbp into the HBTs, so ng and nst are held too, and XMS1 is cut. vbpw
+* is held because at its diode's level it leaked 0.3 to 0.5 uA more at tt, still drifting,
+* through the seven pMOS on it. On wake-up XMS1 restarts the loop as at power-up.
+XPDP pdb pd avdd avdd sg13_hv_pmos w=1u l=0.45u       ; gates only, edges of 3 ns at tt
+XPDN pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u       ; half the pMOS
+XHBP vbp pdb avdd avdd sg13_hv_pmos w=1u l=0.45u      ; small, a held line carries no current
+XHBW vbpw pdb avdd avdd sg13_hv_pmos w=1u l=0.45u     ; as XHBP
+XHBN vbn pd vss vss sg13_hv_nmos w=1u l=0.45u         ; as XHBP
+XHNG ng pd vss vss sg13_hv_nmos w=1u l=0.45u          ; as XHBP
+XHST nst pd vss vss sg13_hv_nmos w=1u l=0.45u         ; as XHBP, against nothing once XMS1 is cut
 
 * WIRE LOADS
 CW1 vbn vss 50f

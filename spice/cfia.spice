@@ -1,5 +1,5 @@
 .subckt cfia inp inn e1 e2 c1 c2 x1 x2 a1 a2 tp2 tp5 tp10 tn2 tn5 tn10 b1 b2 d1 d2 d3 d4
-+ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vcm vbn vbp vbpw vcp avdd vss
++ br cr er y1 y2 outp outn sel0 sel1 sel2 sel3 ctl vcm vbn vbp vbpw vcp pd pdb avdd vss
 
 * INNER LOOP
 * F1 sets the collector current of Q1. KC1 holds the collector still and gives
@@ -42,7 +42,7 @@ XMB dr vb br vss sg13_hv_nmos w=1u l=2u               ; 2 to 20 nA, weak inversi
 XMBR vb vb nb vss sg13_hv_nmos w=60u l=2u ng=6        ; XMB's density at 0.5 uA, near 8 nA
 XFB vb vbpw avdd avdd sg13_hv_pmos w=12u l=6u         ; a tenth of the wide unit, 0.5 uA
 XRB1 avdd nb vss rhigh w=0.5u l=68u                   ; 200 kOhm, nb near avdd/2
-XRB2 nb vss vss rhigh w=0.5u l=68u
+XRB2 nb nbs vss rhigh w=0.5u l=68u
 * The mirror runs in weak inversion at 2 to 20 nA a unit, so every unit is 140 um2 for
 * matching and each output is four separate units of gate. The cascodes take their gates
 * from nb, which leaves every mirror device at least 0.3 V of VSD.
@@ -144,9 +144,9 @@ XCY2 y2 vss cap_cmim w=28.3u l=28.3u
 * mistook for a stall.
 XSX1 running x1 avdd avdd sg13_hv_pmos w=2u l=2u      ; 1.2 to 1.5 uA at M1's gate voltage, 0.5 % on x1's gate area
 XSX2 running x2 avdd avdd sg13_hv_pmos w=2u l=2u
-XSRN running avdd vss vss sg13_hv_nmos w=0.5u l=108u ; 0.8 to 1.5 uA, half the sense pair's current, under the strong side's at full scale
+XSRN running pdb vss vss sg13_hv_nmos w=0.5u l=108u ; 0.8 to 1.5 uA, half the sense pair's current, under the strong side's at full scale
 XSTN stalled running vss vss sg13_hv_nmos w=2u l=1u
-XSTP stalled vss avdd avdd sg13_hv_pmos w=0.5u l=160u ; about 0.5 uA, always on
+XSTP stalled pd avdd avdd sg13_hv_pmos w=0.5u l=160u  ; about 0.5 uA, on unless powered down
 XSC1 c1 stalled vss vss sg13_hv_nmos w=0.5u l=20u     ; a few uA, so KC1 conducts and c1 cannot float up
 XSC2 c2 stalled vss vss sg13_hv_nmos w=0.5u l=20u
 XSY1 y1 lift avdd avdd sg13_hv_pmos w=4u l=1u         ; outruns S3's 65 uA through Q3, a few fF on y1
@@ -157,6 +157,25 @@ XSY2 y2 lift avdd avdd sg13_hv_pmos w=4u l=1u
 XSYR running lift vss rhigh w=0.5u l=850u             ; 2.5 MOhm, 5 us with XSYC at tt, slow against the loops
 XSYC lift vss cap_cmim w=36u l=36u                    ; 2 pF, holds the pull-ups on through the supply ramp
 XSYN lift stalled vss vss sg13_hv_nmos w=1u l=1u      ; strong against XSYR, so a stall pulls the y nodes up at once
+
+* POWER-DOWN
+* In power-down the local references sit where their sources and sinks are off, the stall
+* protection reads running with lift high and its always-on devices are cut, and the y nodes
+* sit at vss. The holds carry only leakage, so they are small devices.
+* x1 and x2 are held at avdd, because left alone x1 drifted to vss and M3 lifted b1 to 3.27 V
+* over an output at vss. nb rises to avdd through XRB1 once the divider's foot opens, which
+* keeps the mirror's cascodes off, so the inputs see only their drains.
+XHF vf pdb avdd avdd sg13_hv_pmos w=1u l=0.45u        ; small, F1's gate at avdd
+XHX1 x1 pdb avdd avdd sg13_hv_pmos w=1u l=0.45u       ; small, a few fF beside the 768 um2 of M1's and M3's gates
+XHX2 x2 pdb avdd avdd sg13_hv_pmos w=1u l=0.45u
+XHST vst pd vss vss sg13_hv_nmos w=1u l=0.45u         ; small, the sinks' gates at vss
+XHSF vsf pd vss vss sg13_hv_nmos w=1u l=0.45u
+XHB vb pd vss vss sg13_hv_nmos w=1u l=0.45u           ; small, XMB off
+XHK vcn3 pd vss vss sg13_hv_nmos w=1u l=0.45u         ; small, KC3 and KC4 off
+XSWB nbs pdb vss vss sg13_hv_nmos w=2u l=0.45u        ; 0.7 kOhm under 200 kOhm, nb moves 3 mV
+XHR running pdb avdd avdd sg13_hv_pmos w=1u l=0.45u   ; small, XSRN is cut so running has no load
+XHY1 y1 pd vss vss sg13_hv_nmos w=0.5u l=2u           ; narrow, under 1 fF on y1, so the bandwidth moved 0.03 % at tt
+XHY2 y2 pd vss vss sg13_hv_nmos w=0.5u l=2u
 
 * WIRE LOADS
 CW1 y1 vss 30f

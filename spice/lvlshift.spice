@@ -1,4 +1,4 @@
-.subckt lvlshift in out dvdd avdd vss absent_high=0
+.subckt lvlshift in out valid dvdd avdd vss absent_high=0
 
 * INPUT
 Xinvp inb in dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u $ drives one hv gate
@@ -23,9 +23,4 @@ Xpresetqb qb valid avdd avdd sg13_hv_pmos w={1u-0.7u*absent_high} l={0.5u+99.5u*
 Xoutp out qb avdd avdd sg13_hv_pmos w=3u l=0.4u $ two tap gates, 0.2 to 0.4 pF
 Xoutn out qb vss vss sg13_hv_nmos w=1.5u l=0.45u $ opening may lag closing, since the logic overlaps the taps
 
-* DVDD DETECTOR
-Xdetect sense dvdd vss vss sg13_hv_nmos w=1u l=1u $ releases the presets at 0.50 to 0.73 V of dvdd
-Xpull sense vss avdd avdd sg13_hv_pmos w=0.3u l=100u $ 0.19 to 0.44 uA, the idle current with dvdd up
-Xvalidp valid sense avdd avdd sg13_hv_pmos w=0.3u l=1u $ drives the two preset gates only
-Xvalidn valid sense vss vss sg13_hv_nmos w=0.3u l=1u $ as Xvalidp
 .ends

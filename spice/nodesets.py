@@ -51,7 +51,7 @@ def deck(corner, seed=None, amp=None):
         f".temp {temp}",
         f".param vdd={vdd} dvdd={dvdd}",
     ]
-    for block in ("core", "cfia", "outbuf", "cmfb", "bias", "lvlshift"):
+    for block in ("core", "cfia", "outbuf", "cmfb", "bias", "lvlshift", "dvdd_detect"):
         lines.append(f".include {ROOT}/spice/{block}.spice")
     lines.append(f".include {amp or ROOT / 'spice' / 'amp.spice'}")
     lines += [
