@@ -22,7 +22,9 @@ $(BUILD):
 	mkdir -p $@
 
 # LOGIC BENCH
-# The short count carries the long random run, and the default count runs every directed case.
+# The short counts carry the long random run, and the default counts run every directed case.
+# The short wake count is below the short settling count and the default one far above it, so
+# ready is checked with either count the later.
 LOGIC_BENCH := $(BUILD)/logic/gainctl_tb_short.vvp $(BUILD)/logic/gainctl_tb.vvp $(BUILD)/logic/gainctl_reset_tb.vvp
 
 logic-bench: $(LOGIC_BENCH)
@@ -31,7 +33,7 @@ logic: $(LOGIC_BENCH)
 	$(PYTHON) tools/logic.py $(LOGIC_BENCH)
 
 $(BUILD)/logic/gainctl_tb_short.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic
-	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.SETTLE_CYCLES=5 \
+	$(IVERILOG) -g2012 -Wall -s gainctl_tb -P gainctl_tb.SETTLE_CYCLES=5 -P gainctl_tb.WAKE_CYCLES=3 \
 	    -P gainctl_tb.RANDOM_CYCLES=40000 -P gainctl_tb.SEED=1 -o $@ $^
 
 $(BUILD)/logic/gainctl_tb.vvp: rtl/gainctl.sv tb/gainctl_tb.sv | $(BUILD)/logic

@@ -24,6 +24,8 @@ Vg0 gain0d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*d
 Vg1 gain1d 0 pwl(0 {(1-upward)*dvdd} 30.013u {(1-upward)*dvdd} 30.014u {upward*dvdd})
 Rclk clkd clk 1k
 Rrst rstd rst_n 1k
+Ven end 0 {dvdd}
+Ren end en 1k
 Rg0 gain0d gain0 1k
 Rg1 gain1d gain1 1k
 
@@ -38,7 +40,7 @@ CLp outp 0 5p
 CLn outn 0 5p
 Cready ready 0 10f
 
-Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
+Xdut inp inn outp outn gain0 gain1 clk rst_n en ready dvdd avdd 0 coolina
 
 .control
 set num_threads=1

@@ -19,6 +19,7 @@ Vdvdd dvdd 0 pwl(0 0 50u 0 60u {dvdd} 210u {dvdd} 220u 0 300u 0 310u {dvdd} 530u
 Vrst rst_n 0 pwl(0 {dvdd} 1n {dvdd} 2n 0 110u 0 110.01u {dvdd} 300u {dvdd} 300.01u 0
 + 430u 0 430.01u {dvdd} 620u {dvdd} 620.01u 0 1720u 0 1720.01u {dvdd})
 Vclk clk 0 0
+Ven en 0 {dvdd}
 Vgain0 gain0 0 0
 Vgain1 gain1 0 0
 
@@ -36,7 +37,7 @@ CLp outp 0 5p
 CLn outn 0 5p
 Cready ready 0 10f
 
-Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
+Xdut inp inn outp outn gain0 gain1 clk rst_n en ready dvdd avdd 0 coolina
 
 * The operating point at t = 0 is far from the hints in amp.spice, so Newton is given more
 * than its default 100 iterations. avdd starts at 0.2 V, under every threshold, because

@@ -24,6 +24,8 @@ Vg0 gain0d 0 pwl(0 0 170u 0 170.001u {dvdd} 310u {dvdd} 310.001u 0 450u 0 450.00
 Vg1 gain1d 0 pwl(0 0 310u 0 310.001u {dvdd})
 Rclk clkd clk 1k
 Rrst rstd rst_n 1k
+Ven end 0 {dvdd}
+Ren end en 1k
 Rg0 gain0d gain0 1k
 Rg1 gain1d gain1 1k
 
@@ -40,7 +42,7 @@ CLp outp 0 5p
 CLn outn 0 5p
 Cready ready 0 10f
 
-Xdut inp inn outp outn gain0 gain1 clk rst_n ready dvdd avdd 0 coolina
+Xdut inp inn outp outn gain0 gain1 clk rst_n en ready dvdd avdd 0 coolina
 
 .control
 set num_threads=1

@@ -1,20 +1,26 @@
-// Gain tap controller that switches taps make-before-break.
+// Gain tap controller that switches taps make-before-break and powers the amplifier down.
 
 `timescale 1ps / 1ps
 
 module gainctl #(
     // Clocks from the opening of the old tap, or from the release of reset, until ready. 128 is
     // 2.56 us at 50 MHz against at most 1.92 us of settling to 0.1 % at the slow corners.
-    parameter int SETTLE_CYCLES = 128
+    parameter int SETTLE_CYCLES = 128,
+    // Clocks from the rise of the synchronised en until ready. 2500 is 50 us at 50 MHz, the
+    // project's limit on the wake-up. The transistor wake-up has not been measured yet.
+    parameter int WAKE_CYCLES = 2500
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
     input  logic [1:0] gain,
     output logic [3:0] sel,
-    output logic       ready
+    output logic       ready,
+    output logic       pd
 );
 
     localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+    localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -24,13 +30,21 @@ module gainctl #(
 
     logic [1:0]              reset_pipe;
     logic                    reset_n;
+    logic                    en_meta;
+    logic                    en_sync;
+    logic                    slept;         // en low since rst_n last fell
+    logic                    hold;          // pd follows en alone
+    logic                    released;      // first clock after reset has passed
     logic [1:0]              gain_meta;
     logic [1:0]              gain_sync;
     logic [1:0]              gain_last;
     logic [1:0]              active;        // code of the selected tap
     logic                    change;
     logic                    settled;
+    logic                    awake;
     logic [SETTLE_WIDTH-1:0] settle;        // clocks left before ready
+    logic [WAKE_WIDTH-1:0]   wake;          // clocks left before the amplifier is awake
+    logic                    ready_q;
     state_t                  state;
 
     // RESET SYNCHRONISER
@@ -42,6 +56,46 @@ module gainctl #(
     end
 
     assign reset_n = reset_pipe[1];
+
+    // ENABLE SYNCHRONISER
+    // en low clears both stages at once, so pd rises and ready falls with the
+    // clock stopped. Reset leaves them running, because it does not power down.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
+    end
+
+    // POWER-DOWN THROUGH RESET
+    // From reset until en_sync is first high after it, pd follows en alone, so pd is known
+    // with the clock stopped and a rise of en while rst_n is low lowers pd at once. If en was
+    // low at any time since rst_n fell, the first clock after the release loads the whole
+    // wake count, so ready comes WAKE_CYCLES after the release at the earliest. A reset with
+    // en high throughout ends any wake count.
+
+    // The fall of rst_n clocks slept low, because a flop cleared by reset could not record a
+    // low en while rst_n is held.
+    always_ff @(negedge rst_n or negedge en) begin
+        if (!en) slept <= 1'b1;
+        else     slept <= 1'b0;
+    end
+
+    // hold lets go only with en_sync high, when pd is low either way.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            hold     <= 1'b1;
+            released <= 1'b0;
+        end else begin
+            released <= 1'b1;
+            if (en_sync) hold <= 1'b0;
+        end
+    end
+
+    assign pd = !en || (!en_sync && !hold);
 
     // GAIN SYNCHRONISER
     always_ff @(posedge clk or negedge reset_n) begin
@@ -65,16 +119,29 @@ module gainctl #(
     assign settled = (state == IDLE) && (settle == '0) &&
                      (gain_sync == active) && (gain_last == active);
 
+    assign awake = en_sync && (wake == '0);
+
+    // WAKE COUNT
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            wake <= '0;
+        end else if (!en_sync || (!released && slept)) begin
+            wake <= WAKE_WIDTH'(WAKE_CYCLES - 1);
+        end else if (wake != '0) begin
+            wake <= wake - 1'b1;
+        end
+    end
+
     // TAP SEQUENCER
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state  <= IDLE;
-            active <= 2'd0;
-            sel    <= 4'b0001;
-            ready  <= 1'b0;
-            settle <= SETTLE_WIDTH'(SETTLE_CYCLES - 1);
+            state   <= IDLE;
+            active  <= 2'd0;
+            sel     <= 4'b0001;
+            ready_q <= 1'b0;
+            settle  <= SETTLE_WIDTH'(SETTLE_CYCLES - 1);
         end else begin
-            ready <= settled;
+            ready_q <= settled && awake;
             if (settle != '0) settle <= settle - 1'b1;
 
             case (state)
@@ -100,5 +167,8 @@ module gainctl #(
             endcase
         end
     end
+
+    // en_sync gates ready too, so a low en takes ready down with the clock stopped.
+    assign ready = ready_q && en_sync;
 
 endmodule

@@ -8,7 +8,7 @@ CASE = ROOT / "tests" / "cases" / "gainctl_cosim.cir"
 RTL = ROOT / "rtl" / "gainctl.sv"
 PERIOD = 20e-9
 LEVEL = 0.6
-SIGNALS = ["clk", "rst_n", "sel0", "sel1", "sel2", "sel3", "ready"]
+SIGNALS = ["clk", "rst_n", "sel0", "sel1", "sel2", "sel3", "ready", "en", "pd"]
 
 
 def read_waves(path):
@@ -32,16 +32,22 @@ def test_gainctl_cosim(tmp_path):
     for tool in ("make", "iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
     settle = int(re.search(r"parameter int SETTLE_CYCLES = (\d+)", RTL.read_text()).group(1))
+    default_wake = int(re.search(r"parameter int WAKE_CYCLES = (\d+)", RTL.read_text()).group(1))
     gap = int(re.search(r"gap=(\d+)", CASE.read_text()).group(1))
     assert gap > settle + 10, f"the case's gap of {gap} clocks does not cover a count of {settle}"
+    wake = int(re.search(r"wake=(\d+)", CASE.read_text()).group(1))
+    assert 0 < wake < default_wake
     subprocess.run(["make", "rtl"], cwd=ROOT, check=True)
-
-    # ngspice lowers the case of a path in sim_args, so the compiled design is linked into
-    # the run folder and named relative to it, as the sign-off tool does
     netlist = (ROOT / "spice" / "coolina.spice").read_text()
     compiled = ROOT / re.search(r'sim_args=\["\$ROOT/([^"]+)"\]', netlist).group(1)
     assert compiled.is_file(), f"{compiled} was not built"
-    (tmp_path / "gainctl.vvp").symlink_to(compiled)
+
+    # The run compiles its own design with the case's short wake count, because the default
+    # count would keep the clock running four times as long. ngspice lowers the case of a
+    # path in sim_args, so the design is named relative to the run folder, as the sign-off
+    # tool does.
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "gainctl", "-P", f"gainctl.WAKE_CYCLES={wake}",
+                    "-o", str(tmp_path / "gainctl.vvp"), str(RTL)], check=True)
     netlist = re.sub(r'sim_args=\["[^"]+"\]', 'sim_args=["./gainctl.vvp"]', netlist)
     (tmp_path / "coolina.spice").write_text(netlist)
     shutil.copy(CASE, tmp_path)
@@ -84,6 +90,25 @@ def test_gainctl_cosim(tmp_path):
     release = next(u for u in rise["clk"] if u > rise["rst_n"][0])
     assert abs(rise["ready"][0] - release - (settle + 1) * PERIOD) < 0.1 * PERIOD
 
+    # POWER-DOWN
+    # en falls between clock edges and rises 10 clocks later
+    en_fall = fall["en"][0]
+    en_rise = rise["en"][0]
+    assert len(fall["en"]) == 1 and 9.9 * PERIOD < en_rise - en_fall < 10.1 * PERIOD
+    assert rise["pd"] and fall["pd"], "pd never moved"
+    assert abs(rise["pd"][0] - en_fall) < 2e-9
+    assert next(u for u in fall["ready"] if u > en_fall - 1e-9) - en_fall < 2e-9
+    # pd falls on the second clock after en rises, after the synchroniser, and ready rises
+    # the wake count later
+    sync_edge = [u for u in rise["clk"] if u > en_rise][1]
+    assert len(rise["pd"]) == 1 and len(fall["pd"]) == 1
+    assert 0 < fall["pd"][0] - sync_edge < 0.1 * PERIOD
+    ready_again = next(u for u in rise["ready"] if u > en_fall)
+    assert abs(ready_again - fall["pd"][0] - wake * PERIOD) < 0.02 * PERIOD
+    awake = [waves["pd"][k] for k in range(len(time)) if time[k] > reset_time - 1e-9 or
+             (time[k] > rise["rst_n"][0] and (time[k] < en_fall or time[k] > fall["pd"][0] + 1e-9))]
+    assert max(awake) < 0.1, "pd high outside the power-down"
+
     # RESET WITH THE CLOCK STOPPED
     assert rise["clk"][-1] < reset_time - 5 * PERIOD
     assert next(u for u in rise["sel0"] if u > reset_time) - reset_time < 2e-9
@@ -91,3 +116,4 @@ def test_gainctl_cosim(tmp_path):
     assert next(u for u in fall["ready"] if u > reset_time) - reset_time < 2e-9
     assert waves["sel0"][-1] > LEVEL
     assert all(waves[tap][-1] < 0.1 for tap in taps[1:])
+    assert waves["pd"][-1] < 0.1
