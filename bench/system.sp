@@ -15,6 +15,10 @@ Vdvdd dvdd 0 pwl(0 0 10u 0 20u {dvdd})
 * source with its own count of pulses, in series, so that no edge and no breakpoint falls
 * outside the bursts. Each pin is driven through 1 kOhm. rst_n starts high for 1 ns, because
 * the logic model misses a reset level held from t = 0.
+* en falls at 440 us, after the gain-5 window, with the clock stopped, so pd rises at once. The
+* last change to gain 10 is taken while the amplifier is powered down, and en rises at
+* 453.5 us inside that burst, so pd falls on the synchroniser's edge at 455 us and the
+* amplifier wakes at the new gain, 25 us before the gain-10 window.
 Vclk1 clkburst1 0 pulse(0 {dvdd} 30u 1n 1n 499n 1u 10)
 Vclk2 clkburst2 clkburst1 pulse(0 {dvdd} 170u 1n 1n 499n 1u 10)
 Vclk3 clkburst3 clkburst2 pulse(0 {dvdd} 310u 1n 1n 499n 1u 10)
@@ -24,7 +28,7 @@ Vg0 gain0d 0 pwl(0 0 170u 0 170.001u {dvdd} 310u {dvdd} 310.001u 0 450u 0 450.00
 Vg1 gain1d 0 pwl(0 0 310u 0 310.001u {dvdd})
 Rclk clkd clk 1k
 Rrst rstd rst_n 1k
-Ven end 0 {dvdd}
+Ven end 0 pwl(0 {dvdd} 440u {dvdd} 440.001u 0 453.5u 0 453.501u {dvdd})
 Ren end en 1k
 Rg0 gain0d gain0 1k
 Rg1 gain1d gain1 1k
@@ -49,6 +53,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 100n 580u 0 200n
+
+* POWER-DOWN
+meas tran pd_high find v(xdut.pd) at=448u
+meas tran pd_low find v(xdut.pd) at=470u
+meas tran supply_powered_down avg i(vdd) from=446u to=449u
+let powerdown_current_ua = -1e6*supply_powered_down
+echo "pd_high_v = $&pd_high"
+echo "pd_low_v = $&pd_low"
+echo "powerdown_current_ua = $&powerdown_current_ua"
 meas tran sel_g1 find v(xdut.xamp.xopen.hsel0) at=110u
 meas tran sel_g2 find v(xdut.xamp.xopen.hsel1) at=250u
 meas tran sel_g5 find v(xdut.xamp.xopen.hsel2) at=390u

@@ -3,8 +3,8 @@
 `timescale 1ps / 1ps
 
 module gainctl_reset_tb #(
-    parameter int SETTLE_CYCLES = 128,
-    parameter int WAKE_CYCLES = 2500
+    parameter int SETTLE_CYCLES = 64,
+    parameter int WAKE_CYCLES = 1500
 );
 
     localparam int PERIOD = 20000;                // 50 MHz

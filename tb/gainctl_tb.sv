@@ -3,8 +3,8 @@
 `timescale 1ps / 1ps
 
 module gainctl_tb #(
-    parameter int SETTLE_CYCLES = 128,
-    parameter int WAKE_CYCLES = 2500,
+    parameter int SETTLE_CYCLES = 64,
+    parameter int WAKE_CYCLES = 1500,
     parameter int RANDOM_CYCLES = 20000,
     parameter int SEED = 1
 );
