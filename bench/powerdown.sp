@@ -65,8 +65,9 @@ let vce_max_v = max(max(max(vce_q1_max, vce_q2_max), max(vce_q3_max, vce_q4_max)
 echo "vce_max_v = $&vce_max_v"
 
 * BIAS AND INPUTS AFTER THE WAKE-UP
-* The master current must come back through the start-up circuit. The input common mode
-* dips while the bias restarts and recovers with the sensor network's 10 ms.
+* The master current must come back through the start-up circuit. Any current that the
+* amplifier draws from the inputs while the bias restarts moves the input common mode, which
+* then recovers only with the sensor network's 10 ms.
 meas tran master_before find v(xdut.xopen.xbias.nsrc) at=19u
 meas tran master_after find v(xdut.xopen.xbias.nsrc) at=130u
 let master_ratio = master_after/master_before

@@ -49,10 +49,16 @@ Pins
      - input
      - dvdd
      - asynchronous reset to gain 1, released on clk
+   * - en
+     - input
+     - dvdd
+     - high to run; low powers the amplifier down at once, with no clock; its rise is taken
+       on clk
    * - ready
      - output
      - dvdd
-     - high once the selected gain has settled; low after reset and during a gain change
+     - high once the selected gain has settled; low after reset, during a gain change, while
+       disabled and through the wake-up count
    * - avdd
      - supply
      -
@@ -94,7 +100,7 @@ Gain settings
 The gain pins pass a two-flop synchroniser and a code is taken after two equal samples. The
 controller then closes the new tap, holds both taps closed for exactly one clock so that Q1's
 emitter is never left open, and opens the old tap. ready falls two clocks after the new code is
-first sampled and rises ``SETTLE_CYCLES`` clocks (128, 2.56 us at 50 MHz) after the old tap
+first sampled and rises ``SETTLE_CYCLES`` clocks (64, 1.28 us at 50 MHz) after the old tap
 opens. Reset selects gain 1, and the avdd domain holds the gain-1 tap closed and the others open
 while dvdd is absent, so the amplifier has an emitter path from the first microsecond of avdd.
 
@@ -154,6 +160,60 @@ where the output settles to 0.1 % of the settled tone. The rows ``ready_count``,
 ``gain_change_50mhz`` and ``gain_change_taps`` in the table give the time by which ready
 follows the settling, the gain error over the period after ready rises and the time with every
 tap open.
+
+Power-down
+----------
+
+While ``en`` is low the amplifier is powered down. The controller raises pd at once, with no
+clock, and drops ready. pd reaches the analog supply through a fifth level shifter of the
+variant that holds its output low while dvdd is absent, so without dvdd the amplifier runs at
+gain 1. In power-down every path from avdd is open:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - node or block
+     - state in power-down
+   * - bias
+     - vbp and vbpw at avdd, vbn at vss, the start-up circuit off
+   * - sources and sinks
+     - off through their bias lines and local references; the replica's nb divider and the
+       CMFB reference divider open
+   * - stall protection
+     - held in its running state, with its always-on devices cut
+   * - y1, y2, outp, outn
+     - held at vss through small switches
+   * - tap switches
+     - keep their code; a gain change while disabled is taken make-before-break as usual
+   * - inp, inn
+     - on the sensor's own bias; Q1, Q2 and the cancellation mirror draw no current
+   * - level shifters
+     - keep their states; one dvdd detector serves all five and draws most of the current
+       that is left
+
+The rise of en passes a two-flop synchroniser. pd falls on its edge, the bias restarts
+through its start-up circuit, and ready rises exactly ``WAKE_CYCLES`` (1000) clocks later,
+20 us at 50 MHz. The count is in clocks, so at a slower clock ready comes later and the margin
+grows. The power-down bench drives pd from a source with no clock and gives, at each corner,
+the avdd current in power-down (rows ``powerdown_current_typical`` and ``powerdown_current``),
+the wake-up from pd's fall until every period of a 100 kHz tone at gain 10 keeps its gain
+within 0.1 dB (row ``wake_up``), the wake-up count's margin over that time (row
+``wake_count``) and the highest VCE of any npn13G2 on entry and exit (row ``powerdown_vce``).
+The current includes about 0.15 uA that the simulator's 10 GOhm shunt on every node draws.
+
+For the first few microseconds after pd falls, fast replicas bring F1's gate and the wide pMOS
+bias line back ahead of the emitter sinks, and the stall protection and y1, y2 stay held, so
+the sinks never draw their current from the sensor through the followers' bases and the input
+common mode moves by a few millivolts at most (figure ``input_dip_mv`` of the power-down bench).
+The base currents of Q1 and Q2 and their cancellation return together, so the gain is right
+within the wake-up time. The input offset of the beta mismatch (see Offset and beta
+mismatch) is absent in power-down and re-settles through the sensor network with its 10 ms
+time constant after the wake-up, so the output's DC moves for some tens of milliseconds.
+
+A reset with en high throughout leaves pd low and the amplifier running at gain 1. If en is low
+at any time during a reset, ready comes ``WAKE_CYCLES`` clocks after the release at the
+earliest.
 
 Start-up
 --------

@@ -6,9 +6,9 @@ module gainctl #(
     // Clocks from the opening of the old tap, or from the release of reset, until ready. 64 is
     // 1.28 us at 50 MHz against about 0.4 us of settling to 0.1 % at the slow corners.
     parameter int SETTLE_CYCLES = 64,
-    // Clocks from the rise of the synchronised en until ready. 1500 is 30 us at 50 MHz against
-    // at most 16.5 us of wake-up at the four corners.
-    parameter int WAKE_CYCLES = 1500
+    // Clocks from the rise of the synchronised en until ready. 1000 is 20 us at 50 MHz against
+    // at most 7 us of wake-up at the four corners.
+    parameter int WAKE_CYCLES = 1000
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -144,7 +144,7 @@ XCY2 y2 vss cap_cmim w=28.3u l=28.3u
 * mistook for a stall.
 XSX1 running x1 avdd avdd sg13_hv_pmos w=2u l=2u      ; 1.2 to 1.5 uA at M1's gate voltage, 0.5 % on x1's gate area
 XSX2 running x2 avdd avdd sg13_hv_pmos w=2u l=2u
-XSRN running pdb vss vss sg13_hv_nmos w=0.5u l=108u ; 0.8 to 1.5 uA, half the sense pair's current, under the strong side's at full scale
+XSRN running wakingb vss vss sg13_hv_nmos w=0.5u l=108u ; 0.8 to 1.5 uA, half the sense pair's current, under the strong side's at full scale
 XSTN stalled running vss vss sg13_hv_nmos w=2u l=1u
 XSTP stalled pd avdd avdd sg13_hv_pmos w=0.5u l=160u  ; about 0.5 uA, on unless powered down
 XSC1 c1 stalled vss vss sg13_hv_nmos w=0.5u l=20u     ; a few uA, so KC1 conducts and c1 cannot float up
@@ -173,9 +173,35 @@ XHSF vsf pd vss vss sg13_hv_nmos w=1u l=0.45u
 XHB vb pd vss vss sg13_hv_nmos w=1u l=0.45u           ; small, XMB off
 XHK vcn3 pd vss vss sg13_hv_nmos w=1u l=0.45u         ; small, KC3 and KC4 off
 XSWB nbs pdb vss vss sg13_hv_nmos w=2u l=0.45u        ; 0.7 kOhm under 200 kOhm, nb moves 3 mV
-XHR running pdb avdd avdd sg13_hv_pmos w=1u l=0.45u   ; small, XSRN is cut so running has no load
-XHY1 y1 pd vss vss sg13_hv_nmos w=0.5u l=2u           ; narrow, under 1 fF on y1, so the bandwidth moved 0.03 % at tt
-XHY2 y2 pd vss vss sg13_hv_nmos w=0.5u l=2u
+XHR running wakingb avdd avdd sg13_hv_pmos w=1u l=0.45u ; small, XSRN is cut so running has no load
+XHY1 y1 waking vss vss sg13_hv_nmos w=0.5u l=2u      ; narrow, under 1 fF on y1, so the bandwidth moved 0.03 % at tt
+XHY2 y2 waking vss vss sg13_hv_nmos w=0.5u l=2u
+
+* WAKE-UP
+* After pd falls, S1 and S2 start to sink within about 1.5 us, because their references come
+* from vbp, while vf and vbpw take 4 to 5 us to slew their gate area at 5 uA. Until F1 has its
+* current and KC1 its gate, S1 takes its current from the sensor through Q1's base, and the
+* input common mode fell by about 0.1 V. So, while waking is high, a fast replica of each
+* line's diode is switched onto the line, the stall protection is held at running and the y
+* nodes stay at vss. Each replica has eight times its diode's W/L and a resistor that draws
+* about eight units at the line's level, so the line lands where its own diode holds it once
+* the replica is switched off. The y nodes are held because with vbpw back ahead of the sinks,
+* F3A lifted them to avdd and Q4 saw 1.16 V as the outputs came back down.
+XWS waking pdb avdd avdd sg13_hv_pmos w=1u l=0.45u    ; small, sets waking in power-down
+XWD waking vbn vss vss sg13_hv_nmos w=4u l=16u        ; a tenth of the nMOS unit, so the window lasts until vbn has been back a few us
+XCW waking vss cap_cmim w=22u l=22u                   ; 0.7 pF, waking crosses mid-supply 4 to 7 us after pd falls
+XWIP wakingb waking avdd avdd sg13_hv_pmos w=1u l=1u
+XWIN wakingb waking vss vss sg13_hv_nmos w=1u l=1u
+XWF kf pdb vss vss sg13_hv_nmos w=4u l=2u             ; foot of both replicas, open in power-down
+XKSW kw wakingb avdd avdd sg13_hv_pmos w=10u l=0.45u  ; wide, 22 mV at 40 uA at fast_hot
+XKDW vrw vrw kw avdd sg13_hv_pmos w=160u l=1u ng=8    ; eight wide units, short for a small gate on vbpw, within 25 mV of vbpw's level
+XKRW vrw kf vss rppd w=1u l=235u                      ; 62 kOhm, about 40 uA at vbpw's level
+XKPW vbpw wakingb vrw avdd sg13_hv_pmos w=4u l=0.45u  ; its source sits at vbpw, so it opens ahead of XKSW and the resistor never pulls vbpw alone
+XKSF kfs wakingb avdd avdd sg13_hv_pmos w=10u l=0.45u ; as XKSW
+XKRSF kfs kfd vss rppd w=2u l=57u                     ; 7.5 kOhm, XRPF over eight
+XKDF vrf vrf kfd avdd sg13_hv_pmos w=40u l=1u ng=4    ; eight of XPF, short, within 0.13 V of vf's level
+XKRF vrf kf vss rppd w=1u l=185u                      ; 49 kOhm, about 40 uA at vf's level
+XKPF vf wakingb vrf avdd sg13_hv_pmos w=4u l=0.45u    ; as XKPW
 
 * WIRE LOADS
 CW1 y1 vss 30f

@@ -4,7 +4,7 @@
 
 module gainctl_reset_tb #(
     parameter int SETTLE_CYCLES = 64,
-    parameter int WAKE_CYCLES = 1500
+    parameter int WAKE_CYCLES = 1000
 );
 
     localparam int PERIOD = 20000;                // 50 MHz

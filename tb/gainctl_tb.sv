@@ -4,7 +4,7 @@
 
 module gainctl_tb #(
     parameter int SETTLE_CYCLES = 64,
-    parameter int WAKE_CYCLES = 1500,
+    parameter int WAKE_CYCLES = 1000,
     parameter int RANDOM_CYCLES = 20000,
     parameter int SEED = 1
 );

@@ -19,8 +19,21 @@ hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/R
                  outbuf: source followers ---> outp      outn
                              cmfb: (outp+outn)/2 against avdd/2 -> F3B, F4B; vcm -> KC3, KC4
  gain[1:0] -> gainctl -> sel[3:0] -> lvlshift x4 -> tap switches
+ en --------> gainctl -> pd -------> lvlshift ---> power-down holds in every block
+                         dvdd detector, one for the five level shifters
  bias: rppd-set bandgap current with start-up -> vbn vbp vbpw vcp
 ```
+
+| pin | direction | domain | use |
+|---|---|---|---|
+| inp, inn | input | avdd | sensor inputs, biased at 1.65 V outside |
+| outp, outn | output | avdd | differential output about avdd/2, 0.8 Vpp full scale, 5 pF |
+| gain[1:0] | input | dvdd | gain 1, 2, 5 or 10 |
+| clk | input | dvdd | control clock, up to 50 MHz |
+| rst_n | input | dvdd | asynchronous reset to gain 1 |
+| en | input | dvdd | high to run; low powers the amplifier down at once |
+| ready | output | dvdd | the selected gain has settled and the amplifier is awake |
+| avdd, dvdd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
 
 ## Results
 
@@ -131,7 +144,7 @@ off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift; `amp.spice` and `coolina.spice` join them; `nodesets.py` writes the operating-point hints in `amp.spice` |
+| `spice/` | one hand-written subcircuit a block: core, cfia, outbuf, cmfb, bias, lvlshift, dvdd_detect; `amp.spice` and `coolina.spice` join them; `nodesets.py` writes the operating-point hints in `amp.spice` |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout`) |
 | `rtl/` | `gainctl.sv`, the gain controller |
 | `tb/` | the self-checking testbench and the reset test of gainctl |
