@@ -28,6 +28,10 @@ Rpd pddrive pd 3k
 
 Xdut inp inn outp outn sel0 sel1 sel2 sel3 pd dvdd avdd 0 amp
 
+* With the core extracted, the time step collapsed at outp at tt as the wake-up window closed,
+* 5 us after pd fell. A tighter reltol carries the run through it.
+.options reltol=5e-5
+
 .control
 set num_threads=1
 alterparam tnow=$temp
