@@ -1045,3 +1045,66 @@ configuration with one AC or start-up row, which costs a few CPU-minutes, but ea
 also slows every transient of the extracted view, and gainstep, system, startup and recovery
 already take 70 % of the CPU. Those four are the benches to shorten first, by a steady-state
 start where the row allows it.
+
+Power-down
+----------
+
+The controller takes a pin ``en``. Its fall raises pd at once, through the asynchronous clear
+of a two-flop synchroniser, and its rise lowers pd on the synchroniser's edge and loads a
+wake-up count of ``WAKE_CYCLES``. pd reaches avdd through a fifth level shifter of the variant
+that holds its output low without dvdd. The five shifters now share one dvdd detector, which
+saves four detector currents (0.31 uA each at tt) and lets pd and the taps follow dvdd
+together. In power-down every bias line is held (vbp and vbpw at avdd, vbn at vss, each local
+reference of cfia at its off level), the replica's nb divider and the CMFB reference divider are
+opened at their foot, the stall protection is held at running with XSRN and XSTP cut, and y1, y2
+and the outputs are held at vss. The figures below are from ``signoff sim signoff/coolina.toml
+powerdown`` at 5c6dd83, schematic and with the core extracted, and those of the earlier
+versions from the same bench on the schematic at a355446.
+
+- The first holds left x1 and x2 free. x1 drifted to vss, M1 and M3 turned on, and M3 lifted b1
+  to 3.27 V while the output sat at vss, a reverse VBE of 3.27 V on Q3. x1 and x2 are now held
+  at avdd by small pMOS switches.
+- vbpw was first left at its diode's level. Its seven pMOS gates then leaked 0.3 to 0.5 uA more
+  at tt, and the current was still drifting at the end of the run, so vbpw is held at avdd.
+- A 4 um inverter for the shared detector's output gave Newton a node that ran away, so the
+  detector keeps the 0.3 um devices that each shifter had.
+- On every wake-up the inputs fell by 82 to 114 mV and recovered only with the sensor
+  network's 10 ms. The emitter sinks' references come from vbp and draw current about 1.5 us
+  after pd falls, while vf and vbpw need 4 to 5 us to slew their gate area at 5 uA. Until F1
+  had its current and KC1 its gate, S1 drew its current from the sensor through Q1's base. The
+  stall protection also read a stall, pulled y1 and y2 up, and its lift RC set most of the
+  wake-up time (9.5 to 16.5 us). Holding the stall protection at running alone left 85 mV,
+  and bringing vbpw back with vf left slow drove e1 to 2.33 V and Q1 to 1.2 V of VCE. A
+  wake-up window now switches a fast replica of each diode, eight times its W/L, onto vf and
+  vbpw, and holds the stall protection at running and y1, y2 at vss, until a small capacitor
+  discharged from vbn lets go 4 to 7 us after pd falls. The window first released the y nodes
+  with pd, and Q4 then saw 1.16 V as F3A lifted them ahead of the sinks. The inputs now move by
+  0.8 to 1.7 mV and the wake-up takes 4.5 to 7 us.
+- With the core extracted, the wake-up transient stopped at tt with a time step too small at
+  outp as the window closed. The bench runs at a reltol of 5e-5, which carries it.
+- The current in power-down is 0.33 to 0.52 uA on the schematic and 0.45 to 0.65 uA with the
+  core extracted. The simulator's 10 GOhm shunt on every node draws part of it (a DC point in
+  power-down at tt gave 0.450 uA with it and 0.298 uA without, before the wake-up window), and
+  the extracted core has more nodes. The shared detector draws 0.18 to 0.31 uA.
+- The first controller handed pd over to the synchroniser through its first, metastable flop
+  and could pulse pd. pd now follows en alone from reset until the synchronised en is first
+  high. A reset with en high throughout leaves pd low and ready ``SETTLE_CYCLES`` after the
+  release, as before. If en was low at any time since rst_n fell, which a flop clocked by the
+  fall of rst_n records, ready comes ``WAKE_CYCLES`` after the release at the earliest.
+- With en tied to the dvdd node in the benches, the logic saw en rise during reset on the dvdd
+  ramp and waited the whole wake-up count, which the gain-change bench's 220 edges cannot hold.
+  The benches drive en from a constant source.
+- ``WAKE_CYCLES`` is 1000 (20 us at 50 MHz) against at most 7 us of wake-up at the four corners.
+  The row ``wake_count`` holds that margin at every corner and in both views.
+
+CI time with the power-down mode
+--------------------------------
+
+The power-down bench costs about 30 s of CPU a corner on the schematic and 50 s with the core
+extracted. The settling count came down from 128 to 64 clocks, because the gain changes now
+settle to 0.1 % within 0.4 us at the slow corners (0.2 to 0.4 us in ``signoff sim ... gainstep
+--corner slow_cold,slow_hot --schematic`` at 46a86a3), which leaves ready 0.98 to 1.17 us
+after the settling. The gain-change bench then holds 106 clock edges after the change instead of
+170, 16 around the release of reset instead of 50, and ends at 51 us instead of 55 us (the
+measurement needs two tone periods after the change). A run at slow_cold took 72 s of CPU
+against 107 s before.
