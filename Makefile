@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 
-.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep datasheet test signoff-extracted signoff-schematic signoff-core logic-bench clean
+.PHONY: all rtl logic model layout extracted flow gains crossings sfdr-sweep ranges datasheet test signoff-extracted signoff-schematic signoff-core logic-bench clean
 
 all: rtl model
 
@@ -116,6 +116,22 @@ sfdr-sweep: model
 	-$(SIGNOFF) sim signoff/coolina.toml model --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
 	    --schematic --samples 0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/runs > $(SWEEP_OUT)/model.log 2>&1
 	$(PYTHON) tools/sfdr_sweep.py $(SWEEP_OUT)/runs $(SWEEP_CORNERS)
+
+# INPUT AND OUTPUT RANGES
+# The range bench sweeps the sensor's bias and the differential input at the four corners
+# with the core extracted, outside CI. A run that fails must not stop the target, because
+# tools/ranges.py writes every sweep that it cannot read as a failed row and then exits 1.
+RANGES_CORNERS := tt slow_cold slow_hot fast_hot
+RANGES_OUT ?= $(BUILD)/ranges
+RANGES_JOBS ?= 2
+RANGES_REVISION ?= $(shell git describe --always --dirty)
+
+ranges: model extracted
+	rm -rf $(RANGES_OUT)
+	mkdir -p $(RANGES_OUT)
+	-$(SIGNOFF) sim tools/ranges.toml ranges --corner $(subst $(space),$(comma),$(RANGES_CORNERS)) \
+	    --samples 0 -j $(RANGES_JOBS) --out $(RANGES_OUT)/runs > $(RANGES_OUT)/ranges.log 2>&1
+	$(PYTHON) tools/ranges.py $(RANGES_OUT)/runs $(RANGES_CORNERS) --revision $(RANGES_REVISION)
 
 # DATASHEET
 # Tables and plots from the runs that make test leaves in build/signoff, and the sweep

@@ -22,6 +22,9 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0 amp
 set num_threads=1
 alterparam tnow=$temp
 reset
+set wr_singlescale
+set wr_vecnames
+echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
 ac lin 1 10k 10k
 let differential = mag(v(outp,outn)/v(inp,inn))
 set differential = $&differential
@@ -38,6 +41,7 @@ let input_cm_v = (input_p + input_n)/2
 let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
 echo "input_cm_v = $&input_cm_v"
 echo "output_cm_v = $&output_cm_v"
+echo "differential 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 
 * Dead when a level is more than 0.1 V off or the gain more than 20 % from 10
 let dead_analyses = (abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1)
@@ -59,6 +63,7 @@ let input_cm_v = (input_p + input_n)/2
 let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
 echo "input_cm_v = $&input_cm_v"
 echo "output_cm_v = $&output_cm_v"
+echo "common - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1))
 set dead = $&dead_analyses
 
@@ -79,8 +84,54 @@ let input_cm_v = (input_p + input_n)/2
 let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
 echo "input_cm_v = $&input_cm_v"
 echo "output_cm_v = $&output_cm_v"
+echo "supply - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1))
 set dead = $&dead_analyses
+
+* REJECTION ACROSS THE BAND
+* The three excitations again, swept from 100 Hz to 1 MHz for the datasheet's curves, starting
+* with avdd, which the single point above left driven. The rows read only the single points.
+* Each sweep's operating point is judged as theirs are and adds to the same count.
+foreach sweep 1 2 3
+  if $sweep = 2
+    alter vdd acmag = 0
+    alter vsp acmag = 0.5
+    alter vsn acmag = 0.5
+    alter vsn acphase = 180
+  end
+  if $sweep = 3
+    alter vsn acphase = 0
+  end
+  ac dec 10 100 1meg
+  let avdd_v = @vdd[dc]
+  let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
+  let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
+  let input_cm_v = (input_p + input_n)/2
+  let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
+  let dead_sweep = (abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1)
+  if $sweep = 1
+    set supply_plot = $curplot
+    let supply_gain = mag(v(outp,outn)/v(avdd))
+    echo "supply_sweep - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+  end
+  if $sweep = 2
+    set differential_plot = $curplot
+    let differential_gain = mag(v(outp,outn)/v(inp,inn))
+    * Point 20 of the sweep is 10 kHz. A meas would print a figure of its own.
+    let gain_10k = differential_gain[20]
+    let dead_sweep = dead_sweep or (abs(gain_10k/10 - 1) gt 0.2)
+    echo "differential_sweep 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+  end
+  if $sweep = 3
+    let common_gain = mag(v(outp,outn)/(0.5*(v(inp)+v(inn))))
+    echo "common_sweep - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
+  end
+  let dead_analyses = $dead + dead_sweep
+  set dead = $&dead_analyses
+end
+let differential_gain = {$differential_plot}.differential_gain
+let supply_gain = {$supply_plot}.supply_gain
+wrdata rejection.dat differential_gain common_gain supply_gain
 
 op
 let offset_mv = 1000*(v(outp)-v(outn))
@@ -92,6 +143,8 @@ echo "input_offset_mv = $&input_offset_mv"
 let input_cm_v = (v(inp) + v(inn))/2
 let output_cm_v = (v(outp) + v(outn))/2
 let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - v(avdd)/2) gt 0.1))
+let avdd_v = v(avdd)
+echo "op - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
 echo "input_cm_v = $&input_cm_v"
 echo "output_cm_v = $&output_cm_v"
 echo "dead_analyses = $&dead_analyses"

@@ -253,6 +253,167 @@ def sweep_lines(sweep):
     return lines + [f"- {line}" for line in summary] + [""]
 
 
+# REJECTION ACROSS THE BAND
+# The CMRR bench sweeps its three excitations in every run and writes rejection.dat beside
+# levels.txt. The table gives the worst sample at these frequencies.
+REJECTION_FREQUENCIES = (100, 10e3, 100e3, 1e6)
+SWEEPS = ("supply_sweep", "differential_sweep", "common_sweep")
+
+
+def measure_modules():
+    sys.path.insert(0, str(ROOT))
+    from measure import ngspice_data, operating_point
+
+    return ngspice_data, operating_point
+
+
+def sample_runs(folder, bench):
+    runs = {}
+    for path in (folder / "spec" / bench).glob("*_sample_*"):
+        match = re.fullmatch(r"(.+)_sample_(\d+)", path.name)
+        if match:
+            runs[path] = f"{match[1]} sample {match[2]}"
+    if not runs:
+        raise DatasheetError(f"{folder / 'spec' / bench} holds no mismatch sample")
+    return sorted(runs.items(), key=lambda item: (item[1].split()[0], int(item[1].split()[-1])))
+
+
+def rejection(folder):
+    """Frequencies, and CMRR and PSRR in dB by sample, from the CMRR bench's sweeps. A sweep
+    on a dead or false operating point fails."""
+    ngspice_data, operating_point = measure_modules()
+    frequency, curves = None, {}
+    for run, where in sample_runs(folder, "cmrr"):
+        try:
+            table = ngspice_data.read(run / "rejection.dat")
+            differential = table.vector("differential_gain")
+            common = table.vector("common_gain")
+            supply = table.vector("supply_gain")
+            levels = operating_point.read_levels(run / "levels.txt")
+            missing = [name for name in SWEEPS if name not in levels]
+            if missing:
+                raise ngspice_data.MeasureError(f"levels.txt has no line for {', '.join(missing)}")
+            gain = ngspice_data.interpolate_log(table.scale, differential, 10e3, str(run))
+            dead, reasons = operating_point.dead_analyses(
+                {name: levels[name] for name in SWEEPS}, {"differential_sweep": gain})
+        except ngspice_data.MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        if dead:
+            raise DatasheetError(f"{run}: dead sweeps, {reasons}")
+        if frequency is None:
+            frequency = table.scale
+        elif len(table.scale) != len(frequency) or not np.allclose(table.scale, frequency):
+            raise DatasheetError(f"{run / 'rejection.dat'} has other frequencies than the "
+                                 "first sample")
+        if np.any(differential <= 0) or np.any(common <= 0) or np.any(supply <= 0):
+            raise DatasheetError(f"{run / 'rejection.dat'} holds a gain of zero")
+        curves[where] = (20 * np.log10(differential / common), 20 * np.log10(differential / supply))
+    return frequency, curves
+
+
+def frequency_text(value):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} Hz"
+
+
+def rejection_lines(frequency, curves, view, run):
+    ngspice_data, _ = measure_modules()
+    lines = ["CMRR and PSRR across the band", "-----------------------------", "",
+             f"CMRR and PSRR at gain 10 over the {len(curves)} mismatch samples of the CMRR bench "
+             f"at tt, worst and median ({view}, {run}):", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - frequency",
+             "     - CMRR, worst (dB)", "     - sample", "     - CMRR, median (dB)",
+             "     - PSRR, worst (dB)", "     - sample", "     - PSRR, median (dB)"]
+    for target in REJECTION_FREQUENCIES:
+        lines.append(f"   * - {frequency_text(target)}")
+        for index in (0, 1):
+            at = {where: float(ngspice_data.interpolate_log(frequency, pair[index], target, where))
+                  for where, pair in curves.items()}
+            worst = min(at, key=at.get)
+            lines += [f"     - {at[worst]:.1f}", f"     - {worst.split()[-1]}",
+                      f"     - {np.median(list(at.values())):.1f}"]
+    return lines + [""]
+
+
+# INPUT AND OUTPUT RANGES
+def ranges_module():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("ranges", ROOT / "tools" / "ranges.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def range_rows(ranges, path, columns):
+    try:
+        first, rows = ranges.read_csv(path, columns)
+    except ranges.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    failed = [row for row in rows if row["status"] != "ok"]
+    if failed:
+        raise DatasheetError(f"{path}: {failed[0]['corner']} gain {failed[0]['gain']} "
+                             f"{failed[0]['status']}")
+    match = re.search(r"make ranges \(tools/ranges.py\) at (\S+)", first)
+    if not match:
+        raise DatasheetError(f"{path} does not name its revision")
+    return f"make ranges at {match[1]}", rows
+
+
+def range_end_text(value, limit, ranges):
+    """A bias and what ends the range there: a row by its name, the gain window or the solver."""
+    if limit == ranges.SWEEP_END:
+        return f"beyond {float(value):.2f}", "none in the sweep"
+    if limit == ranges.GAIN_LIMIT:
+        return f"{float(value):.2f}", f"gain, {ranges.GAIN_WINDOW_DB:g} dB"
+    if limit == ranges.NO_SOLUTION:
+        return f"{float(value):.2f}", limit
+    return f"{float(value):.2f}", " and ".join(f"``{name}``" for name in limit.split(" and "))
+
+
+def range_lines(input_csv, output_csv, offsets, offset_source):
+    """The input common-mode range and the output linear range of every corner and gain,
+    and the output range that the worst mismatch offsets leave."""
+    ranges = ranges_module()
+    source, inputs = range_rows(ranges, input_csv, ranges.INPUT_COLUMNS)
+    output_source, outputs = range_rows(ranges, output_csv, ranges.OUTPUT_COLUMNS)
+    lines = ["Input common-mode range", "-----------------------", "",
+             f"Bias of both inputs, full scale at every bias, core extracted ({source}, "
+             f"{input_csv.name}):", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - gain", "     - lowest bias (V)", "     - missed below",
+             "     - highest bias (V)", "     - missed above"]
+    for row in inputs:
+        low, low_limit = range_end_text(row["low_bias_v"], row["low_limit"], ranges)
+        high, high_limit = range_end_text(row["high_bias_v"], row["high_limit"], ranges)
+        lines += [f"   * - {row['corner']}", f"     - {row['gain']}", f"     - {low}",
+                  f"     - {low_limit}", f"     - {high}", f"     - {high_limit}"]
+
+    least, _, greatest, where = offsets
+    lines += ["", "Output linear range", "-------------------", "",
+              f"Differential output at which the incremental gain falls 1 % below its value at "
+              f"zero input ({output_source}, {output_csv.name}). The last column takes off the "
+              f"output offsets at gain 10 of {where}, {least:.1f} to {greatest:.1f} mV "
+              f"({offset_source}), and is to be set against the full-scale peak of "
+              f"{ranges.FULL_SCALE:g} V.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - gain", "     - lowest (V)", "     - highest (V)",
+              "     - peak left after the worst offset (V)"]
+    for row in outputs:
+        low, high = float(row["negative_v"]), float(row["positive_v"])
+        left = min(high - max(greatest, 0) / 1e3, -low + min(least, 0) / 1e3)
+        reached = ranges.SWEEP_END not in (row["negative_limit"], row["positive_limit"])
+        lines += [f"   * - {row['corner']}", f"     - {row['gain']}",
+                  f"     - {low:.3f}" if row["negative_limit"] != ranges.SWEEP_END
+                  else f"     - below {low:.3f}",
+                  f"     - {high:.3f}" if row["positive_limit"] != ranges.SWEEP_END
+                  else f"     - above {high:.3f}",
+                  f"     - {left:.3f}" if reached else f"     - at least {left:.3f}"]
+    return lines + [""]
+
+
 def read_columns(path):
     lines = path.read_text().split("\n")
     names = lines[0].split()
@@ -363,6 +524,29 @@ def plot_sfdr(sweep, transistors, png):
     pyplot.close(figure)
 
 
+def plot_rejection(frequency, curves, png, view, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=110)
+    for index, name in ((0, "CMRR"), (1, "PSRR")):
+        every = np.array([pair[index] for pair in curves.values()])
+        axes.semilogx(frequency, every.min(axis=0), color=f"C{index}", linewidth=1.6,
+                      label=f"{name}, worst of {len(every)}")
+        axes.semilogx(frequency, np.median(every, axis=0), color=f"C{index}", linewidth=1.0,
+                      linestyle="--", label=f"{name}, median")
+    axes.axhline(70, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"CMRR and PSRR, gain 10, mismatch samples at tt\n({view}, {run})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png, metadata={"Description": GENERATED})
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 doc/datasheet.py",
@@ -371,7 +555,11 @@ def main(argv=None):
                     "OUT/core (spec/values.csv, report.json and the benches' run folders) and "
                     "from doc/sfdr_sweep.csv. Each row gives the least, typical and greatest "
                     "value over the corners and their conditions, or over the mismatch samples "
-                    "where the row has them.")
+                    "where the row has them. CMRR and PSRR across the band come from the "
+                    "rejection.dat and levels.txt of every mismatch sample of the CMRR bench "
+                    "(extracted), and the input common-mode and output linear ranges from "
+                    "doc/input_range.csv and doc/output_range.csv (make ranges), with the "
+                    "worst output offsets of the same samples.")
     parser.add_argument("--run", required=True, help="name of the sign-off run, for every figure")
     parser.add_argument("--out", default=str(ROOT / "build" / "signoff"),
                         help="folder that holds the runs of each configuration")
@@ -385,6 +573,11 @@ def main(argv=None):
     lines += ["Core", "----", "",
               f"The drawn core covers {area:.0f} um2 (extracted, {args.run}).", ""]
     lines += sweep_lines(DOC / "sfdr_sweep.csv")
+    main_view, main_name = VIEWS[0]
+    frequency, curves = rejection(out / main_name)
+    lines += rejection_lines(frequency, curves, main_view, args.run)
+    lines += range_lines(DOC / "input_range.csv", DOC / "output_range.csv",
+                         sampled(out / main_name, "cmrr", "offset_mv"), f"{main_view}, {args.run}")
     if missing:
         lines += ["Rows without a figure: " + ", ".join(missing) + ".", ""]
     (DOC / "datasheet_tables.rst").write_text("\n".join(lines))
@@ -395,7 +588,8 @@ def main(argv=None):
                "noise_sensor.dat", "bench sensor")
     plot_sfdr(DOC / "sfdr_sweep.csv", DOC / "sfdr_sweep_transistors.csv",
               DOC / "datasheet_sfdr.png")
-    print(f"wrote {DOC / 'datasheet_tables.rst'} and four plots")
+    plot_rejection(frequency, curves, DOC / "datasheet_rejection.png", main_view, args.run)
+    print(f"wrote {DOC / 'datasheet_tables.rst'} and five plots")
 
 
 if __name__ == "__main__":

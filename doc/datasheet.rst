@@ -151,6 +151,48 @@ not a simulation. The DC must therefore be removed after the
 amplifier (AC coupling or a digital high-pass ahead of the converter), which the sensor's band
 allows, and the full-scale output swing is rated for the signal alone.
 
+Rejection against frequency
+---------------------------
+
+The CMRR bench sweeps its three excitations from 100 Hz to 1 MHz in every run, beside the single
+10 kHz points that the rows read. They are a differential input, the same input in common mode,
+and avdd. CMRR is the differential gain over the common-mode gain, and PSRR the differential
+gain over the gain from avdd, both at gain 10 to the differential output. Each sweep's operating
+point is checked as the single points are. The table "CMRR and PSRR across the band" gives the
+worst and the median of the 30 mismatch samples at four frequencies, and the plot below shows
+both across the band.
+
+Signal ranges
+-------------
+
+The range bench runs gains 10 and 1 at the four corners with the core extracted and without
+mismatch (``make ranges``, outside CI). It writes ``doc/input_range.csv`` and
+``doc/output_range.csv``, whose first lines name the revision, and
+``doc/input_range_points.csv`` with the figures at every bias.
+
+For the input common-mode range the bias of both inputs is swept from 1.65 V in steps of 25 mV,
+down to 0.75 V and up to 0.6 V below avdd, and at each bias the differential input runs from one
+end of full scale to the other. A bias is inside the range while the gain from one end to the
+other stays within 0.1 dB of its value at 1.65 V and every row that reads the headroom bench
+holds over the whole swing, with the figures as that bench takes them. The table "Input
+common-mode range" gives both ends, interpolated between biases, and the bound missed first at
+each. A bias at which ngspice finds no DC solution ends the range at the bias before it. The
+range is that of the bias source. The pins sit above it by the residual base current across
+10 MOhm, about 45 mV at tt.
+
+For the output linear range the differential input is swept at a bias of 1.65 V until the
+incremental gain falls 1 % below its value at zero input, on either side. The table "Output
+linear range" gives both ends and the peak that the worst output offsets of the 30 mismatch
+samples leave, to be set against the 0.4 V peak of full scale. The offsets come from gain 10 at
+tt, the only setting and corner that the CMRR bench samples, and are applied to every corner and
+to both gains. The beta mismatch of the section above comes on top.
+
+Two results of ``make ranges`` (``doc/input_range.csv`` and ``doc/output_range.csv``) leave
+little room. At slow_cold and gain 1 the input range is 1.32 to 1.71 V, so a bias of 1.65 V
+keeps 59 mV of room upwards before the margin row is missed. At fast_hot and gain 10 the output
+leaves linearity at 0.50 V, which keeps 0.44 V after the worst offset against the 0.4 V of full
+scale.
+
 Gain change and ready
 ---------------------
 
@@ -253,6 +295,12 @@ Plots
    100 kHz at 37.4 mVpp the SFDR is set by the third harmonic of the input followers' VBE,
    which the loops do not correct, and the project's 72 dB at 300 kHz is not met (row
    ``sfdr_300k``, listed in ``signoff/pending``).
+
+.. figure:: datasheet_rejection.png
+
+   CMRR and PSRR at gain 10 against frequency over the 30 mismatch samples at tt, the worst
+   sample at each frequency (solid) and the median (dashed). The dotted line is the bound of the
+   CMRR and PSRR rows at 10 kHz.
 
 .. figure:: core_layout.png
 
