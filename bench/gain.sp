@@ -22,6 +22,11 @@ Xdut inp inn outp outn sel0 sel1 sel2 sel3 0 dvdd avdd 0
 Vm1 d1a d1b 0
 Vm3 d3a d3b 0
 
+* At slow_hot, gains 2 and 10 found no operating point at the default gmin once the
+* power-down switches were in, by Newton, gmin or source stepping. 10 pS is a tenth of what
+* the 10 GOhm rshunt already puts on every node.
+.options gmin=1e-11
+
 .control
 set num_threads=1
 alterparam tnow=$temp

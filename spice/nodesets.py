@@ -27,6 +27,10 @@ CORNERS = [
 # ports x1, x2, d1 to d4, y1, y2 and ctl appear in both halves
 LOCAL = re.compile(r"^xdut\.xopen\.((?:(?:xcore|xcfia|xoutbuf|xcmfb|xbias)\.)?[a-z0-9_]+)$")
 JOINED = {"x1", "x2", "d1", "d2", "d3", "d4", "y1", "y2", "ctl"}
+# The power-down and wake-up nets sit at a rail or float on leakage outside the wake-up window.
+# Hints there stopped Newton at slow_hot, gains 2 and 10.
+UNHINTED = {"hpd", "hpdb", "valid", "xcfia.waking", "xcfia.wakingb", "xcfia.kf", "xcfia.kfd",
+            "xcfia.kfs", "xcfia.kw", "xcfia.vrf", "xcfia.vrw", "xcfia.nbs", "xcmfb.vrs"}
 TOP = {"inp", "inn", "outp", "outn"}
 
 
@@ -104,7 +108,7 @@ def solve(corner, seed=None):
         local = LOCAL.match(node)
         if node in TOP:
             values[node] = value
-        elif local:
+        elif local and local.group(1) not in UNHINTED:
             values[local.group(1)] = value
         elif node.startswith("xdut.") and node[5:] in JOINED:
             values[node[5:] + "a"] = value
