@@ -25,8 +25,13 @@ reset
 set wr_singlescale
 set wr_vecnames
 echo "analysis setting input_cm_v output_cm_v avdd_v" > levels.txt
-ac lin 1 10k 10k
-let differential = mag(v(outp,outn)/v(inp,inn))
+
+* Each excitation is swept from 100 Hz to 1 MHz for the datasheet's curves, and the rows read
+* point 20 of the sweep, 10 kHz, so that no operating point is solved twice.
+ac dec 10 100 1meg
+set differential_plot = $curplot
+let differential_gain = mag(v(outp,outn)/v(inp,inn))
+let differential = differential_gain[20]
 set differential = $&differential
 echo "differential_gain = $&differential"
 
@@ -49,8 +54,10 @@ let dead_analyses = dead_analyses or (abs($differential/10 - 1) gt 0.2)
 set dead = $&dead_analyses
 
 alter vsn acphase = 0
-ac lin 1 10k 10k
-let common = mag(v(outp,outn)/(0.5*(v(inp)+v(inn))))
+ac dec 10 100 1meg
+set common_plot = $curplot
+let common_gain = mag(v(outp,outn)/(0.5*(v(inp)+v(inn))))
+let common = common_gain[20]
 let cmrr_db = db($differential/common)
 echo "common_gain = $&common"
 echo "cmrr_db = $&cmrr_db"
@@ -72,8 +79,9 @@ set dead = $&dead_analyses
 alter vsp acmag = 0
 alter vsn acmag = 0
 alter vdd acmag = 1
-ac lin 1 10k 10k
-let supply = mag(v(outp,outn)/v(avdd))
+ac dec 10 100 1meg
+let supply_gain = mag(v(outp,outn)/v(avdd))
+let supply = supply_gain[20]
 let psrr_db = db($differential/supply)
 echo "supply_gain = $&supply"
 echo "psrr_db = $&psrr_db"
@@ -89,48 +97,8 @@ let dead_analyses = $dead + ((abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v
 set dead = $&dead_analyses
 
 * REJECTION ACROSS THE BAND
-* The three excitations again, swept from 100 Hz to 1 MHz for the datasheet's curves, starting
-* with avdd, which the single point above left driven. The rows read only the single points.
-* Each sweep's operating point is judged as theirs are and adds to the same count.
-foreach sweep 1 2 3
-  if $sweep = 2
-    alter vdd acmag = 0
-    alter vsp acmag = 0.5
-    alter vsn acmag = 0.5
-    alter vsn acphase = 180
-  end
-  if $sweep = 3
-    alter vsn acphase = 0
-  end
-  ac dec 10 100 1meg
-  let avdd_v = @vdd[dc]
-  let input_p = avdd_v - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc1.nsg13_hv_pmos[vds]
-  let input_n = avdd_v - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vsb] - @n.xdut.xopen.xcfia.xmrc2.nsg13_hv_pmos[vds]
-  let input_cm_v = (input_p + input_n)/2
-  let output_cm_v = (@n.xdut.xopen.xoutbuf.xmf1.nsg13_hv_nmos[vsb] + @n.xdut.xopen.xoutbuf.xmf2.nsg13_hv_nmos[vsb])/2
-  let dead_sweep = (abs(input_cm_v - 1.65) gt 0.1) or (abs(output_cm_v - avdd_v/2) gt 0.1)
-  if $sweep = 1
-    set supply_plot = $curplot
-    let supply_gain = mag(v(outp,outn)/v(avdd))
-    echo "supply_sweep - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
-  end
-  if $sweep = 2
-    set differential_plot = $curplot
-    let differential_gain = mag(v(outp,outn)/v(inp,inn))
-    * Point 20 of the sweep is 10 kHz. A meas would print a figure of its own.
-    let gain_10k = differential_gain[20]
-    let dead_sweep = dead_sweep or (abs(gain_10k/10 - 1) gt 0.2)
-    echo "differential_sweep 10 $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
-  end
-  if $sweep = 3
-    let common_gain = mag(v(outp,outn)/(0.5*(v(inp)+v(inn))))
-    echo "common_sweep - $&input_cm_v $&output_cm_v $&avdd_v" >> levels.txt
-  end
-  let dead_analyses = $dead + dead_sweep
-  set dead = $&dead_analyses
-end
 let differential_gain = {$differential_plot}.differential_gain
-let supply_gain = {$supply_plot}.supply_gain
+let common_gain = {$common_plot}.common_gain
 wrdata rejection.dat differential_gain common_gain supply_gain
 
 op

@@ -257,7 +257,7 @@ def sweep_lines(sweep):
 # The CMRR bench sweeps its three excitations in every run and writes rejection.dat beside
 # levels.txt. The table gives the worst sample at these frequencies.
 REJECTION_FREQUENCIES = (100, 10e3, 100e3, 1e6)
-SWEEPS = ("supply_sweep", "differential_sweep", "common_sweep")
+SWEEPS = ("differential", "common", "supply")
 
 
 def measure_modules():
@@ -295,7 +295,7 @@ def rejection(folder):
                 raise ngspice_data.MeasureError(f"levels.txt has no line for {', '.join(missing)}")
             gain = ngspice_data.interpolate_log(table.scale, differential, 10e3, str(run))
             dead, reasons = operating_point.dead_analyses(
-                {name: levels[name] for name in SWEEPS}, {"differential_sweep": gain})
+                {name: levels[name] for name in SWEEPS}, {"differential": gain})
         except ngspice_data.MeasureError as error:
             raise DatasheetError(str(error)) from None
         if dead:

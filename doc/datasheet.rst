@@ -154,11 +154,11 @@ allows, and the full-scale output swing is rated for the signal alone.
 Rejection against frequency
 ---------------------------
 
-The CMRR bench sweeps its three excitations from 100 Hz to 1 MHz in every run, beside the single
-10 kHz points that the rows read. They are a differential input, the same input in common mode,
-and avdd. CMRR is the differential gain over the common-mode gain, and PSRR the differential
+The CMRR bench sweeps its three excitations from 100 Hz to 1 MHz in every run, and the rows read
+the 10 kHz point of each sweep. The excitations are a differential input, the same input in
+common mode, and avdd. CMRR is the differential gain over the common-mode gain, and PSRR the differential
 gain over the gain from avdd, both at gain 10 to the differential output. Each sweep's operating
-point is checked as the single points are. The table "CMRR and PSRR across the band" gives the
+point is checked for a dead or false state. The table "CMRR and PSRR across the band" gives the
 worst and the median of the 30 mismatch samples at four frequencies, and the plot below shows
 both across the band.
 

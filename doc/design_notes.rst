@@ -1097,6 +1097,18 @@ versions from the same bench on the schematic at a355446.
 - ``WAKE_CYCLES`` is 1000 (20 us at 50 MHz) against at most 7 us of wake-up at the four corners.
   The row ``wake_count`` holds that margin at every corner and in both views.
 
+- With the switches in, the gain bench found no operating point at slow_hot on the schematic,
+  first at gains 2 and 10 and, after each change of the hints, at another gain (Newton, gmin
+  and source stepping and the 1 ns transient all failed, the last one in Q5). Hints on the
+  power-down and wake-up nets, which sit at a rail or float on leakage outside the wake-up
+  window, made it worse, so ``spice/nodesets.py`` leaves them out. The gain bench now runs at
+  a gmin of 10 pS, a tenth of what the 10 GOhm rshunt puts on every node, and every gain
+  converges at every corner and in the 30 samples at tt, in both views (``signoff sim
+  signoff/coolina.toml gain`` at 76b0045). The same run also sampled the slow corners, which
+  CI does not: 5 of 30 samples at slow_cold and 4 at slow_hot gave no figure on the schematic,
+  8 of them from an inverted output at one gain, and 1 at slow_hot with the core extracted, so
+  the operating points of mismatch samples away from tt are not yet robust.
+
 CI time with the power-down mode
 --------------------------------
 

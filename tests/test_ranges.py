@@ -342,10 +342,10 @@ def rejection_run(folder, sample, cmrr_db, psrr_db, input_cm=1.69):
            "supply_gain": differential * 10 ** (-np.asarray(psrr_db) / 20)})
     (run / "levels.txt").write_text(
         "analysis setting input_cm_v output_cm_v avdd_v\n"
-        "differential 10 1.69 1.65 3.3\n"
-        f"supply_sweep - {input_cm} 1.65 3.3\n"
-        f"differential_sweep 10 {input_cm} 1.65 3.3\n"
-        f"common_sweep - {input_cm} 1.65 3.3\n")
+        f"differential 10 {input_cm} 1.65 3.3\n"
+        f"common - {input_cm} 1.65 3.3\n"
+        f"supply - {input_cm} 1.65 3.3\n"
+        "op - 1.69 1.65 3.3\n")
     return run
 
 

@@ -123,13 +123,14 @@ These commands run on a fresh machine, from the project root:
 | `make logic` | runs the self-checking testbench and the reset test of gainctl in Icarus, printing the failed checks and the unknown outputs |
 | `make flow` | takes `rtl/gainctl.sv` through the stock OpenROAD flow on ihp-sg13g2 to a routed, filled layout in `build/flow`, and prints its routing and antenna violations and its worst slack over the slow and fast corners with a 5 % derate (the bench `flow`) |
 | `make crossings` | runs each block's shortest benches at five crossings of the ranges, which CI does not run, and writes `doc/crossings.rst` |
+| `make ranges` | sweeps the sensor's bias and the differential input at gains 1 and 10 at the four corners with the core extracted, outside CI, and writes the input common-mode and output linear ranges to `doc/input_range.csv`, `doc/input_range_points.csv` and `doc/output_range.csv` |
 | `make sfdr-sweep` | fits the Verilog-A model at the four corners through the model bench (schematic), runs it from 100 Hz to 1 MHz at gain 10 at 37.4 mVpp and at full scale, and writes `doc/sfdr_sweep.csv`, the model bench's own transistor points in `doc/sfdr_sweep_transistors.csv`, and `doc/sfdr_sweep.png` |
 | `make datasheet` | writes the datasheet's tables and plots from the runs that `make test` leaves in `build/signoff` and from the sweep |
 | `make test` | draws the core, runs the pytest cases of the measurements and the logic, then `signoff run` on `signoff/coolina.toml` with the core extracted and on the schematic, and on `signoff/core.toml` |
 
 `.ci/run` installs what the tests need, then runs `make gains` and `make test` on its clean
 checkout. Every measurement in `measure/`, `tools/crossings.py`, `tools/logic.py`,
-`doc/datasheet.py`, `tools/sfdr_sweep.py` and `spice/nodesets.py` describes its inputs and figures under `--help`
+`doc/datasheet.py`, `tools/sfdr_sweep.py`, `tools/ranges.py` and `spice/nodesets.py` describes its inputs and figures under `--help`
 (for example `python3 -m measure.gain --help`).
 
 ## Tools
@@ -156,4 +157,4 @@ off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.rst`, whose tables and plots `datasheet.py` writes), design notes, the design review table, the crossings page and the SFDR sweep |
 | `crossings/` | the configuration that adds the crossings to the locked corners |
-| `tools/` | `crossings.py`, which writes the crossings page from the runs; `sfdr_sweep.py`, which runs the fitted model across the band; `logic.py`, which runs the logic's benches |
+| `tools/` | `crossings.py`, which writes the crossings page from the runs; `sfdr_sweep.py`, which runs the fitted model across the band; `ranges.py` and its configuration `ranges.toml`, which write the signal ranges; `logic.py`, which runs the logic's benches |
