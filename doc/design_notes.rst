@@ -1120,3 +1120,35 @@ after the settling. The gain-change bench then holds 106 clock edges after the c
 170, 16 around the release of reset instead of 50, and ends at 51 us instead of 55 us (the
 measurement needs two tone periods after the change). A run at slow_cold took 72 s of CPU
 against 107 s before.
+
+The clean-clone run at 177d807 took 1809 s of wall time and 206 min of CPU on 8 cores
+(``.ci/run`` under ``/usr/bin/time``, empty HOME, CI=true), with ``make ranges`` running at
+low priority beside it, against 1318 s and 147 min at deb80b9. The run at 76b0045, before the
+CMRR bench read its single points from the sweeps (three operating points fewer a run), took
+1929 s and 226 min. The CPU time of each bench below is shared out as before, from the wall
+time of its runs in the 177d807 run. The flow and the logic benches are left out, and the
+last row holds sfdr, sfdr_top, noise, power, the loops, lvlshift and the faults' reruns.
+
+===============  ====  =========  ===================
+bench            runs  CPU (min)  at deb80b9 (min)
+===============  ====  =========  ===================
+recovery         8     35.6       17.2
+model            8     23.3       11.7
+cmrr             68    22.0       4.8
+gain             68    21.3       6.3
+startup          8     20.0       21.5
+system           9     17.7       24.1
+headroom         8     16.9       7.7
+gainstep         8     16.8       39.8
+powerdown        8     6.5
+bw               12    5.4        2.4
+others, faults   82    21.0       -
+===============  ====  =========  ===================
+
+The gain changes now cost less than half, but the operating-point benches cost two to four
+times as much. Their logs show dynamic gmin stepping in every analysis at tt and slow_hot and
+in some samples, where Newton from the hints converged before the power-down and wake-up
+devices were added, and the recovery bench's cold power-up runs through the wake-up window's
+nodes as well. The run is at its 30-minute aim and over its CPU budget. Hints that converge
+Newton again at every corner, and a shorter recovery run, are the next steps before more
+blocks are drawn.

@@ -4,7 +4,7 @@ coolina is a programmable-gain instrumentation amplifier IP on IHP SG13G2 for a 
 vibration or acoustic-emission sensor, 100 Hz to 1 MHz. It is a current-feedback amplifier built
 on npn13G2 super emitter-followers. Each bipolar runs at a fixed emitter and collector current,
 hv pMOS devices fold the signal current, and rsil resistors set the gain as RL/RD, selectable as
-1, 2, 5 or 10 by two pins. It runs from 3.0 to 3.6 V over -40 to 105 C and draws about 1.36 mW.
+1, 2, 5 or 10 by two pins. It runs from 3.0 to 3.6 V over -40 to 105 C, draws about 1.40 mW, and under 1 uA with `en` low.
 
 ```
              +------------------- core -------------------+
@@ -44,7 +44,7 @@ bandwidth row is met at every corner with the core extracted.
 
 CI runs `signoff/coolina.toml` twice, with the core extracted and on the schematic
 (`-D view=schematic -D core_layout= -D core_extracted=`), and `signoff/core.toml`; the other
-blocks are schematic in both. In the clean-clone CI run at deb80b9 `signoff/core.toml` gave
+blocks are schematic in both. In the clean-clone CI run at 177d807 `signoff/core.toml` gave
 `SIGNOFF PASS`, and both views of `signoff/coolina.toml` gave `SIGNOFF OPEN`, because the
 project's row of 72 dB SFDR at 300 kHz is not met and stands in `signoff/pending`. Every other
 row is met. The figures below are the worst over the four corners (tt; ss, 3.0 V, -40 C; ss,
@@ -61,9 +61,9 @@ typ and max of every row from the same run.
 | -3 dB bandwidth, gain 10, 5 pF | at least 2 MHz | 2.65 MHz | 2.61 MHz | slow_hot |
 | SFDR, 37.4 mVpp at 10 kHz, gain 10 | at least 72 dB | 92.2 dB | 92.1 dB | slow_hot |
 | SFDR, 37.4 mVpp at 300 kHz, gain 10 (pending) | at least 72 dB | 64.7 dB | 64.4 dB | slow_hot |
-| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 88.7 dB | 92.4 dB | tt sample 29; tt sample 25 |
+| CMRR at 10 kHz, gain 10, 30 mismatch samples | at least 70 dB | 88.6 dB | 92.3 dB | tt sample 29; tt sample 25 |
 | worst gain error, 30 mismatch samples | at most 0.1 dB | 0.055 dB | 0.092 dB | tt sample 28; tt sample 25 |
-| supply power | at most 1.5 mW | 1.405 mW | 1.405 mW | tt |
+| supply power | at most 1.5 mW | 1.402 mW | 1.402 mW | tt |
 | inner loop phase margin, gain 1 | at least 50 (project 60) deg | 63.1 deg | 64.8 deg | slow_hot |
 | common-mode loop phase margin, gain 1 | at least 50 deg | 69.2 deg | 69.1 deg | slow_cold |
 | differential loop phase margin, gain 1 | at least 50 (project 60) deg | 77.8 deg | 77.7 deg | fast_hot |
@@ -72,31 +72,44 @@ typ and max of every row from the same run.
 | highest npn13G2 VCE, settled, full scale | at most 1.3 V | 0.94 V | 0.94 V | slow_cold |
 | highest npn13G2 VCE during start-up, three supply sequences | at most 1.3 V | 0.85 V | 0.85 V | slow_cold |
 | highest npn13G2 VCE from a cold power-up | at most 1.3 V | 0.83 V | 0.83 V | slow_cold |
+| avdd current in power-down, typical | at most 1 uA | 0.59 uA | 0.47 uA | tt |
+| avdd current in power-down | at most 10 uA | 0.65 uA | 0.52 uA | fast_hot |
+| wake-up from pd's fall to 0.1 dB at 100 kHz, gain 10 | at most 50 us | 7.0 us | 7.0 us | slow_cold |
+| wake-up count of 20 us at 50 MHz over the wake-up | at least 0 | 13.0 us | 13.0 us | slow_cold |
+| highest npn13G2 VCE through power-down entry and exit | at most 1.3 V | 0.84 V | 0.84 V | slow_cold |
+| current of the shared dvdd detector | at most 1 uA | 0.31 uA | 0.31 uA | fast_hot |
 | M1 to M4 idle over the full-scale peak | at least 1.2 | 1.46 | 1.46 | slow_cold |
-| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.022 dB | 0.022 dB | slow_hot |
+| whole circuit with its logic, worst gain error | at most 0.1 dB | 0.022 dB | 0.022 dB | slow_hot; slow_cold |
 | model against transistors, SFDR at 10 kHz | at most 3 dB apart | 0.44 dB | 0.42 dB | slow_cold |
 | model against transistors, SFDR at 100 kHz | at most 3 dB apart | 0.18 dB | 0.18 dB | slow_cold |
 | model against transistors, SFDR at 300 kHz | at most 3 dB apart | 0.13 dB | 0.13 dB | slow_cold |
 | model against transistors, SFDR at 10 kHz, full scale | at most 3 dB apart | 0.23 dB | 0.23 dB | fast_hot |
 | SFDR at 100 kHz, model (stretch) | at least 75 dB | 73.8 dB | 73.6 dB | slow_hot |
-| 50 MHz gain change: ready after 0.1 % settling | ready later | 2.27 us later | 2.25 us later | slow_hot upward=1 |
+| 50 MHz gain change: ready after 0.1 % settling | ready later | 0.97 us later | 0.97 us later | slow_hot upward=1 |
 | 50 MHz gain change: gain error after ready | at most 0.1 dB | 0.028 dB | 0.028 dB | slow_hot upward=1 |
-| PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 92.0 dB | 95.3 dB | tt sample 29; tt sample 23 |
-| output offset at gain 10, 30 mismatch samples | within 100 mV | -56.0 mV | 39.9 mV | tt sample 9; tt sample 6 |
+| PSRR at 10 kHz, 30 mismatch samples | at least 70 dB | 91.9 dB | 95.2 dB | tt sample 29; tt sample 23 |
+| output offset at gain 10, 30 mismatch samples | within 100 mV | -56.0 mV | 39.7 mV | tt sample 9; tt sample 6 |
 | logic bench against its reference model: failures; reset test: unknowns | none | 0; 0 | 0; 0 | |
-| gainctl after the stock flow: routing and antenna violations; worst slack, slow and fast, 5 % derate | none; at least 0 | 0; 0.091 ns | 0; 0.091 ns | fast hold |
+| gainctl after the stock flow: routing and antenna violations; worst slack, slow and fast, 5 % derate | none; at least 0 | 0; 0.099 ns | 0; 0.099 ns | fast hold |
 
 Every op-based bench counts the analyses on a dead or false operating point, and none is
 found at any corner or sample in either view. The base-current cancellation leaves at most
 5.9 nA in a bias resistor (limit 10), the replica's VCE is within 0.068 V of Q1's (limit 0.1),
-the output common mode is within 2.1 mV of avdd/2 without mismatch (limit 10, and -12.3 to
-14.0 mV over the 30 samples), and every current source, sink and cascode keeps 0.087 V or more
-over its VDsat. Five planted faults are caught in CI: a gain tap wired to the wrong resistor
+the output common mode is within 2.3 mV of avdd/2 without mismatch (limit 10, and -13.7 to 9.6 mV
+over the 30 samples), and every current source, sink and cascode keeps 0.087 V or more
+over its VDsat. Six planted faults are caught in CI: a gain tap wired to the wrong resistor
 unit in the layout (LVS), M3's cascode drawn at a quarter of its width (the M3 to M1 copy row),
 F3B and F4B drawn at a sixteenth of their gate area (the 100 Hz noise row), the output buffer
 left at the sizes it had before Cy came down (the follower pole row) and the settling count
-loaded one clock early (the logic bench). That CI run took 1318 s of wall time and 147 min of
-CPU on 8 cores.
+loaded one clock early and ready taken from the raw `en` (the logic bench, twice). That CI run
+took 1809 s of wall time and 206 min of CPU on 8 cores, with `make ranges` running at low
+priority beside it, against an aim of 30 minutes and about 150 CPU-minutes (see the design
+notes, CI time with the power-down mode).
+
+Power-down (`en` low) leaves 0.47 to 0.65 uA from avdd in the same run, most of it the shared
+dvdd detector and the simulator's 10 GOhm shunt on every node, and the amplifier wakes to
+within 0.1 dB of its gain in at most 7 us, with the inputs held within 2 mV of the sensor's
+bias. The wake-up count of 1000 clocks (20 us at 50 MHz) leaves 13 us over the slowest wake-up.
 
 The fitted model puts the SFDR at 37.4 mVpp below 72 dB above 144 kHz at tt, 158 kHz at
 slow_cold, 120 kHz at slow_hot and 126 kHz at fast_hot (`make sfdr-sweep` at 80d30bb,
