@@ -2,10 +2,11 @@ import argparse
 import re
 
 import numpy as np
-from scipy import linalg
 
 from measure.ngspice_data import MeasureError, data_path, print_figures, read, run
+from measure.gainstep import edges
 from measure.operating_point import level_figures, run_folder
+from measure.system import fit_tone
 
 CLOCK_PERIOD = 20e-9  # 50 MHz host clock
 GAIN_TOLERANCE_DB = 0.1
@@ -50,49 +51,24 @@ def uniform_step(time):
     return step
 
 
-def crossings(time, wave, level):
-    above = wave > level
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-
-    def at(indices):
-        return [time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
-                for k in indices]
-    return at(rises), at(falls)
-
-
 def pd_edges(time, pd):
     level = 0.5 * np.max(pd)
     if level < 0.3:
         raise MeasureError(f"pd never rises above {2 * level:.3f} V")
     if pd[0] > level:
         raise MeasureError("pd is high at the start, so the starting point is not running")
-    rises, falls = crossings(time, pd, level)
+    rises, falls = edges(time, pd, level, "rise"), edges(time, pd, level, "fall")
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise MeasureError(f"pd must rise once and then fall once, it rises {len(rises)} and "
                            f"falls {len(falls)} times")
     return rises[0], falls[0]
 
 
-def tone(time, signal, frequency):
-    """Complex amplitude of the tone, with an offset and a slope fitted beside it, and the RMS
-    residual over its amplitude."""
-    phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time),
-                             time - np.mean(time)])
-    solution, *_ = linalg.lstsq(basis, signal)
-    amplitude = complex(solution[0], -solution[1])
-    if abs(amplitude) == 0:
-        raise MeasureError("a fitted tone has zero amplitude")
-    residual = signal - basis @ solution
-    return amplitude, np.sqrt(np.mean(residual ** 2)) / abs(amplitude)
-
-
 def window_gain(time, inputs, outputs, start, length, frequency):
     step = time[1] - time[0]
     inside = (time >= start - step / 2) & (time < start + length - step / 2)
-    tone_in, residual_in = tone(time[inside], inputs[inside], frequency)
-    tone_out, residual_out = tone(time[inside], outputs[inside], frequency)
+    tone_in, residual_in = fit_tone(time[inside], inputs[inside], frequency, slope=True)
+    tone_out, residual_out = fit_tone(time[inside], outputs[inside], frequency, slope=True)
     return abs(tone_out / tone_in), max(residual_in, residual_out)
 
 

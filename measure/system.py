@@ -10,10 +10,14 @@ MIN_SAMPLES_PER_PERIOD = 16
 RESIDUAL_LIMIT = 0.05  # fit residual over amplitude, beyond which the window is no tone
 
 
-def fit_tone(time, signal, frequency):
-    """Complex amplitude of the tone at frequency, and the RMS residual over its amplitude."""
+def fit_tone(time, signal, frequency, slope=False):
+    """Complex amplitude of the tone at frequency, with an offset (and a slope if asked) fitted
+    beside it, and the RMS residual over its amplitude."""
     phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(time)]
+    if slope:
+        columns.append(time - np.mean(time))
+    basis = np.column_stack(columns)
     solution, *_ = linalg.lstsq(basis, signal)
     amplitude = complex(solution[0], -solution[1])
     residual = signal - basis @ solution
