@@ -190,8 +190,8 @@ XHY2 y2 waking vss vss sg13_hv_nmos w=0.5u l=2u
 XWS waking pdb avdd avdd sg13_hv_pmos w=1u l=0.45u    ; small, sets waking in power-down
 XWD waking vbn vss vss sg13_hv_nmos w=4u l=16u        ; a tenth of the nMOS unit, so the window lasts until vbn has been back a few us
 XCW waking vss cap_cmim w=22u l=22u                   ; 0.7 pF, waking crosses mid-supply 4 to 7 us after pd falls
-XWIP wakingb waking avdd avdd sg13_hv_pmos w=1u l=1u
-XWIN wakingb waking vss vss sg13_hv_nmos w=1u l=1u
+XWIP wakingb waking avdd avdd sg13_hv_pmos w=1u l=1u    ; inverter for the holds, which are gates only, so small
+XWIN wakingb waking vss vss sg13_hv_nmos w=1u l=1u    ; as XWIP
 XWF kf pdb vss vss sg13_hv_nmos w=4u l=2u             ; foot of both replicas, open in power-down
 XKSW kw wakingb avdd avdd sg13_hv_pmos w=10u l=0.45u  ; wide, 22 mV at 40 uA at fast_hot
 XKDW vrw vrw kw avdd sg13_hv_pmos w=160u l=1u ng=8    ; eight wide units, short for a small gate on vbpw, within 25 mV of vbpw's level
