@@ -66,7 +66,8 @@ Pins
    * - dvdd
      - supply
      -
-     - 1.08 to 1.32 V; may come up before or after avdd
+     - 1.08 to 1.32 V; may come up before or after avdd (see Start-up for the VCE of Q1
+       and Q2 when it rises with a fast avdd ramp)
    * - vss
      - ground
      -
@@ -263,10 +264,17 @@ Start-up
 The bias starts from a 10 us avdd ramp at every corner (row ``startup``). After a cold power-up
 the inputs must charge through the sensor network, whose time constant is 10 ms, so the gain is
 right within 0.1 dB only after several milliseconds (row ``startup_time``) and the inputs are
-within 10 mV of their final level after about five time constants. No npn13G2 sees more than
-1.3 V of VCE on the way (rows ``startup_vce`` and ``recovery_vce``). ready after reset rises
+within 10 mV of their final level after about five time constants. ready after reset rises
 ``SETTLE_CYCLES`` + 2 clocks after the first clock edge with rst_n high; it does not wait for the
 sensor network, whose recovery the host must allow for after power-up.
+
+With the start-up bench's three sequences (a 10 us avdd ramp with dvdd 40 us after it, dvdd
+before avdd, and a 1 ms avdd ramp) and the recovery bench's cold power-up (a 10 us avdd ramp
+with dvdd just after it), no npn13G2 sees more than 1.3 V of VCE (rows ``startup_vce`` and
+``recovery_vce``) at the four corners. With dvdd rising together with avdd, avdd ramps of 3 to
+7 us take Q1 and Q2 above 1.3 V of VCE at ff, 3.6 V and -40 C (MOS ff with the kit's best
+resistors, capacitors and HBTs, at gain 1, with the bench sensor charged to 1.65 V). No bench
+or crossing runs that sequence, or those models at -40 C and 3.6 V.
 
 Plots
 -----
