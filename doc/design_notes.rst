@@ -1156,14 +1156,10 @@ blocks are drawn.
 Start-up with dvdd rising together with avdd
 --------------------------------------------
 
-A run outside the project's benches, not kept, ramped avdd and dvdd together from 0 V in 3 to
-7 us at 3.6 V and -40 C, with MOS ff and the kit's best resistors, capacitors and HBTs, at gain
-1 with the bench sensor charged to 1.65 V. Q1 and Q2 went above 1.3 V of VCE for some
-nanoseconds. The gain-1 tap is closed through the ramp, so the folding pMOS lift e1 through it
-before the emitter sinks start. When the stall protection lets go and the sinks start, e1 falls
-within a fraction of a microsecond while KC1 holds c1 up a little longer, and Q1 and Q2 see the
-difference. The start-up bench's three sequences and the recovery bench's cold power-up do not
-take this path, and neither they nor the crossings run those models at -40 C and 3.6 V. The
-circuit and the benches are unchanged, and the datasheet's Start-up section states the case.
-Holding the gain taps open until the sinks have started is a candidate fix; it has not been
-tried.
+A run outside the project's benches, not kept, took Q1 and Q2 above 1.3 V of VCE for some
+nanoseconds in the case that the datasheet's Start-up section states (avdd and dvdd ramped
+together from 0 V in 3 to 7 us, gain 1). The gain-1 tap is closed through the ramp, so the
+folding pMOS lift e1 through it before the emitter sinks start. When the stall protection lets
+go and the sinks start, e1 falls within a fraction of a microsecond while KC1 holds c1 up a
+little longer, and Q1 and Q2 see the difference. The case is open. Holding the gain taps open
+until the sinks have started is a candidate fix; it has not been tried.
