@@ -34,6 +34,8 @@ GATE_TRACK = 1.6              # fingers' ends to the first gate track
 TIE_CLEAR = 0.8               # last gate track to the channel tie
 TRACK = 1.0
 WIRE = 0.4
+HEAD_WIRE = 0.3               # a resistor head's two leads then sit 0.3 um apart; at 0.4 um they
+                              # would be 0.2 um apart, under M1.e's 0.22 um beside a line over 0.3 um
 STRAP = 1.0                   # avdd strap of the degeneration resistors
 RSIL_PITCH = 2.0
 RPPD_PITCH = 4.0
@@ -191,7 +193,7 @@ for row, kind in enumerate(order):
         ends.append((entry, "a1" if kind == "string" else "b1", current_y))
     else:
         x = head_x(entry, tracks[kind])
-        hwire("Metal1", head_x(entry, 0), x, current_y)
+        hwire("Metal1", head_x(entry, 0), x, current_y, width=HEAD_WIRE)
         via(x, current_y, cuts=2)
         vwire("Metal2", x, last_jumper[kind] - WIRE / 2, current_y + WIRE / 2)
 
@@ -200,7 +202,7 @@ for row, kind in enumerate(order):
         ends.append((exit_, "a2" if kind == "string" else "b2", current_y))
     else:
         x = head_x(exit_, tracks[kind])
-        hwire("Metal1", head_x(exit_, 0), x, current_y)
+        hwire("Metal1", head_x(exit_, 0), x, current_y, width=HEAD_WIRE)
         via(x, current_y, cuts=2)
         last_jumper[kind] = current_y
         names = STRING_NETS if kind == "string" else LOAD_NETS
@@ -212,7 +214,7 @@ for row, kind in enumerate(order):
     # Ends and taps
     for side, net, wire_y in ends:
         x = head_x(side, tracks["tap"])
-        hwire("Metal1", head_x(side, 0), x, wire_y)
+        hwire("Metal1", head_x(side, 0), x, wire_y, width=HEAD_WIRE)
         via(x, wire_y, cuts=2)
         outer = stack[0] - PAD if side == "left" else stack[2] + PAD
         hwire("Metal2", x, outer, wire_y)
